@@ -1,0 +1,24 @@
+* Barloop power bench: supply power at maximum gain (range high, vctrl = vdd), from a transient.
+* Hand-written. .op, then a 200 ns transient from it; measure/power.py averages the last 100 ns of
+* supply.txt: the vdd-pin and iref-pin meter currents (into the IP), stage 1's current (Ls's
+* inductance branch) and stage 2's (its ground wire: the 0.5 ohm estimate Rw_vss2 in barloop_core).
+.include fixture.sp
+.param vdd=1.8
+Vs emf 0 dc 0 ac 1
+Rsrc emf rfin 50
+Cmix out 0 150f
+Ven en_s 0 {vdd}
+Vrng rng_s 0 {vdd}
+Vctl vctl_s 0 {vdd}
+.control
+set wr_singlescale
+set wr_vecnames
+op
+tran 0.5n 200n
+let ivdd = i(vmvdd)
+let iiref = i(vmiref)
+let i1 = l.xdut.xls.l1#branch
+let i2 = v(xdut.xcore.vss2) / 0.5
+wrdata supply.txt ivdd iiref i1 i2
+.endc
+.end

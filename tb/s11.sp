@@ -1,0 +1,34 @@
+* Barloop s11 bench: input reflection from 2.40 to 2.48 GHz at every gain setting (hand-written).
+* .ac, 17 points over the band, vctrl from 0 to vdd in vdd/8 steps in the high range, then the low
+* range (18 settings). S11 = 2 v(rfin) / EMF - 1 with the 50 ohm source as reference; measure/s11.py
+* reads s11.txt.
+.include fixture.sp
+.param vdd=1.8
+.csparam vddc={vdd}
+Vs emf 0 dc 0 ac 1
+Rsrc emf rfin 50
+Cmix out 0 150f
+Ven en_s 0 {vdd}
+Vrng rng_s 0 {vdd}
+Vctl vctl_s 0 0
+.control
+set wr_singlescale
+set wr_vecnames
+set appendwrite
+setplot const
+let i = 0
+while i lt 18
+  let r = i lt 9
+  let k = i - 9 * (i ge 9)
+  alter vrng dc = r * vddc
+  alter vctl dc = k * vddc / 8
+  ac lin 17 2.40g 2.48g
+  let setting = const.i + 0 * frequency
+  let vre = real(v(rfin))
+  let vim = imag(v(rfin))
+  wrdata s11.txt setting vre vim
+  setplot const
+  let i = i + 1
+end
+.endc
+.end

@@ -1,0 +1,64 @@
+# Design failures met, with cause and fix
+
+Each entry is a failure seen in a simulation while Barloop was designed: what failed, why, and what
+changed. "Block run" means a stand-alone ngspice deck of one block with ideal stand-ins for its
+neighbours (not kept in the repository); "signoff" means a run of `signoff` on signoff/barloop.toml.
+
+## Stage 1
+1. **A plain diode replica set M1 31% low.** Block run, tt: M1 carried 1.7 mA, not 2.5 mA, and stage-1
+   gain fell under 20 dB. Cause: at L = 0.15 um a finger's current falls from 52 uA at the replica's
+   Vds (= Vgs, 0.84 V) to 36 uA at M1's 0.3 V. Fix: the vb1 replica's drain is held at M1's voltage by
+   a 5 V cascode finger at M2's current density (ip/bias.sp, XM2R over XM1R).
+2. **The plan's input network gave too little gain and too much noise.** Block run, tt: with
+   Cgs1 + Cex = 0.74 pF and Lg 4.8 nH, about 18 dB to d1 and 3.8 dB stage NF. Cause: M1's gm at 2.5 mA
+   (24 mS) over that capacitance gives too small a wT / w0. Fix: Cex 0.30 pF (Cgs1 + Cex = 0.38 pF),
+   Ls 1.2 nH, Lg 8.0 nH; 20.8 dB and 2.75 dB, at the cost of Lg's own loss (~1 dB of stage NF).
+3. **Cdc's series effect was missing from the plan's Lg.** Block run: the resonance sat low. Cause:
+   7.3 pF in series with 0.38 pF takes ~5% off the series capacitance. Fix: Lg tuned by simulation.
+4. **d1 tank Q 1.59 at ss_hot.** Block run: over the 1.5 budget. Cause: the high-resistance corner
+   raises the 385 ohm shunt by 14%. Fix: Rd 350 ohm (Q 1.37 at tt, 1.50 at ss_hot).
+
+## Stage 2 and the gain control
+5. **The plan's default branch (Cgc on src, channel to vss) capped the span near 10-12 dB at ff_hot.**
+   Block run (first-order ceiling and simulation): the MIM's bottom plate landed on src (or on mid in
+   series with the large Cgc), about 0.2-0.3 pF at src with the branch off. Cause: that estimate used
+   0.1 fF/um2 for the MIM's bottom plate, about five times the kit's metal-3-to-substrate figure
+   (12.4 aF/um2 + 41 aF/um, which stage 1's estimates use); with the kit's figure the default
+   topology was not re-tried. Fix taken: the plan's alternative, channel on the src side and Cgc to
+   vss, so the MIM and its plate hide behind the off channel (off branch 92 fF at tt). Cost: a dead
+   zone below vctrl ~ V(src) + Vth. Stage 2's own Cpar_cc was cut from 90 fF to the kit's 16 fF.
+6. **0.5 dB non-monotonic steps at ff_cold near vctrl = 1 V.** Block run. Cause: with mid exactly at
+   src's DC level the BSIM4 channel swapped source and drain on solver noise, and its uneven charge
+   split moved the branch capacitance. Fix: Rbl (100 kohm, mid to vss) holds mid 45-55 mV below src
+   with the channel off, so the channel's orientation is fixed.
+7. **Gain fell by up to 1.9e-5 dB per step over the first steps of the high range at the cold
+   corners.** signoff run of signoff/barloop.toml (gain bench): gain_monotonic read -1.86e-5 dB at
+   ff_cold and was also negative at ss_cold. Cause: in the dead zone the channel is off, and as vctrl
+   rises MB's gate-to-bulk capacitance falls; with only 1.82 pF bypassing MB's gate the gate node was
+   not a firm AC ground, so src's off capacitance, and the gain, fell slightly before conduction
+   began (a test with 0.45, 1.8 and 7.3 pF on the gate showed the dip shrink and vanish). Fix: MB's
+   gate bypass 4 x 1.82 pF = 7.3 pF, MA's 1.82 pF; smallest step then +1.3e-7 dB at ff_cold and
+   +8.4e-8 dB at ss_cold (`signoff sim ... gain --corner ff_cold|ss_cold`).
+8. **Stage 2's input load moves with the gain setting.** Block run: through M3's Cgd (Miller) the
+   load on d1 changes by about 0.85 mS and 110 fF from minimum to maximum gain, which detunes and
+   damps stage 1's tank and costs ~1.5 dB of span into a 250 ohm tank. Not fixed: in the whole
+   amplifier the span still meets its row at every corner (the least is ss_hot, see README); a
+   cascode on M3 is the fix if a later corner or the extracted layout needs it.
+
+## Bias
+9. **The reference starved at ss_cold.** Block run: 17 uA instead of 50 uA, iref pin at 1.73 V.
+   Cause: an nfet power-down switch in the drain of the reference diode had too little gate drive at
+   1.62 V. Fix: the switches sit in the sources of the reference diode MR and of MN1.
+10. **The pfet mirror had no headroom under vcas.** Block run: at L = 1 um the mirror ran at Vdsat
+   0.25 V because the kit's pfet |Vth| is about 1.0 V. Fix: L = 0.5 um at 0.65 uA/um.
+11. **Channel-length modulation put the pfet outputs ~6% off.** Block run. Fix: MPC in series with
+   the mirror's diode (its Vsd near the outputs') and width trims on MP1 and MN1.
+12. **A one-finger M1 replica gave sigma(M1 current) 7.8%.** Block run, tt_mm, 20 seeds: enough to
+   threaten the 9 mW budget for every mismatch sample. Fix: two replica fingers at 52 uA each
+   (6.6%), with the cascode finger doubled to match.
+
+## Measurement code
+13. **The envelope read low on a pure tone.** Unit test (tests/test_envelope.py): removing each
+   cycle's straight-line trend before the DFT also removed part of the tone (a sine and a ramp are not
+   orthogonal over one cycle), about -2 dB; resampling by linear interpolation then cost 0.017 dB.
+   Fix: one least-squares fit per cycle of a line plus a cosine and a sine, on the simulator's samples.
