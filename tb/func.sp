@@ -13,6 +13,7 @@ Ven en_s 0 pwl(0 0 50n 0 51n {vdd})
 Vrng rng_s 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
 Vctl vctl_s 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 1.5u 0 1.501u {vdd})
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out

@@ -10,6 +10,7 @@ Ven en_s 0 0
 Vrng rng_s 0 {vdd}
 Vctl vctl_s 0 {vdd}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1n 1u

@@ -13,6 +13,7 @@ Ven en_s 0 {vdd}
 Vrng rng_s 0 {vdd}
 Vctl vctl_s 0 {vdd}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set appendwrite

@@ -15,6 +15,7 @@ Ven en_s 0 dc {vdd} pwl(0 0 100n 0 101n {vdd})
 Vrng rng_s 0 {vdd}
 Vctl vctl_s 0 {vdd}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out en

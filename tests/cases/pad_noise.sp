@@ -9,6 +9,7 @@ R2 mid 0 {rsh}
 R3 mid out {rser}
 Rload out 0 50 noisy=0
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 noise v(out) vs lin 1 2.44g 2.44g
