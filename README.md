@@ -36,12 +36,34 @@ notes in doc/ (failures.md, review.md, design_review.rst).
 
 ## Results
 
-Every locked row, from `signoff run signoff/barloop.toml` at commit @RUN_COMMIT@ on the schematic
+Every locked row, from `signoff run signoff/barloop.toml` at commit 3a27070 on the schematic
 netlists (no block is drawn yet, so nothing here is extracted): the value at typical (tt, 1.80 V,
 27 C) and the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) or the 30 mismatch
 samples at tt. The run ended SIGNOFF OPEN: everything failing is in signoff/pending.
 
-@RESULTS@
+| row | limit | at tt | worst | where | netlist | status |
+|---|---|---|---|---|---|---|
+| gain_max | >= 14 dB | 28.24 | 25.85 | ss_hot | schematic | met |
+| gain_span | >= 12 dB | 14.53 | 13.12 | ss_hot | schematic | met |
+| gain_monotonic | >= 0 dB | 9.626e-07 | 8.368e-08 | ss_cold | schematic | met |
+| range_overlap | >= 1 dB | 8.03 | 5.055 | ss_hot | schematic | met |
+| nf_max_gain | <= 4.5 dB | 2.953 | 3.906 | ss_hot | schematic | met |
+| s11 | <= -10 dB | -25.31 | -15.39 | ss_hot | schematic | met |
+| wake | <= 2 us | 0.2331 | 0.2704 | ss_cold | schematic | met |
+| power | <= 10 mW | 7.025 | 7.025 | tt | schematic | met |
+| pd_current | <= 2 uA | - | 0.05177 | ff_hot | schematic | met |
+| stability_k | >= 1 | 48.46 | 40.92 | ff_cold | schematic | met |
+| stability_delta | <= 1 | 0.8146 | 0.8397 | ss_hot | schematic | met |
+| function_typical | >= 14 dB | 28.07 | 28.07 | tt | schematic | met |
+| function | >= 12 dB | 14.34 | 12.91 | ss_hot | schematic | met |
+| gain_max_mismatch | >= 14 dB | - | 27.81 | tt sample 12 | schematic | met |
+| power_mismatch | <= 10 mW | - | 7.702 | tt sample 16 | schematic | met |
+| model_match | <= 0.5 dB | - | - | - | - | pending |
+| iip3_min_gain | >= -10 dBm | - | - | - | - | not measured (stretch) |
+| nf_typical | <= 3.5 dB | 2.953 | 2.953 | tt | schematic | met (stretch) |
+
+The table is typed out by tools/results_table.py from that run's build/signoff/barloop/spec/values.csv.
+pd_current is judged at ff_hot only; the mismatch rows give their worst sample at tt.
 
 Pending (signoff/pending, printed by CI): the model and its agreement row, the layout of stage 2,
 the gain control and the bias, the layout and model faults, the largest-input sweep, the crossings

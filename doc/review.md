@@ -2,7 +2,7 @@
 
 The plan's design review (findings D1 to D10) asked for a test or a run for each finding. Below, each
 finding with the test or run that answers it, or the pending row that still stands for it. "The
-signoff run" is `signoff run signoff/barloop.toml` at commit @RUN_COMMIT@ (schematic netlists, five
+signoff run" is `signoff run signoff/barloop.toml` at commit 3a27070 (schematic netlists, five
 corners, 30 mismatch samples at tt), whose figures README.md tabulates; "block run" is a stand-alone
 ngspice deck of one block, not kept in the repository.
 
