@@ -1,0 +1,37 @@
+"""The locked rows and a signoff run's values, shared by tools/typical_table.py and tools/results_table.py."""
+import csv
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def specs():
+    """The [[spec]] rows of signoff/barloop.limits.toml."""
+    return tomllib.loads((ROOT / "signoff/barloop.limits.toml").read_text())["spec"]
+
+
+def values(path, keep=lambda where: True):
+    """{row: [csv rows with a numeric value]} of a signoff spec/values.csv, where keep(where) holds."""
+    found = {}
+    with open(path) as handle:
+        for row in csv.DictReader(handle):
+            if row["value"] not in ("", "nan") and keep(row["where"]):
+                found.setdefault(row["row"], []).append(row)
+    return found
+
+
+def limit_text(spec, at_least, at_most, unit=False):
+    """The row's bounds in words, e.g. 'at least 14' or '>= 14 dB'."""
+    suffix = f" {spec.get('unit', '')}" if unit else ""
+    return " and ".join(f"{word} {spec[key]}{suffix}".strip() for key, word in (("min", at_least), ("max", at_most)) if key in spec)
+
+
+def worst(spec, rows):
+    """The row of rows whose value is worst for the spec's bound (lowest for a min, highest for a max)."""
+    pick = min if "min" in spec else max
+    return pick(rows, key=lambda row: float(row["value"]))
+
+
+def meets(spec, value):
+    return ("min" not in spec or value >= spec["min"]) and ("max" not in spec or value <= spec["max"])
