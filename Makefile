@@ -1,20 +1,56 @@
-# Barloop: `make` runs every bench at typical and prints the table; `make test` is what CI runs.
 SIGNOFF ?= signoff
 BENCHES := gain s11 noise stab wake power pd func
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+LAYOUTS := bias
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typical test unit signoff clean
+.PHONY: all typical crossings layout plots test unit signoff clean FORCE
 
-all: typical
+all:
+	@$(MAKE) --no-print-directory -j$(words $(BENCHES)) typical
 
-# one bench at a time at tt, as while designing; then the rows at tt with their limits
-typical:
-	@for b in $(BENCHES); do $(SIGNOFF) sim signoff/barloop.toml $$b --corner tt || exit 1; done
+# every bench at tt side by side, each in its own run folder; then the rows at tt with their limits
+typical: $(BENCHES:%=build/typical/%.log)
+	@for b in $(BENCHES); do cat build/typical/$$b.log; done
 	@python3 tools/typical_table.py $(BENCHES)
 
-# CI: the measurement code's tests, then the sign-off, whole, on every configuration in signoff/
-test: unit signoff
+build/typical/%.log: FORCE
+	@mkdir -p build/typical; rm -f $@
+	@$(SIGNOFF) sim signoff/barloop.toml $* --corner tt > $@.part 2>&1 || { cat $@.part; exit 1; }
+	@mv $@.part $@
+
+FORCE:
+
+# each block's short benches at the crossings of the specification's ranges, outside CI; a missed row is
+# recorded in doc/crossings.md, not fatal
+CROSSING_BENCHES := gain s11 noise stab wake headroom
+
+crossings:
+	@$(MAKE) --no-print-directory -j$(words $(CROSSING_BENCHES)) $(CROSSING_BENCHES:%=build/crossings/%.log)
+	python3 tools/crossings_table.py $(CROSSING_BENCHES) > doc/crossings.md.part
+	mv doc/crossings.md.part doc/crossings.md
+
+build/crossings/%.log: FORCE
+	@mkdir -p build/crossings; rm -rf $@ build/crossings/$*
+	@$(SIGNOFF) sim tools/crossings.toml $* --schematic --samples 0 > $@ 2>&1; echo "exit $$?" >> $@
+	@cp -r build/signoff/barloop.sim.$*/spec build/crossings/$*
+
+# the drawn blocks from their Magic scripts, into build/layout
+layout:
+	@mkdir -p build/layout
+	@for b in $(LAYOUTS); do \
+	  echo "== magic layout/$$b.tcl"; rm -rf build/layout/$$b; \
+	  $(MAGIC) layout/$$b.tcl < /dev/null > build/layout/$$b.log 2>&1 || { cat build/layout/$$b.log; exit 1; }; \
+	  test -s build/layout/$$b/$$b.mag -a -s build/layout/$$b/$$b.gds || { cat build/layout/$$b.log; echo "layout/$$b.tcl wrote no layout"; exit 1; }; \
+	done
+
+# the datasheet's layout pictures (doc/layout_*.png), from the built GDS
+plots: layout
+	@for b in $(LAYOUTS); do $(PYTHON_EXE) tools/layout_plot.py build/layout/$$b/$$b.gds doc/layout_$$b.png || exit 1; done
+
+# CI: the measurement code's tests, the layouts, then the sign-off, whole, on every configuration in signoff/
+test: unit layout signoff
 
 unit:
 	python3 -m pytest -q tests

@@ -2,8 +2,10 @@
 
 Each whole cycle of the tone (counted from the start of the record) is fitted, by least squares on the
 simulator's own samples, with a straight line (a settling DC level, which would otherwise leak into the
-tone) plus a cosine and a sine of the tone; the cycle's amplitude is the magnitude of that pair. A
-cycle with fewer than 8 samples fails: the deck's step limit must resolve the tone. Gain is 20 log10(amplitude / available source amplitude), where the
+tone) plus a cosine and a sine of the tone and of its second and third harmonics; the cycle's amplitude
+is the magnitude of the fundamental's pair. The harmonics must be in the fit: over one cycle the line
+is not orthogonal to them, and a 10 % second harmonic left out moved the fundamental by 0.2 dB. A
+cycle with fewer than 16 samples fails: the deck's step limit must resolve the tone. Gain is 20 log10(amplitude / available source amplitude), where the
 available amplitude is half the source EMF's.
 """
 import math
@@ -12,7 +14,8 @@ import numpy as np
 
 from measure.table import MeasureError
 
-MIN_SAMPLES = 8
+MIN_SAMPLES = 16
+HARMONICS = 3
 
 
 def cycles(t, v, f0):
@@ -35,7 +38,8 @@ def cycles(t, v, f0):
             raise MeasureError(f"cycle {i} holds {b - a} samples, fewer than {MIN_SAMPLES}")
         x = t[a:b] - centres[i]
         phase = 2 * np.pi * f0 * x
-        design = np.column_stack([np.ones_like(x), x, np.cos(phase), np.sin(phase)])
+        tones = [f(n * phase) for n in range(1, HARMONICS + 1) for f in (np.cos, np.sin)]
+        design = np.column_stack([np.ones_like(x), x, *tones])
         fit = np.linalg.lstsq(design, v[a:b], rcond=None)[0]
         amplitude[i] = math.hypot(fit[2], fit[3])
     return centres, amplitude

@@ -12,6 +12,8 @@ Figures:
   floor_db     largest change of an end point when rerun: the deck's repeatability floor
   min_step_db  smallest step as vctrl rises within either range; a step within the floor counts as 0
   min_step_raw_db  the same before the floor is applied
+  window_hi_v, window_lo_v   vctrl from 10 % to 90 % of the range's own gain span (linear between points)
+  slope_hi_db_per_v, slope_lo_db_per_v   steepest rise between adjacent points of the range
 The run fails if the floor exceeds 1e-4 dB, if a range lacks a point or a rerun, or if vctrl does not
 rise in even steps from 0 to the range's end.
 """
@@ -43,6 +45,33 @@ def curves(rows):
     return sweep, rerun
 
 
+def law(points):
+    """(window in V, peak slope in dB/V) of one range's sweep [(vctrl, dB)], vctrl rising.
+
+    The window runs from the first crossing of 10 % of the range's span above its lowest gain to the
+    last crossing of 90 %, so a curve that dips back through a level counts its widest extent.
+    """
+    volts = [v for v, _ in points]
+    dbs = [db for _, db in points]
+    low, high = min(dbs), max(dbs)
+    if not high > low:
+        raise MeasureError("a flat range has no 10-90 % window")
+    slope = max((b - a) / (v2 - v1) for (v1, a), (v2, b) in zip(points, points[1:]))
+
+    def crossings(level):
+        found = []
+        for (v1, a), (v2, b) in zip(points, points[1:]):
+            if (a - level) * (b - level) <= 0 and a != b:
+                found.append(v1 + (level - a) * (v2 - v1) / (b - a))
+        return found
+
+    lower = crossings(low + 0.1 * (high - low))
+    upper = crossings(low + 0.9 * (high - low))
+    if not lower or not upper:
+        raise MeasureError("the range never crosses 10 % or 90 % of its span")
+    return max(upper) - min(lower), slope
+
+
 def figures(rows):
     sweep, rerun = curves(rows)
     for rng in (0, 1):
@@ -67,6 +96,8 @@ def figures(rows):
     floored = min(0.0 if abs(b - a) <= floor else b - a for rng in (0, 1) for (_, a), (_, b) in zip(sweep[rng], sweep[rng][1:]))
     hi = [db for _, db in sweep[1]]
     lo = [db for _, db in sweep[0]]
+    window_hi, slope_hi = law(sweep[1])
+    window_lo, slope_lo = law(sweep[0])
     return {
         "max_db": sweep[1][-1][1],
         "span_db": max(hi + lo) - min(hi + lo),
@@ -74,6 +105,10 @@ def figures(rows):
         "floor_db": floor,
         "min_step_db": floored,
         "min_step_raw_db": raw,
+        "window_hi_v": window_hi,
+        "slope_hi_db_per_v": slope_hi,
+        "window_lo_v": window_lo,
+        "slope_lo_db_per_v": slope_lo,
     }
 
 

@@ -1,8 +1,4 @@
-* Barloop gain bench: gain at 2.44 GHz against vctrl in both ranges (hand-written).
-* .ac at 2.44 GHz, vctrl from 0 to vdd in vdd/32 steps in the high range, then the low range; then the
-* end points of both ranges again, each from a distant operating point, for the repeatability floor.
-* Gain = |v(out)| over the available source voltage (half the 1 V EMF); measure/gain.py reads gain.txt.
-* Also prints out's DC and the vdd-pin current at maximum gain (the stab bench prints the same).
+* Barloop gain bench: gain at 2.44 GHz against vctrl in both ranges
 .include fixture.sp
 .param vdd=1.8
 .csparam vddc={vdd}

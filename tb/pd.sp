@@ -1,6 +1,4 @@
-* Barloop pd bench: power-down current with en low from power-up, from a transient (hand-written).
-* 1 us transient with en held low; measure/power.py averages the last 200 ns of supply.txt: the
-* vdd-pin and iref-pin meter currents (into the IP). The bench reference keeps driving the iref pin.
+* Barloop pd bench: power-down current
 .include fixture.sp
 .param vdd=1.8
 Vs emf 0 dc 0 ac 1

@@ -1,7 +1,4 @@
-* Barloop power bench: supply power at maximum gain (range high, vctrl = vdd), from a transient.
-* Hand-written. .op, then a 200 ns transient from it; measure/power.py averages the last 100 ns of
-* supply.txt: the vdd-pin and iref-pin meter currents (into the IP), stage 1's current (Ls's
-* inductance branch) and stage 2's (its ground wire: the 0.5 ohm estimate Rw_vss2 in barloop_core).
+* Barloop power bench: supply power at maximum gain
 .include fixture.sp
 .param vdd=1.8
 Vs emf 0 dc 0 ac 1

@@ -1,7 +1,4 @@
-* Barloop s11 bench: input reflection from 2.40 to 2.48 GHz at every gain setting (hand-written).
-* .ac, 17 points over the band, vctrl from 0 to vdd in vdd/8 steps in the high range, then the low
-* range (18 settings). S11 = 2 v(rfin) / EMF - 1 with the 50 ohm source as reference; measure/s11.py
-* reads s11.txt.
+* Barloop s11 bench: input reflection at every gain setting
 .include fixture.sp
 .param vdd=1.8
 .csparam vddc={vdd}

@@ -1,7 +1,4 @@
-* Barloop stab bench: Rollett K and |delta| from 0.1 to 10 GHz, rfin to out, at both ends of each range.
-* Hand-written. ngspice .sp with 50 ohm ports behind bench DC blocks (1 nF), so that no port shorts
-* out's bias (the mixer's 150 fF is outside the two-port). out's DC and the vdd-pin current are
-* printed at maximum gain: they equal the gain bench's. measure/stab.py reads stab.txt.
+* Barloop stab bench: Rollett K and delta at both ends of each range
 .include fixture.sp
 .param vdd=1.8
 .csparam vddc={vdd}

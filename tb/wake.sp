@@ -1,9 +1,4 @@
-* Barloop wake bench: enable to within 1 dB of the small-signal gain, at both ends of the high range.
-* Hand-written. A -40 dBm available tone at 2.44 GHz (EMF 6.325 mV peak into the 50 ohm source) runs
-* from t = 0; en rises at 0.1 us with a 1 ns edge from power-down (the transient's initial point has en
-* low); the run lasts 3 us with a 10 ps step limit (40 points a cycle). After each transient, the same
-* deck's .ac at 2.44 GHz and the same setting (en high) gives the reference gain. measure/wake.py reads
-* wake_<s>.txt and ac_<s>.txt (s = 1: vctrl = vdd; s = 0: vctrl = 0).
+* Barloop wake bench: enable to within 1 dB of the small-signal gain
 .include fixture.sp
 .param vdd=1.8
 .csparam emfpk=6.3246m

@@ -18,25 +18,33 @@ def waveform(levels_db, stop, en_at=0.1e-6, tau=50e-9):
     return t, v, en
 
 
-def lay_wake(folder, dbs):
+def lay_wake(folder, dbs, taus):
     for setting, db in dbs.items():
-        t, v, en = waveform([(0, db), (1, db)], 3e-6)
+        t, v, en = waveform([(0, db), (1, db)], 3e-6, tau=taus[setting])
         write_table(folder / f"wake_{setting}.txt", ["time", "vout", "ven", "emf"], [[a, b, c, EMF] for a, b, c in zip(t, v, en)])
         amp = 0.5 * 10 ** (db / 20)
         write_table(folder / f"ac_{setting}.txt", ["frequency", "vre", "vim"], [[F0, 0.0, amp]])
 
 
-def test_wake_reports_the_slower_setting(tmp_path, monkeypatch):
+ONE_DB = np.log(1 / (1 - 10 ** (-1 / 20)))      # 1 dB settling time of an exponential, in tau
+
+
+@pytest.mark.parametrize("slow", [1, 0])
+def test_wake_reports_the_slower_setting_in_either_order(tmp_path, monkeypatch, slow):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    lay_wake(tmp_path, {1: 28.0, 0: 12.0})
+    taus = {slow: 150e-9, 1 - slow: 40e-9}
+    lay_wake(tmp_path, {1: 28.0, 0: 12.0}, taus)
     fig = wake.run(tmp_path)
-    assert fig["t_us"] == pytest.approx(0.05 * np.log(1 / (1 - 10 ** (-1 / 20))), abs=0.002)
+    assert fig["t_us"] == pytest.approx(0.15 * ONE_DB, abs=0.002)
+    assert fig[f"t_us_{slow}"] == pytest.approx(0.15 * ONE_DB, abs=0.002)
+    assert fig[f"t_us_{1 - slow}"] == pytest.approx(0.04 * ONE_DB, abs=0.002)
+    assert fig["ac_db"] == pytest.approx(fig[f"ac_db_{slow}"])
     assert fig["ac_db_1"] == pytest.approx(28.0) and fig["ac_db_0"] == pytest.approx(12.0)
 
 
 def test_wake_fails_when_the_ac_reference_is_missing(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    lay_wake(tmp_path, {1: 28.0, 0: 12.0})
+    lay_wake(tmp_path, {1: 28.0, 0: 12.0}, {1: 50e-9, 0: 50e-9})
     (tmp_path / "ac_0.txt").unlink()
     with pytest.raises(MeasureError):
         wake.run(tmp_path)

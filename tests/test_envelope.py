@@ -96,3 +96,18 @@ def test_window_gain_of_three_phases():
     assert envelope.window_gain(t, v, EMF, F0, 1.8e-6, 2.0e-6) == pytest.approx(20, abs=0.01)
     with pytest.raises(MeasureError):
         envelope.window_gain(t, v, EMF, F0, 2.5e-6, 2.7e-6)
+
+
+@pytest.mark.parametrize("phase", [0.3, 1.9, -2.4])
+def test_harmonics_do_not_move_the_fundamental(phase):
+    t = np.arange(0, 20 / F0, 10e-12)
+    tone = 0.1 * np.sin(2 * np.pi * F0 * t)
+    distortion = 0.01 * np.cos(4 * np.pi * F0 * t + phase) + 0.005 * np.sin(6 * np.pi * F0 * t - phase)
+    _, amp = envelope.cycles(t, 0.9 + tone + distortion, F0)
+    assert amp == pytest.approx(0.1, rel=1e-4)
+
+
+def test_a_cycle_that_the_step_does_not_resolve_fails():
+    t = np.arange(0, 4 / F0, 1 / F0 / 12)
+    with pytest.raises(MeasureError):
+        envelope.cycles(t, np.sin(2 * np.pi * F0 * t), F0)

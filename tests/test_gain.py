@@ -96,3 +96,39 @@ def test_run_reads_the_deck_file(tmp_path):
     write_table(tmp_path / "gain.txt", ["frequency", "rng", "vctl", "pass", "vre", "vim"], table, blocks=len(table))
     fig = gain.run(tmp_path)
     assert fig["max_db"] == pytest.approx(20) and fig["span_db"] == pytest.approx(25)
+
+
+def ramp(start, stop, db):
+    """Flat at 0 dB to point start, a straight rise of db to point stop, flat after."""
+    return [db * min(max(k - start, 0), stop - start) / (stop - start) for k in range(33)]
+
+
+def test_window_and_slope_of_a_known_law():
+    fig = gain.figures(rows(ramp(16, 24, 14), line(0, 5)))
+    assert fig["window_hi_v"] == pytest.approx(0.8 * 8 * VDD / 32)
+    assert fig["slope_hi_db_per_v"] == pytest.approx(14 / (8 * VDD / 32))
+    assert fig["window_lo_v"] == pytest.approx(0.8 * VDD)
+    assert fig["slope_lo_db_per_v"] == pytest.approx(5 / VDD)
+
+
+def test_each_range_keeps_its_own_law_in_either_order():
+    steep, gentle = ramp(20, 24, 12), ramp(0, 32, 6)
+    a = gain.figures(rows(steep, gentle))
+    b = gain.figures(rows(gentle, steep))
+    assert a["window_hi_v"] == pytest.approx(b["window_lo_v"]) == pytest.approx(0.8 * 4 * VDD / 32)
+    assert a["window_lo_v"] == pytest.approx(b["window_hi_v"]) == pytest.approx(0.8 * VDD)
+    assert a["slope_hi_db_per_v"] == pytest.approx(b["slope_lo_db_per_v"]) == pytest.approx(12 / (4 * VDD / 32))
+
+
+def test_the_steepest_step_sets_the_slope_wherever_it_lies():
+    early, late = ramp(0, 32, 8), ramp(0, 32, 8)
+    early[3:] = [db + 1 for db in early[3:]]
+    late[29:] = [db + 1 for db in late[29:]]
+    for curve in (early, late):
+        fig = gain.figures(rows(curve, line(0, 5)))
+        assert fig["slope_hi_db_per_v"] == pytest.approx((8 / 32 + 1) / (VDD / 32))
+
+
+def test_a_flat_range_has_no_window():
+    with pytest.raises(MeasureError):
+        gain.figures(rows(line(3, 3), line(0, 5)))

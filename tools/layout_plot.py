@@ -1,0 +1,31 @@
+"""Draw a block's GDS as a small PNG for the datasheet (generator of doc/layout_*.png).
+
+    $PYTHON_EXE tools/layout_plot.py build/layout/bias.gds doc/layout_bias.png
+
+Uses KLayout's layout view with the kit's layer properties; the picture is 800 pixels wide.
+"""
+import os
+import sys
+
+import klayout.lay as lay
+
+LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+
+def main(gds, png, width=800):
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    if not os.path.isfile(LAYERS):
+        sys.exit(f"{LAYERS}: no such file")
+    view.load_layer_props(LAYERS)
+    view.max_hier()
+    view.zoom_fit()
+    box = view.box()
+    height = max(200, int(width * box.height() / max(box.width(), 1e-9)))
+    view.save_image(png, width, height)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: tools/layout_plot.py GDS PNG")
+    main(sys.argv[1], sys.argv[2])

@@ -62,3 +62,36 @@ neighbours (not kept in the repository); "signoff" means a run of `signoff` on s
    cycle's straight-line trend before the DFT also removed part of the tone (a sine and a ramp are not
    orthogonal over one cycle), about -2 dB; resampling by linear interpolation then cost 0.017 dB.
    Fix: one least-squares fit per cycle of a line plus a cosine and a sine, on the simulator's samples.
+
+## Corners closed with margin
+14. **The gain span had too little margin for the layout.** signoff run at 3a27070: 13.12 dB at ss_hot
+   and 12.91 dB in the function row, against 13.5 dB wanted before drawing. Cause: M3's own output
+   resistance. At L 0.15 and 1.2 mA its gds is 1.1 mS (about 0.9 kohm, scratch .op at the five
+   corners), which shunts RL at maximum gain, where the degeneration is shorted, and hardly at minimum
+   gain, where it is multiplied by 1 + gm3 Zs; that took about 1.7 dB off the span. Stage 1's Miller
+   loading, the first suspect, moved the gain to d1 by only 0.3-0.4 dB between the two ends. Fix: a
+   cascode M4 of M3's size with its gate at vdd through an RC filter, and RL cut from 560 to 455 ohm
+   for M4's headroom; span 14.81 dB at ss_hot and 16.2 dB at tt in the gain bench
+   (`signoff sim signoff/barloop.toml gain`), maximum gain 26.4 dB at ss_hot.
+15. **The wake bench failed at maximum gain once the cascode was in.** `make` at tt: t_us = 3 (the
+   whole record), because the settled envelope read 0.43 dB under the .ac gain, over the 0.3 dB check.
+   Cause: the envelope measurement, not the circuit. Its per-cycle fit of a line and one tone lets a
+   second harmonic leak into the fundamental through the line (a 10 % second harmonic read 0.2 dB
+   high or low with its phase), and the -40 dBm tone's output carries more second harmonic with the
+   higher gain. A Fourier analysis of the same transient gave 0.18 dB of compression. Fix: the fit
+   holds the second and third harmonics too (measure/envelope.py) and needs 16 samples a cycle; a test
+   plants harmonics at three phases.
+
+## Gain law
+16. **The high range's law was nearly a step (54 dB/V peak, 0.34 V window at tt).** One bounded
+   attempt to spread it: a long-channel part of the wide segment on the same gate. In sky130 the halo
+   implants raise the threshold of short channels, so a square at L 3 reaches a given conductance
+   about 0.22 V of vctrl earlier than one at L 0.15 (scratch .dc of one device at tt). Splits tried at
+   tt, ss_hot and ff_hot in a scratch copy of the gain bench: L 0.5, 1, 1.5, 2, 3 and 4 for 15-50 um,
+   with MB from 100 to 150 um. Kept: MB 130 um at L 0.15 and MBL 40 um at L 3. At tt the window grew
+   from 0.36 to 0.60 V and the peak slope fell from 59 to 31 dB/V; the span cost 0.3 dB against the
+   cascoded design without it (15.98 against 16.24 dB at tt, 14.53 against 14.81 at ss_hot), and every
+   locked row stays better than in the first cut. A 50 um part at L 4 made a 0.003 dB dip at ss_hot,
+   so the long part was kept shorter and narrower. The cold corners keep the steepest law (40.4 dB/V
+   at ff_cold and 36 dB/V at ss_cold in that scratch run), so the project's stretch row of 40 dB/V is
+   still missed by a hair at ff_cold.
