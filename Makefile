@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 BENCHES := gain s11 noise stab wake power pd func
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-LAYOUTS := bias
+LAYOUTS := bias stage2 gainctl
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all typical crossings layout plots test unit signoff clean FORCE

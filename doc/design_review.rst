@@ -1,44 +1,133 @@
-Second review of the plan: cases and what was run
-=================================================
+Design review: findings and what answers them
+=============================================
 
-Three cases were raised from a reading of the plan and the specification. Each was checked with the
-shortest simulation that shows it: the gain bench (``signoff sim signoff/barloop.toml gain --corner
-tt``) on a copy of the design with one estimate changed, or a block run of stage 1. All three held.
+Each finding of the reviews of the plan (D1 to D10), of the second review of the plan (R1 to R3) and
+of the review of the first cut (E1 to E6) is listed with its failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. "The signoff run" is ``signoff run
+signoff/barloop.toml`` at the commit named in README.md, with stage 2, the gain control and the bias
+extracted and stage 1 schematic; "crossings" is ``make crossings`` (doc/crossings.md, schematic).
 
-1. Series resistance in the gain branch
----------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
 
-The on-path of the gain-control branch is budgeted at an on-resistance of 8-20 ohm, so a few ohms of
-via and wire resistance matter, and a capacitance-only extraction would not show them. Run: the
-estimated src wire resistance in ``ip/barloop_core.sp`` raised from 0.5 to 10.5 ohm. At tt maximum
-gain fell from 28.24 to 27.16 dB and the span from 14.53 to 13.40 dB: about 1.1 dB each, as the case
-said; at ss_hot, whose span is 13.12 dB, that would leave about 12 dB.
-
-Status: not built yet. The blocks are not drawn. The rule is written into ``ip/gainctl.sp`` (the drawn
-src - channel - mid - Cgc - vss path must be extracted with its resistance, or its counted via and
-wire resistance added in series in the netlist that the extracted rows simulate), and the case stands
-in ``signoff/pending`` under ``gainctl_layout``.
-
-2. A thin-oxide cascode cannot take stage 1's swing
----------------------------------------------------
-
-Ld holds d1 at vdd, so at ff_cold a thin-oxide cascode already has 1.98 V from drain to bulk before any
-signal. Run: a 30 ns block run of stage 1 at ff_cold with -10 dBm available swung d1 from 0.96 to
-2.79 V, beyond what any thin-oxide device may see.
-
-Status: fixed in the first cut. M2 is a 5 V device (``sky130_fd_pr__nfet_g5v0d10v5``, L 0.5 um, 200 um)
-from the start; in that run its Vds reached 2.32 V, while M1 stayed at or below 1.12 V (Vgs) and 0.51 V
-(Vds). vcas is budgeted at ss_cold: the bias block sets it 0.16 V under the 1.62 V supply, with M1 at
-least 0.106 V above its saturation voltage at all five corners (block runs). The 5 V cascode's noise is
-positive and 5.4 % of the added noise at tt (noise bench). The full largest-input sweep is still to be
-built and stands in ``signoff/pending`` as ``stress_sweep``.
-
-3. Wires between blocks would vanish once the blocks are drawn
---------------------------------------------------------------
-
-The wire loads in ``ip/barloop_core.sp`` stand for the nets between blocks and to the pins; a block's
-extraction holds only its own inner wiring. Run: the 20 fF src wire estimate removed. At tt the span
-rose from 14.53 to 15.01 dB (0.48 dB), so dropping it would flatter the span.
-
-Status: fixed. ``ip/barloop_core.sp`` states that its loads stand for inter-block and pin nets and stay
-when a block is drawn; only estimates of wiring inside a drawn block go with it.
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - D1
+     - The span is set by the capacitance at src (M3's source, segment junctions, MIM plate, wire),
+       not by current; 110 fF is 590 ohm at 2.44 GHz, and ff_hot was feared the worst corner.
+     - critical
+     - Channel on the src side with Cgc's plate on vss, so the MIM hides behind the off channel;
+       stage 2 cascoded (doc/failures.md 14), which lifted the span by 1.7 dB.
+     - Gain bench at every corner (signoff run, extracted: worst SPAN_WORST). The gainctl block rows
+       print the branch's on resistance and off capacitance (signoff/gainctl.toml; coff_ff pending at
+       157.4 fF against 150).
+   * - D2
+     - The power and pd benches counted the bench reference; pd failed about 25x.
+     - serious
+     - Bench reference on its own supply, 0 V meters into the vdd and iref pins, each term printed.
+     - Power and pd benches (signoff run); tests/test_power.py keeps both terms and their signs.
+   * - D3
+     - NF relied on a resistor temperature in .noise.
+     - serious
+     - Source resistor noisy=0, F = 1 + inoise^2 / (4 k 290 50).
+     - tests/test_noise.py: the matched 3 dB pad of tests/cases/pad_noise.sp reads 3.48 dB at 85 C and
+       2.72 dB at -20 C in ngspice 45.
+   * - D4
+     - A 0 V port at out killed stage 2's bias, so K passed falsely.
+     - serious
+     - ngspice .sp with 50 ohm ports behind bench DC blocks; out's DC and I(vdd) printed.
+     - Stab bench (signoff run); tests/test_stab.py: a passive pad K > 1, a negative-resistance shunt
+       K < 1.
+   * - D5
+     - Stage 1's gain of 16-20 dB left too much noise to the d1 tank and stage 2.
+     - serious
+     - Stage 1 20-23 dB with a poly shunt Rd setting the tank's Q; Rd later cut to 265 ohm when the
+       cascode raised stage 1's gain (doc/failures.md 20).
+     - Noise bench with its contributions at every corner (signoff run: worst NF_WORST).
+   * - D6
+     - Without Cex, Lg's loss costs about 3 dB of NF and S11 sits at the band edge.
+     - serious
+     - Cex in place; Cgs1 + Cex 0.38 pF with Lg 8 nH (doc/failures.md 2).
+     - S11 bench at every corner and setting (signoff run: worst S11_WORST); the planted fault
+       tests/faults/stage1_cex_to_ground.patch is caught by it.
+   * - D7
+     - Monotonicity judged through numerical noise; a failed meas hides a dip; steps miss vdd.
+     - serious
+     - Steps from .ac vectors, each range ending at vdd, end points rerun for the floor.
+     - tests/test_gain.py: a -0.01 dB dip fails, +-1e-7 dB noise passes, a missing point fails.
+   * - D8
+     - The wake bench measured against itself, so a slow or dead output passed.
+     - serious
+     - Reference the same deck's .ac gain; fail when the final envelope is 0.3 dB off; harmonics
+       in the envelope fit (doc/failures.md 15).
+     - tests/test_envelope.py (known step, slow tail, dead output, harmonics);
+       tests/test_bench_files.py picks the slower setting in either order.
+   * - D9
+     - A strong input overstresses stage 1, and gain control cannot help.
+     - serious
+     - M2 is a 5 V device; the largest-input sweep is still to be built.
+     - Pending ``stress_sweep`` (comes with the model).
+   * - D10
+     - RF transients, mismatch samples and faults at every corner would take CI past 30 minutes.
+     - minor
+     - Short transients, power from .op plus 200 ns, the circuit fault on the .ac S11 bench.
+     - .ci/run prints its elapsed time (CI_TIME).
+   * - R1
+     - A capacitance-only extraction hides the via and wire resistance of the 8-20 ohm gain branch.
+     - serious
+     - The vias and wire squares of src - branch - vss in the drawn stage 2 and gainctl are counted
+       (2.05 ohm) and stand as Rcount_src in ip/barloop_core.sp.
+     - Gain and func benches on the extracted blocks (signoff run).
+   * - R2
+     - A thin-oxide cascode M2 cannot take d1's swing.
+     - serious
+     - M2 is a 5 V nfet_g5v0d10v5 from the first cut; vcas budgeted at ss_cold.
+     - Headroom bench in the crossings (M2 margin at least 1.06 V); full sweep pending
+       ``stress_sweep``.
+   * - R3
+     - Wires between blocks vanish from every simulation once the blocks are drawn.
+     - serious
+     - ip/barloop_core.sp keeps its inter-block and pin loads; only the drawn stage 2's own Cpar_cc
+       went.
+     - Gain bench (signoff run); removing the 20 fF src load raised the span by 0.48 dB at tt in a
+       first-cut run.
+   * - E1
+     - The high range's law was nearly a step: 54 dB/V peak, 0.34 V window at tt.
+     - serious
+     - One bounded attempt, kept: a 40 um, L 3 part of the wide segment turns on about 0.2 V earlier
+       (doc/failures.md 16). Window and slope are printed per range, with stretch rows of 40 dB/V and
+       0.5 V on the high range.
+     - Gain bench at every corner (signoff run: LAW_RUN) and crossings.
+   * - E2
+     - Moving the channel to the vss side would put Cgc's plate on src and save little slope.
+     - serious if taken
+     - Rejected; the topology stays.
+     - None needed beyond E1's.
+   * - E3
+     - The span had about 1 dB for the whole layout.
+     - serious
+     - Schematic span raised to at least 14.2 dB at every corner and crossing (cascode); path
+       resistance counted and kept under 2 ohm of vias and wires. The 15 fF budget at src was missed:
+       the extraction adds about 23 fF in gainctl and 27 fF in stage 2.
+     - Gain and func benches on the extracted blocks, every corner (signoff run: span SPAN_WORST,
+       function FUNC_WORST); crossings for the schematic.
+   * - E4
+     - vcas 0.16 V under vdd at ss_cold leaves the mirror a few tens of millivolts.
+     - minor
+     - Every mirror output's Vds - Vdsat is printed at each case; the least is MARGIN_MIN.
+     - Headroom bench, ``make crossings`` (doc/crossings.md).
+   * - E5
+     - Block files read as reports.
+     - minor
+     - Headers removed, one short reason a device, section labels in capitals; operating points
+       moved to doc/blocks.md.
+     - Reading of ip/ and tb/.
+   * - E6
+     - Two review records in two formats.
+     - minor
+     - This one table; doc/review.md is folded into it and removed.
+     - None.

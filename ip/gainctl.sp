@@ -22,7 +22,19 @@ XCgc4 mid vss sky130_fd_pr__cap_mim_m3_1 W=30 L=25
 XRtie src mid vss sky130_fd_pr__res_high_po W=0.35 L=9.1
 * Rbl: 100 kohm bleed keeps mid about 50 mV below src, so the channel's source is always mid. With
 * mid exactly at src the channel swapped source and drain on solver noise and the gain stepped 0.5 dB
-XRbl mid vss vss sky130_fd_pr__res_high_po W=0.35 L=99.6
+* drawn as 12 series units of 8.3 um, the length of the layout's resistor row
+XRbl1 mid bleed1 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRbl2 bleed1 bleed2 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRbl3 bleed2 bleed3 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRbl4 bleed3 bleed4 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRbl5 bleed4 bleed5 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRbl6 bleed5 bleed6 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRbl7 bleed6 bleed7 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRbl8 bleed7 bleed8 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRbl9 bleed8 bleed9 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRbl10 bleed9 bleed10 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRbl11 bleed10 bleed11 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRbl12 bleed11 vss vss sky130_fd_pr__res_high_po W=0.35 L=8.3
 
 * RANGE DECODE
 XMinvn rangeb range vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905

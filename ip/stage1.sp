@@ -22,8 +22,9 @@ Cpar_ex s1 vss 4f
 * CASCODE AND TANK
 * M2: 5 V cascode, since d1 swings to 2.8 V at -10 dBm in; 200 um keeps vcas within reach at ss_cold
 XM2 d1 vcas x vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145
-* Rd: 351 ohm shunt sets the d1 tank's Q to 1.37 at tt and 1.50 at ss; widest poly for matching
-XRd d1 vdd vss sky130_fd_pr__res_high_po W=5.73 L=4.9
+* Rd: 265 ohm shunt sets the d1 tank's Q and stage 1's gain; widest poly for matching. It was 351 ohm
+* until the cascoded stage 2 stopped loading d1, when a -40 dBm tone then compressed M3 by 0.35 dB
+XRd d1 vdd vss sky130_fd_pr__res_high_po W=5.73 L=3.4
 * Ccas: 1.8 pF vcas bypass, 36 ohm at 2.44 GHz
 XCcas vcas vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 .ends stage1

@@ -19,9 +19,9 @@ def main(gds, png, width=800):
         sys.exit(f"{LAYERS}: no such file")
     view.load_layer_props(LAYERS)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
-    height = max(200, int(width * box.height() / max(box.width(), 1e-9)))
+    box = view.cellview(0).cell.dbbox()
+    height = max(100, round(width * box.height() / box.width()))
+    view.zoom_box(box)
     view.save_image(png, width, height)
 
 

@@ -1,4 +1,4 @@
-"""The locked rows and a signoff run's values, shared by tools/typical_table.py and tools/results_table.py."""
+"""The rows and a signoff run's values, shared by tools/typical_table.py and tools/results_table.py."""
 import csv
 import tomllib
 from pathlib import Path
@@ -7,8 +7,10 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def specs():
-    """The [[spec]] rows of signoff/barloop.limits.toml."""
-    return tomllib.loads((ROOT / "signoff/barloop.limits.toml").read_text())["spec"]
+    """The [[spec]] rows of signoff/barloop.limits.toml, then the project's own of signoff/barloop.toml."""
+    locked = tomllib.loads((ROOT / "signoff/barloop.limits.toml").read_text())["spec"]
+    own = tomllib.loads((ROOT / "signoff/barloop.toml").read_text()).get("spec", [])
+    return locked + own
 
 
 def values(path, keep=lambda where: True):

@@ -95,3 +95,38 @@ neighbours (not kept in the repository); "signoff" means a run of `signoff` on s
    so the long part was kept shorter and narrower. The cold corners keep the steepest law (40.4 dB/V
    at ff_cold and 36 dB/V at ss_cold in that scratch run), so the project's stretch row of 40 dB/V is
    still missed by a hair at ff_cold.
+
+## Layout
+17. **Stage 2's src coupled 46 fF to x3.** `signoff extract signoff/stage2.toml stage2`, first
+   drawing. Cause: with M3 stacked on M4, full-length stripe metal ran src beside x3 along every
+   finger. Fix: the stripe vias and metal cover only part of each stripe, src at one end and x3 at the
+   other; src to x3 fell to 13.5 fF, of which about 10 fF is the generator's own full-length li.
+18. **The extracted vb1 replica carried 9 % more current than its schematic.** `signoff run
+   signoff/bias.toml`, extracted against schematic .op at tt. Cause: Magic extracts the drawn M1R as
+   two one-finger devices, and the kit models two W 2.25 nf 1 instances differently from one W 4.5
+   nf 2 instance (112.3 against 102.7 uA at the same bias). Fix: the schematic carries the two
+   fingers as separate instances, as drawn; M1's current at tt moved by -1.8 %.
+19. **The gain branch's off capacitance misses its block row.** `signoff run signoff/gainctl.toml`:
+   coff_ff 163.1 fF at ss_hot against 150 fF (the schematic's 131 fF plus the 15 fF layout budget).
+   Cause: the drawn wiring adds 9 fF, within the budget, but the generated MB's own contact stripes
+   add about 20 fF that the device model does not hold (src and mid stripes alternate across every
+   0.15 um gate, each with full-length li), and the generator's contacted stripes make the src
+   diffusion 21.45 um2 against the schematic's 18.85. Attempt 1: stripe metal on 70 % of the
+   stripe, 163.1 fF. Attempt 2: stripe metal on half the stripe, 159.2 fF and 1.8 ohm more series
+   resistance, not kept. Attempt 3, kept: MB's top gate pads and the gb strap over them removed (the
+   fingers joined by a poly strip along the bottom), MBL's src contacts on its top 1 um only, the src
+   bus laid on MB's stripe vias, stripe metal on 60 %: 157.4 fF, src's extracted capacitance 22.9 fF
+   against 28.7, counted path resistance 1.78 ohm. Shortening MB's diffusion contacts to 2.6 um a
+   side met the row (147.8 fF) but sends the current along 120 ohm/sq diffusion, about 8 ohm that
+   neither the model nor the count sees, so it was not kept. The row stays pending with its figure;
+   the whole amplifier's extracted span meets 12.5 dB at every corner.
+20. **With the extracted blocks the wake bench failed at ss_cold.** signoff run in a copy of the tree
+   with stage 2, gainctl and bias extracted: t_us = 3, because the settled envelope at maximum gain
+   sat 0.35 dB under the .ac gain (ss_hot 0.29 dB), over the 0.3 dB check. Cause: the -40 dBm tone
+   compresses M3. With the cascode, stage 2 no longer loads d1 through M3's Miller capacitance, stage 1's
+   gain rose by about 1.4 dB, and M3's gate swings about 28 mV at ss_cold, where its gm/Id is highest;
+   Rs holds M3's mean current, so the fundamental compresses. About 0.05 dB of the difference is the
+   10 ps step (a 5 ps step read 0.25 dB but took 19 minutes a corner). Fix: Rd cut from 351 to 265 ohm,
+   which takes 1.8 dB off stage 1's gain; the difference is 0.25 dB at ss_cold and 0.22 dB at ss_hot,
+   and NF at ss_hot rose from 3.95 to 4.17 dB (`signoff sim signoff/barloop.toml wake|noise`,
+   extracted blocks).
