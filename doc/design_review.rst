@@ -22,7 +22,7 @@ extracted and stage 1 schematic; "crossings" is ``make crossings`` (doc/crossing
      - critical
      - Channel on the src side with Cgc's plate on vss, so the MIM hides behind the off channel;
        stage 2 cascoded (doc/failures.md 14), which lifted the span by 1.7 dB.
-     - Gain bench at every corner (signoff run, extracted: worst SPAN_WORST). The gainctl block rows
+     - Gain bench at every corner (signoff run, extracted: worst 13.05 dB at ss_hot). The gainctl block rows
        print the branch's on resistance and off capacitance (signoff/gainctl.toml; coff_ff pending at
        157.4 fF against 150).
    * - D2
@@ -47,12 +47,12 @@ extracted and stage 1 schematic; "crossings" is ``make crossings`` (doc/crossing
      - serious
      - Stage 1 20-23 dB with a poly shunt Rd setting the tank's Q; Rd later cut to 265 ohm when the
        cascode raised stage 1's gain (doc/failures.md 20).
-     - Noise bench with its contributions at every corner (signoff run: worst NF_WORST).
+     - Noise bench with its contributions at every corner (signoff run: worst 4.17 dB at ss_hot).
    * - D6
      - Without Cex, Lg's loss costs about 3 dB of NF and S11 sits at the band edge.
      - serious
      - Cex in place; Cgs1 + Cex 0.38 pF with Lg 8 nH (doc/failures.md 2).
-     - S11 bench at every corner and setting (signoff run: worst S11_WORST); the planted fault
+     - S11 bench at every corner and setting (signoff run: worst -15.4 dB at ss_hot); the planted fault
        tests/faults/stage1_cex_to_ground.patch is caught by it.
    * - D7
      - Monotonicity judged through numerical noise; a failed meas hides a dip; steps miss vdd.
@@ -75,7 +75,7 @@ extracted and stage 1 schematic; "crossings" is ``make crossings`` (doc/crossing
      - RF transients, mismatch samples and faults at every corner would take CI past 30 minutes.
      - minor
      - Short transients, power from .op plus 200 ns, the circuit fault on the .ac S11 bench.
-     - .ci/run prints its elapsed time (CI_TIME).
+     - .ci/run prints its elapsed time (978 s for the whole of CI on 8 cores, 905 s of it the whole amplifier's rows).
    * - R1
      - A capacitance-only extraction hides the via and wire resistance of the 8-20 ohm gain branch.
      - serious
@@ -101,7 +101,7 @@ extracted and stage 1 schematic; "crossings" is ``make crossings`` (doc/crossing
      - One bounded attempt, kept: a 40 um, L 3 part of the wide segment turns on about 0.2 V earlier
        (doc/failures.md 16). Window and slope are printed per range, with stretch rows of 40 dB/V and
        0.5 V on the high range.
-     - Gain bench at every corner (signoff run: LAW_RUN) and crossings.
+     - Gain bench at every corner (signoff run: high range 0.53-0.73 V and 23-37 dB/V over the corners) and crossings.
    * - E2
      - Moving the channel to the vss side would put Cgc's plate on src and save little slope.
      - serious if taken
@@ -110,15 +110,15 @@ extracted and stage 1 schematic; "crossings" is ``make crossings`` (doc/crossing
    * - E3
      - The span had about 1 dB for the whole layout.
      - serious
-     - Schematic span raised to at least 14.2 dB at every corner and crossing (cascode); path
+     - Schematic span raised to at least 13.8 dB at every corner and crossing (cascode; 13.1 dB before); path
        resistance counted and kept under 2 ohm of vias and wires. The 15 fF budget at src was missed:
        the extraction adds about 23 fF in gainctl and 27 fF in stage 2.
-     - Gain and func benches on the extracted blocks, every corner (signoff run: span SPAN_WORST,
-       function FUNC_WORST); crossings for the schematic.
+     - Gain and func benches on the extracted blocks, every corner (signoff run: span 13.05 dB at ss_hot,
+       function 12.91 dB at ss_hot); crossings for the schematic.
    * - E4
      - vcas 0.16 V under vdd at ss_cold leaves the mirror a few tens of millivolts.
      - minor
-     - Every mirror output's Vds - Vdsat is printed at each case; the least is MARGIN_MIN.
+     - Every mirror output's Vds - Vdsat is printed at each case; the least is 0.051 V (M1R at the crossing ff, 1.62 V, 85 C, res low).
      - Headroom bench, ``make crossings`` (doc/crossings.md).
    * - E5
      - Block files read as reports.

@@ -49,7 +49,46 @@ in doc/ (failures.md, design_review.rst, crossings.md, blocks.md).
 
 ## Results
 
-RESULTS
+Every row of the specification and the project's own stretch rows, from `signoff run
+signoff/barloop.toml` in CI's fresh clone of commit 91c2788 (`bash .ci/run`, 978 s): the value at
+typical (tt, 1.80 V, 27 C) and the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot)
+or the 30 mismatch samples at tt. The run ended SIGNOFF OPEN, with only model_match pending. The table
+is typed out by tools/results_table.py from that run's spec/values.csv.
+
+| row | limit | at tt | worst | where | status |
+|---|---|---|---|---|---|
+| gain_max | >= 14 dB | 27.15 | 24.45 | ss_hot | met |
+| gain_span | >= 12 dB | 14.59 | 13.05 | ss_hot | met |
+| gain_monotonic | >= 0 dB | 1.408e-06 | 1.342e-07 | ss_cold | met |
+| range_overlap | >= 1 dB | 7.948 | 4.866 | ss_hot | met |
+| nf_max_gain | <= 4.5 dB | 3.158 | 4.169 | ss_hot | met |
+| s11 | <= -10 dB | -25.23 | -15.42 | ss_hot | met |
+| wake | <= 2 us | 0.2507 | 0.263 | ss_cold | met |
+| power | <= 10 mW | 6.899 | 6.899 | tt | met |
+| pd_current | <= 2 uA | - | 0.04941 | ff_hot | met |
+| stability_k | >= 1 | 893.6 | 632.4 | ff_cold | met |
+| stability_delta | <= 1 | 0.7975 | 0.8239 | ss_hot | met |
+| function_typical | >= 14 dB | 27.01 | 27.01 | tt | met |
+| function | >= 12 dB | 14.46 | 12.91 | ss_hot | met |
+| gain_max_mismatch | >= 14 dB | - | 26.61 | tt sample 21 | met |
+| power_mismatch | <= 10 mW | - | 7.441 | tt sample 4 | met |
+| model_match | <= 0.5 dB | - | - | - | pending |
+| iip3_min_gain | >= -10 dBm | - | - | - | not measured (stretch) |
+| nf_typical | <= 3.5 dB | 3.158 | 3.158 | tt | met (stretch) |
+| law_slope_high | <= 40 dB/V | 28.47 | 37.19 | ff_cold | met (stretch) |
+| law_window_high | >= 0.5 V | 0.6187 | 0.5254 | ss_cold | met (stretch) |
+
+Every row is simulated on the whole amplifier with stage2, gainctl, bias extracted from their layouts and stage1 as schematic; signoff's own table labels these figures schematic.
+
+The drawn blocks' own configurations ended SIGNOFF PASS for stage 2 and the bias, and SIGNOFF OPEN for
+the gain control, whose off-capacitance row (157.4 fF at ss_hot against 150 fF) stands in
+signoff/pending. The gain law at every corner, the crossings of the specification's ranges and the
+blocks' operating points are in doc/crossings.md and doc/blocks.md; pictures of the drawn blocks are
+doc/layout_stage2.png, doc/layout_gainctl.png and doc/layout_bias.png (`make plots`).
+
+Pending (signoff/pending, printed by CI): the model and its agreement row, the gain control's off
+capacitance, the model fault, the largest-input sweep, the datasheet, and a monotonicity dip of
+7.9e-6 dB at one crossing.
 
 ## Commands
 

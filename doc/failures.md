@@ -130,3 +130,10 @@ neighbours (not kept in the repository); "signoff" means a run of `signoff` on s
    which takes 1.8 dB off stage 1's gain; the difference is 0.25 dB at ss_cold and 0.22 dB at ss_hot,
    and NF at ss_hot rose from 3.95 to 4.17 dB (`signoff sim signoff/barloop.toml wake|noise`,
    extracted blocks).
+
+## Crossings
+21. **The low range is not monotonic at one crossing.** `make crossings` at 91c2788: at ss, 1.62 V,
+   -20 C with res and cap low (schematic) the gain falls by 7.9e-6 dB from vctrl = 0 to 0.05 V in the
+   low range, then rises; the first crossings run, before Rd was cut and M1R split, read +6.3e-7 dB
+   there. Doubling MA's gate bypass (-7.85e-6 dB) or taking MA off src (-8.9e-6 dB) did not remove
+   it (scratch gain runs), so the cause is still open. Not mended; listed in signoff/pending.
