@@ -51,7 +51,6 @@ def law(points):
     The window runs from the first crossing of 10 % of the range's span above its lowest gain to the
     last crossing of 90 %, so a curve that dips back through a level counts its widest extent.
     """
-    volts = [v for v, _ in points]
     dbs = [db for _, db in points]
     low, high = min(dbs), max(dbs)
     if not high > low:

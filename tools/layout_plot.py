@@ -1,6 +1,6 @@
 """Draw a block's GDS as a small PNG for the datasheet (generator of doc/layout_*.png).
 
-    $PYTHON_EXE tools/layout_plot.py build/layout/bias.gds doc/layout_bias.png
+    $PYTHON_EXE tools/layout_plot.py build/layout/bias/bias.gds doc/layout_bias.png
 
 Uses KLayout's layout view with the kit's layer properties; the picture is 800 pixels wide.
 """

@@ -2,7 +2,7 @@
 
     python3 tools/results_table.py build/signoff/barloop/spec/values.csv
 
-For each row of signoff/barloop.limits.toml: the limit, the value at tt, the worst value over the
+For each row of signoff/barloop.limits.toml and the project's own of signoff/barloop.toml: the limit, the value at tt, the worst value over the
 corners or samples with where it was, and met / missed / not measured (a stretch row says so); rows
 named in signoff/pending say pending. A last line says which blocks were extracted.
 """
