@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LAYOUTS := bias stage2 gainctl
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typical crossings layout plots test unit signoff clean FORCE
+.PHONY: all typical crossings stress layout plots datasheet test unit signoff clean FORCE
 
 all:
 	@$(MAKE) --no-print-directory -j$(words $(BENCHES)) typical
@@ -36,6 +36,26 @@ build/crossings/%.log: FORCE
 	@$(SIGNOFF) sim tools/crossings.toml $* --schematic --samples 0 > $@ 2>&1; echo "exit $$?" >> $@
 	@cp -r build/signoff/barloop.sim.$*/spec build/crossings/$*
 
+# the largest-input sweep on the schematic at the cold corners and both ends of each range, outside CI,
+# three runs side by side; a failed run stops doc/stress.md
+STRESS_CORNERS := ff_cold ss_cold
+STRESS_SETTINGS := high_vdd high_0 low_vdd low_0
+STRESS_RUNS := $(foreach corner,$(STRESS_CORNERS),$(foreach setting,$(STRESS_SETTINGS),$(corner).$(setting)))
+setting_high_vdd := --at rng=1 --at ctl=1
+setting_high_0 := --at rng=1 --at ctl=0
+setting_low_vdd := --at rng=0 --at ctl=1
+setting_low_0 := --at rng=0 --at ctl=0
+
+stress:
+	@$(MAKE) --no-print-directory -j3 $(STRESS_RUNS:%=build/stress/%.log)
+	python3 tools/stress_table.py $(STRESS_RUNS) > doc/stress.md.part
+	mv doc/stress.md.part doc/stress.md
+
+build/stress/%.log: FORCE
+	@mkdir -p build/stress; rm -rf $@ build/stress/$*
+	@$(SIGNOFF) sim tools/stress.toml stress --schematic --samples 0 -j 1 --corner $(word 1,$(subst ., ,$*)) \
+	  $(setting_$(word 2,$(subst ., ,$*))) --out build/stress/$* > $@ 2>&1; echo "exit $$?" >> $@
+
 # the drawn blocks from their Magic scripts, into build/layout
 layout:
 	@mkdir -p build/layout
@@ -48,6 +68,17 @@ layout:
 # the datasheet's layout pictures (doc/layout_*.png), from the built GDS
 plots: layout
 	@for b in $(LAYOUTS); do $(PYTHON_EXE) tools/layout_plot.py build/layout/$$b/$$b.gds doc/layout_$$b.png || exit 1; done
+
+# the datasheet's curves (doc/datasheet_*.png) and tables (doc/datasheet_tables.md) from the sign-off run in
+# RUN, with the freq bench at tt run here on the layouts built here; outside CI
+RUN ?= build/signoff/barloop
+
+datasheet: layout
+	@$(PYTHON_EXE) -c "import matplotlib" 2>/dev/null || $(PYTHON_EXE) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
+	@rm -rf build/signoff/barloop.sim.freq
+	$(SIGNOFF) sim tools/datasheet.toml freq --corner tt
+	$(PYTHON_EXE) tools/datasheet.py $(RUN) > doc/datasheet_tables.md.part || { rm -f doc/datasheet_tables.md.part; exit 1; }
+	mv doc/datasheet_tables.md.part doc/datasheet_tables.md
 
 # CI: the measurement code's tests, the layouts, then the sign-off, whole, on every configuration in signoff/
 test: unit layout signoff

@@ -1,4 +1,9 @@
 .subckt barloop rfin out vctrl range en iref vdd vss
+Xcoils rfin g1 s1 d1 vdd vss barloop_coils
+Xcore g1 s1 d1 out vctrl range en iref vdd vss barloop_core
+.ends barloop
+
+.subckt barloop_coils rfin g1 s1 d1 vdd vss
 * OFF-CORE COILS (Q 10)
 * Lg: series resonance with Cgs1 + Cex and Cdc at 2.44 GHz
 XLg rfin g1 coil l=8.0n q=10
@@ -6,7 +11,4 @@ XLg rfin g1 coil l=8.0n q=10
 XLs s1 vss coil l=1.2n q=10
 * Ld: resonates d1's own capacitance; stage 1's Rd sets the Q
 XLd vdd d1 coil l=9.8n q=10
-
-* CORE
-Xcore g1 s1 d1 out vctrl range en iref vdd vss barloop_core
-.ends barloop
+.ends barloop_coils

@@ -2,6 +2,7 @@
 * BLOCKS
 X1 g1 s1 d1 vb1 vcas vdd vss stage1
 X2 d1 out src2 vb2 vdd vss2 stage2
+Xsrc src2 src4 vss src_path
 X3 src4 vctrl range vdd vss gainctl
 X4 iref en vb1 vcas vb2 vdd vss bias
 
@@ -21,15 +22,18 @@ Cw_iref iref vss 15f
 Cw_vb1 vb1 vss 30f
 Cw_vcas vcas vss 30f
 Cw_vb2 vb2 vss 30f
+* stage 2's ground return, which also lets the power bench read stage 2's current
+Rw_vss2 vss2 vss 0.5
+.ends barloop_core
+
+.subckt src_path near far vss
 * src wire, about 100 um; every ohm in the src path costs about 0.11 dB of span
-Cw_src src3 vss 20f
-Rw_src src2 src3 0.5
+Rw_src near mid 0.5
+Cw_src mid vss 20f
 * Counted via and wire resistance inside the drawn blocks, which a capacitance-only extraction
 * leaves out: stage 2, M3's source stripes to its src pin, 160 mcon and 160 via1 cuts and their
 * li and metal 2, 0.27 ohm; gainctl, src pin through MB to mid and Cgc to vss, 218 mcon, 54 via1,
 * 309 via2 and 306 via3 cuts with li, metal 1 to 4 and Cgc's plate contacts, 1.78 ohm. The diffusion
 * contacts are left to the device model's series resistance
-Rcount_src src3 src4 2.05
-* stage 2's ground return, which also lets the power bench read stage 2's current
-Rw_vss2 vss2 vss 0.5
-.ends barloop_core
+Rcount_src mid far 2.05
+.ends src_path

@@ -15,7 +15,7 @@ op
 tran 0.5n 200n
 let ivdd = i(vmvdd)
 let iiref = i(vmiref)
-let i1 = l.xdut.xls.l1#branch
+let i1 = l.xdut.xcoils.xls.l1#branch
 let i2 = v(xdut.xcore.vss2) / 0.5
 wrdata supply.txt ivdd iiref i1 i2
 .endc

@@ -9,11 +9,10 @@ A bench or corner with no run, or a run that printed none of its figures, stops 
 """
 import csv
 import re
-import subprocess
 import sys
 import tomllib
 
-from rows import ROOT
+from rows import ROOT, source_state
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 SHOWN = {
@@ -82,9 +81,7 @@ def statuses(bench):
 def main(benches):
     cases = corners()
     names = [name for name, _ in cases]
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "ip", "tb", "measure"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    state = f"commit {commit}" + (" with uncommitted changes to ip/, tb/ or measure/" if dirty else "")
+    state = source_state()
     out = [
         "# Crossings of the specification's ranges",
         "",

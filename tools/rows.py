@@ -1,5 +1,6 @@
-"""The rows and a signoff run's values, shared by tools/typical_table.py and tools/results_table.py."""
+"""The rows, a signoff run's values and the source state, shared by the table scripts in tools/."""
 import csv
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -37,3 +38,10 @@ def worst(spec, rows):
 
 def meets(spec, value):
     return ("min" not in spec or value >= spec["min"]) and ("max" not in spec or value <= spec["max"])
+
+
+def source_state():
+    """The commit the circuits and benches come from, and whether ip/, tb/ or measure/ differ from it."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "ip", "tb", "measure"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    return f"commit {commit}" + (" with uncommitted changes to ip/, tb/ or measure/" if dirty else "")

@@ -1,0 +1,142 @@
+// Self-checking testbench of the Barloop model: reset, gain table, wake-up and a two-tone run at minimum gain.
+`timescale 1ns / 1ps
+
+module barloop_tb;
+
+  localparam real R_SOURCE = 50.0;
+  localparam real SMALL_EMF = 1.0e-4;     // V peak, far below compression
+  localparam real MARGIN_DB = 0.5;        // the table's range is widened by the matching limit
+  localparam integer TONES_N = 64;        // samples of one beat period in the two-tone run
+  localparam real TONE_DBM = -30.0;       // available power of each tone
+
+  real rf_re, rf_im, vctrl;
+  logic en, range_high;
+  real out_re, out_im, gain_db, nf_db, iip3_dbm, i_supply;
+
+  barloop #(
+`include "fit_params.svh"
+  ) dut (
+    .rf_re(rf_re), .rf_im(rf_im), .en(en), .range_high(range_high), .vctrl(vctrl),
+    .out_re(out_re), .out_im(out_im), .gain_db(gain_db), .nf_db(nf_db), .iip3_dbm(iip3_dbm),
+    .i_supply(i_supply)
+  );
+
+  integer failures = 0;
+  integer points, result, table_in, table_out, step;
+  real table_rng, table_vctl, table_db, table_min, table_max, level_db, settled_db;
+  real t_start, wake_us, emf, y1_re, y1_im, y3_re, y3_im, phase, iip3_two_tone, i_off;
+
+  function automatic logic unknown(input real value);
+    unknown = (value != value) || (value > 1.0e30) || (value < -1.0e30);
+  endfunction
+
+  task automatic check(input logic ok, input string what);
+    if (!ok) begin
+      failures = failures + 1;
+      $display("FAIL %s", what);
+    end
+  endtask
+
+  initial begin
+    rf_re = 0.0;
+    rf_im = 0.0;
+    vctrl = 0.0;
+    en = 1'b0;
+    range_high = 1'b1;
+
+    // RESET: powered down, every output known and the signal path silent
+    #10;
+    check(!unknown(out_re) && !unknown(out_im) && !unknown(gain_db) && !unknown(nf_db)
+          && !unknown(iip3_dbm) && !unknown(i_supply), "an output is unknown after reset");
+    rf_re = SMALL_EMF;
+    #1;
+    check(out_re == 0.0 && out_im == 0.0, "output while en is low");
+    i_off = i_supply;
+
+    // WAKE-UP: the envelope within 1 dB of the settled gain
+    range_high = 1'b1;
+    vctrl = 1.8;
+    #1;
+    settled_db = gain_db;
+    en = 1'b1;
+    t_start = $realtime;
+    wake_us = -1.0;
+    for (step = 0; step < 20000 && wake_us < 0.0; step = step + 1) begin
+      #1;
+      level_db = 20.0 * $log10($sqrt(out_re * out_re + out_im * out_im) / (0.5 * SMALL_EMF) + 1.0e-30);
+      if (level_db > settled_db - 1.0) wake_us = ($realtime - t_start) * 1.0e-3;
+    end
+    check(wake_us > 0.0, "the gain never came within 1 dB of its settled value");
+    #3000;
+
+    // GAIN TABLE: each point of the transistors' table, model gain and noise written out
+    table_in = $fopen("points.txt", "r");
+    table_out = $fopen("model_gain.txt", "w");
+    check(table_in != 0, "points.txt is missing");
+    points = 0;
+    table_min = 1.0e9;
+    table_max = -1.0e9;
+    while (table_in != 0 && !$feof(table_in)) begin
+      result = $fscanf(table_in, "%f %f %f\n", table_rng, table_vctl, table_db);
+      if (result == 3) begin
+        range_high = (table_rng > 0.5);
+        vctrl = table_vctl;
+        #1;
+        check(!unknown(gain_db) && !unknown(nf_db), "an unknown gain or noise figure");
+        level_db = 20.0 * $log10($sqrt(out_re * out_re + out_im * out_im) / (0.5 * SMALL_EMF));
+        $fdisplay(table_out, "%0d %.6f %.6f %.6f %.6f", range_high, vctrl, level_db, nf_db, iip3_dbm);
+        if (table_db < table_min) table_min = table_db;
+        if (table_db > table_max) table_max = table_db;
+        points = points + 1;
+      end else if (result != -1) begin
+        check(1'b0, "an unreadable line in points.txt");
+        $fclose(table_in);
+        table_in = 0;
+      end
+    end
+    if (table_in != 0) $fclose(table_in);
+    $fclose(table_out);
+    check(points > 0, "no table points");
+
+    // the whole table again, now that its range is known
+    table_in = $fopen("model_gain.txt", "r");
+    while (table_in != 0 && !$feof(table_in)) begin
+      result = $fscanf(table_in, "%f %f %f %f %f\n", table_rng, table_vctl, level_db, emf, phase);
+      if (result == 5)
+        check(level_db >= table_min - MARGIN_DB && level_db <= table_max + MARGIN_DB,
+              "a gain outside its table's range");
+    end
+    if (table_in != 0) $fclose(table_in);
+
+    // TWO TONES at minimum gain: a beat envelope 2 A cos(theta), IM3 from the third harmonic
+    range_high = 1'b0;
+    vctrl = 0.0;
+    emf = $sqrt(8.0 * R_SOURCE * 1.0e-3 * 10.0 ** (TONE_DBM / 10.0));
+    y1_re = 0.0;
+    y1_im = 0.0;
+    y3_re = 0.0;
+    y3_im = 0.0;
+    for (step = 0; step < TONES_N; step = step + 1) begin
+      phase = 2.0 * 3.14159265358979 * step / TONES_N;
+      rf_re = 2.0 * emf * $cos(phase);
+      rf_im = 0.0;
+      #1;
+      y1_re = y1_re + out_re * $cos(phase) + out_im * $sin(phase);
+      y1_im = y1_im + out_im * $cos(phase) - out_re * $sin(phase);
+      y3_re = y3_re + out_re * $cos(3.0 * phase) + out_im * $sin(3.0 * phase);
+      y3_im = y3_im + out_im * $cos(3.0 * phase) - out_re * $sin(3.0 * phase);
+    end
+    check(y3_re * y3_re + y3_im * y3_im > 0.0, "no third-order product in the two-tone run");
+    iip3_two_tone = TONE_DBM + 10.0 * $log10((y1_re * y1_re + y1_im * y1_im) / (y3_re * y3_re + y3_im * y3_im)) / 2.0;
+
+    $display("model_wake_us = %.6f", wake_us);
+    $display("model_iip3_dbm = %.4f", iip3_two_tone);
+    $display("model_iip3_setting_dbm = %.4f", iip3_dbm);
+    $display("model_i_on_ma = %.6f", i_supply * 1.0e3);
+    $display("model_i_off_ua = %.6f", i_off * 1.0e6);
+    if (failures == 0) $display("testbench passed, %0d table points", points);
+    else $display("testbench failed, %0d checks", failures);
+    $finish;
+  end
+
+endmodule

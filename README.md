@@ -45,7 +45,8 @@ blocks with estimated wiring between them and to the pins, and the counted via a
 the gain path), ip/barloop.sp (core plus Lg, Ls, Ld), ip/coil.sp (lumped coil of Q 10); layout/*.tcl
 (Magic scripts of the drawn blocks); benches in tb/ (tb/fixture.sp is the common fixture);
 measurements in measure/ with their tests in tests/; sign-off configurations in signoff/; design notes
-in doc/ (failures.md, design_review.rst, crossings.md, blocks.md).
+in doc/ (failures.md, design_review.rst, crossings.md, blocks.md); the first draft of the datasheet in
+doc/datasheet.md.
 
 ## Results
 
@@ -87,8 +88,8 @@ blocks' operating points are in doc/crossings.md and doc/blocks.md; pictures of 
 doc/layout_stage2.png, doc/layout_gainctl.png and doc/layout_bias.png (`make plots`).
 
 Pending (signoff/pending, printed by CI): the model and its agreement row, the gain control's off
-capacitance, the model fault, the largest-input sweep, the datasheet, and a monotonicity dip of
-7.9e-6 dB at one crossing.
+capacitance, the model fault, the largest-input sweep, the datasheet's linearity and model sections,
+and a monotonicity dip of 7.9e-6 dB at one crossing.
 
 ## Commands
 
@@ -99,16 +100,24 @@ capacitance, the model fault, the largest-input sweep, the datasheet, and a mono
   tools, installs the Python packages, runs `make test`, and prints signoff/pending and its own time.
 - `make crossings` runs the short benches on the schematic at the crossings of the specification's
   ranges (tools/crossings.toml) and types out doc/crossings.md. It is outside CI.
+- `make stress` runs the largest-input sweep on the schematic at ff_cold and ss_cold, both ends of each
+  range (tools/stress.toml, tb/compress.sp, three runs side by side), and types out doc/stress.md with
+  the compression points and the largest device voltages. It is outside CI.
 - `make plots` draws doc/layout_*.png from the built layouts with KLayout's Python module
   (`$PYTHON_EXE`).
+- `make datasheet RUN=FOLDER` runs the freq bench at tt (`signoff sim tools/datasheet.toml freq
+  --corner tt`), then tools/datasheet.py on the sign-off run in FOLDER (default
+  build/signoff/barloop), which draws doc/datasheet_*.png and writes doc/datasheet_tables.md. It is
+  outside CI.
 
 ## Tools
 
 The project needs the sign-off command `signoff` (on PATH on the project's machines), ngspice 45,
 Magic with the sky130A kit under `$PDK_ROOT`, and Python 3 with numpy and pytest; `make plots` also
-needs KLayout's Python module. `signoff` is the sign-off: its last line is the verdict, and only
-**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything still failing stands in
-signoff/pending.
+needs KLayout's Python module, and `make datasheet` needs KLayout's module and matplotlib under
+`$PYTHON_EXE` (the target installs matplotlib there when it is missing). `signoff` is the sign-off:
+its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
+everything still failing stands in signoff/pending.
 
 There is no clocked or synthesised logic in Barloop: `en` and `range` are decoded by transistor
 inverters and transmission gates inside the bias and gain-control blocks. Hence there is no OpenROAD

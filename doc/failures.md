@@ -137,3 +137,22 @@ neighbours (not kept in the repository); "signoff" means a run of `signoff` on s
    low range, then rises; the first crossings run, before Rd was cut and M1R split, read +6.3e-7 dB
    there. Doubling MA's gate bypass (-7.85e-6 dB) or taking MA off src (-8.9e-6 dB) did not remove
    it (scratch gain runs), so the cause is still open. Not mended; listed in signoff/pending.
+
+## Model
+22. **A constant stage-1 gain left 0.6 dB of model error.** Whole-amplifier .ac at tt with d1 probed:
+   stage 1's gain to d1 moved from 19.48 to 20.10 dB over the high range, because stage 2's input
+   admittance follows 1 / (1 + gm3 Zs) and loads stage 1's tank. Fix: stage 1 enters the model as a
+   Norton source at d1 (tb/model_stage1.sp), loaded by Yin2 = Y0 + Y1 A2 / A0 from stage 2's own run.
+   The two block runs put together read the whole amplifier within 0.03 dB.
+23. **A lumped channel law missed the high range by 0.26 dB.** Fit of the law to the block runs at tt:
+   with MB and MBL each a conductance beta f / (1 + theta f), the fit pinned MBL's theta at its bound
+   and left a shoulder near vctrl = 1.2 V. Cause: MBL (40 um at L 3 um) is a distributed RC line at
+   2.44 GHz, its channel's 1.4 pF of gate capacitance against about 100 ohm when on. Fix: MBL enters as
+   g gamma coth(gamma); the high range's largest error fell from 0.26 to 0.22 dB at the table's points
+   and from 0.21 to 0.18 dB between them, with MBL's
+   fitted channel capacitance at 1.38 pF, near its drawn 120 um2 of gate.
+24. **The model bench's own ngspice runs drew 9 % more supply current than the sign-off's.**
+   tb/power.sp run by model/spice.py at tt: 4.126 mA into vdd against 3.783 mA from `signoff sim`,
+   with the same deck and cells. Cause: the kit's models need ngspice's HSPICE compatibility, which
+   signoff sets in its own start-up file. Fix: model/spice.py writes a .spiceinit with `set
+   ngbehavior=hsa` into each run folder and points ngspice at it.
