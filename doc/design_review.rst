@@ -1,8 +1,8 @@
 Design review: findings and what answers them
 =============================================
 
-Each finding of the reviews of the plan (D1 to D10), of the second review of the plan (R1 to R3) and
-of the review of the first cut (E1 to E6) is listed with its failing case, its severity, the fix or the
+Each finding of the reviews of the plan (D1 to D10), of the second review of the plan (R1 to R3), of
+the review of the first cut (E1 to E6) and of the model step (M1 to M4) is listed with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. "The signoff run" is ``signoff run
 signoff/barloop.toml`` at the commit named in README.md, with stage 2, the gain control and the bias
 extracted and stage 1 schematic; "crossings" is ``make crossings`` (doc/crossings.md, schematic).
@@ -80,7 +80,7 @@ extracted and stage 1 schematic; "crossings" is ``make crossings`` (doc/crossing
      - A capacitance-only extraction hides the via and wire resistance of the 8-20 ohm gain branch.
      - serious
      - The vias and wire squares of src - branch - vss in the drawn stage 2 and gainctl are counted
-       (2.05 ohm) and stand as Rcount_src in ip/barloop_core.sp.
+       (2.19 ohm) and stand as Rcount_src in ip/barloop_core.sp.
      - Gain and func benches on the extracted blocks (signoff run).
    * - R2
      - A thin-oxide cascode M2 cannot take d1's swing.
@@ -131,3 +131,29 @@ extracted and stage 1 schematic; "crossings" is ``make crossings`` (doc/crossing
      - minor
      - This one table; doc/review.md is folded into it and removed.
      - None.
+   * - M1
+     - The model's stage 1 as a fixed gain: stage 2's input admittance follows 1 / (1 + gm3 Zs), so
+       stage 1's gain to d1 moves by 0.6 dB over the high range at tt.
+     - serious
+     - Stage 1 enters as a Norton source at d1 (tb/model_stage1.sp), loaded by stage 2's input
+       admittance from its own run (doc/failures.md 22).
+     - Model bench at every corner (gain_err_db; model_match at tt).
+   * - M2
+     - A lumped law for the long segment: MBL at L 3 um is a distributed RC line at 2.44 GHz, and a
+       lumped fit leaves 0.26 dB at the shoulder of the high range.
+     - minor
+     - MBL modelled as g gamma coth(gamma) (doc/failures.md 23).
+     - Model bench: gain_err_table_db and gain_err_between_db.
+   * - M3
+     - The model bench's own ngspice runs, outside signoff's start-up file, read the kit's models
+       without HSPICE compatibility and drew 9 % more current.
+     - serious
+     - model/spice.py writes its own start-up file with ngbehavior=hsa (doc/failures.md 24).
+     - Model bench: model_i_on_ma against the power bench.
+   * - M4
+     - Block runs that each carry their own copy of the core's wiring can agree with the model while
+       the whole amplifier does not.
+     - serious
+     - The comparison is always against the whole amplifier's gain deck at the same corner; a planted
+       slip in the core's top level (tests/faults/stage2_ground_on_s1.patch) must fail model_match.
+     - [[fault]] of signoff/barloop.toml on spec:model_match.

@@ -32,8 +32,8 @@ Rw_src near mid 0.5
 Cw_src mid vss 20f
 * Counted via and wire resistance inside the drawn blocks, which a capacitance-only extraction
 * leaves out: stage 2, M3's source stripes to its src pin, 160 mcon and 160 via1 cuts and their
-* li and metal 2, 0.27 ohm; gainctl, src pin through MB to mid and Cgc to vss, 218 mcon, 54 via1,
-* 309 via2 and 306 via3 cuts with li, metal 1 to 4 and Cgc's plate contacts, 1.78 ohm. The diffusion
+* li and metal 2, 0.27 ohm; gainctl, src pin through MB to mid and Cgc to vss, 202 mcon, 50 via1,
+* 309 via2 and 306 via3 cuts with li, metal 1 to 4 and Cgc's plate contacts, 1.92 ohm. The diffusion
 * contacts are left to the device model's series resistance
-Rcount_src mid far 2.05
+Rcount_src mid far 2.19
 .ends src_path

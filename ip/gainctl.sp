@@ -2,8 +2,9 @@
 * CHANNEL SEGMENTS (src - channel - mid - Cgc - vss)
 * The channel sits on the src side so that Cgc and its bottom plate hide behind the off channel;
 * the price is Vgs = vctrl - V(src), so conduction starts near vctrl = V(src) + Vth.
-* MB: wide segment, 130 um at L 0.15 sets the maximum gain (Ron about 11 ohm at tt); drains on src
-XMB src gb mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=130 nf=26 ad=18.85 as=20.3 pd=137.54 ps=148.12 nrd=0.00223 nrs=0.00223
+* MB: wide segment, 120 um at L 0.15 sets the maximum gain (Ron about 12 ohm at tt); drains on src.
+* Wider misses the branch's off capacitance row on the extracted layout; narrower costs maximum gain
+XMB src gb mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 nrd=0.00242 nrs=0.00242
 * MBL: long-channel part of the wide segment on the same gate. Halo implants raise the threshold of
 * short channels, so at L 3 a square reaches a given conductance about 0.22 V of vctrl earlier, which spreads the law
 XMBL src gb mid vss sky130_fd_pr__nfet_01v8 L=3 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725

@@ -84,7 +84,7 @@ proc trim {x y} {
 # saves 2 to 9 fF, but the current then runs along 120 ohm/sq diffusion, 0.5 to 10 ohm that
 # neither the model nor the count sees. MBL and MA carry little of the on current: their src
 # metal is cut to 15 %, and MBL keeps 70 % on mid, where it shares MB's stripe.
-device mb sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 26 guard 0 viasrc -60 viadrn +60
+device mb sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 24 guard 0 viasrc -60 viadrn +60
 device mbl sky130_fd_pr__nfet_01v8 w 5 l 3 nf 8 guard 0 topc 0 viasrc -15 viadrn +70
 device ma sky130_fd_pr__nfet_01v8 w 6 l 0.15 nf 2 guard 0 viasrc -15 viadrn +15
 device n42 sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 topc 0 viagl 100
@@ -100,13 +100,14 @@ device cba sky130_fd_pr__cap_mim_m3_1 w 30 l 30
 # CHANNEL ROW
 # MA | MBL | MB from west to east; MBL and MB share their end stripe on mid. Stripe centres:
 # MB -6.24 + 0.48 k, MBL -32.56 + 3.29 k, MA -34.72 + 0.48 k; odd stripes are src.
-# Without its top gate pads the generated MBL sits 0.155 um high: placed that much lower.
-flatten_in_place [place mb 0 0]
+# Without its top gate pads the generated MBL sits 0.155 um high: placed that much lower. MB is
+# placed 0.48 um west so that its west stripe stays on MBL's end stripe.
+flatten_in_place [place mb -0.48 0]
 flatten_in_place [place mbl -19.4 -0.155]
 place ma -34.24 0
 set src_x {-34.24}
 set mid_x {-34.72 -33.76}
-for {set k 0} {$k <= 26} {incr k} {
+for {set k 0} {$k <= 24} {incr k} {
     set x [expr {-6.24 + 0.48 * $k}]
     if {$k % 2} {lappend src_x $x} else {lappend mid_x $x}
 }
@@ -118,14 +119,14 @@ for {set k 0} {$k < 8} {incr k} {
 # MB's gates: at L 0.15 the generator alternates the pads top and bottom. The top pads come off,
 # so that no gb metal lies by src, and a poly bar joins every finger along the bottom
 foreach layer {metal1 viali locali poly} {
-    box [um -6.2] [um 2.61] [um 6.2] [um 3.0]
+    box [um -6.2] [um 2.61] [um 5.72] [um 3.0]
     erase $layer
 }
-for {set k 0} {$k < 26} {incr k} {
+for {set k 0} {$k < 24} {incr k} {
     set x [expr {-6.0 + 0.48 * $k}]
     rect poly [expr {$x - 0.075}] 2.5 [expr {$x + 0.075}] 2.63
 }
-rect poly -6.075 -2.94 6.075 -2.61
+rect poly -6.075 -2.94 5.115 -2.61
 
 # MBL's src stripes keep their contacts on the top 1 um, away from its long gates
 for {set k 1} {$k < 8} {incr k 2} {
@@ -138,7 +139,7 @@ foreach x $src_x {
     via1 $x 2.0 0.7
     if {$x < -6.5} {rect metal2 [expr {$x - 0.13}] 1.65 [expr {$x + 0.13}] 2.75}
 }
-rect metal2 -6.5 1.6 5.9 2.4
+rect metal2 -6.5 1.6 4.94 2.4
 rect metal2 -6.5 2.4 -6.2 3.05
 rect metal2 -34.37 2.75 -6.2 3.05
 
@@ -157,7 +158,7 @@ paint via3
 rect metal4 -34.6 -7.5 6.7 -6.0
 
 # gb: strap over the bottom pads of MBL and MB, joined west of MBL and taken north
-rect metal1 -33.26 -2.89 5.665 -2.66
+rect metal1 -33.26 -2.89 4.705 -2.66
 rect metal1 -33.26 -2.89 -32.96 6.4
 
 # ga: straps over MA's pads, joined west of MA and taken west
@@ -170,7 +171,7 @@ rect metal2 -39.65 -0.15 -35.12 0.15
 # Rtie from the src bus to the mid bus
 place rtie 9.0 -1.7
 via1 9.0 4.1
-rect metal2 5.9 2.1 9.15 2.4
+rect metal2 4.94 2.1 9.15 2.4
 rect metal2 8.85 2.4 9.15 4.1
 via1 9.0 -7.1
 

@@ -5,7 +5,7 @@ module barloop_tb;
 
   localparam real R_SOURCE = 50.0;
   localparam real SMALL_EMF = 1.0e-4;     // V peak, far below compression
-  localparam real MARGIN_DB = 0.5;        // the table's range is widened by the matching limit
+  localparam real MARGIN_DB = 0.5;        // the fit table's range is widened by the matching limit
   localparam integer TONES_N = 64;        // samples of one beat period in the two-tone run
   localparam real TONE_DBM = -30.0;       // available power of each tone
 
@@ -22,7 +22,7 @@ module barloop_tb;
   );
 
   integer failures = 0;
-  integer points, result, table_in, table_out, step;
+  integer points, entries, result, table_in, table_out, step;
   real table_rng, table_vctl, table_db, table_min, table_max, level_db, settled_db;
   real t_start, wake_us, emf, y1_re, y1_im, y3_re, y3_im, phase, iip3_two_tone, i_off;
 
@@ -69,24 +69,43 @@ module barloop_tb;
     check(wake_us > 0.0, "the gain never came within 1 dB of its settled value");
     #3000;
 
-    // GAIN TABLE: each point of the transistors' table, model gain and noise written out
-    table_in = $fopen("points.txt", "r");
-    table_out = $fopen("model_gain.txt", "w");
-    check(table_in != 0, "points.txt is missing");
-    points = 0;
+    // FIT TABLE: the block runs' gain at the fit's points bounds the model's gain
+    table_in = $fopen("table.txt", "r");
+    check(table_in != 0, "table.txt is missing");
+    entries = 0;
     table_min = 1.0e9;
     table_max = -1.0e9;
     while (table_in != 0 && !$feof(table_in)) begin
       result = $fscanf(table_in, "%f %f %f\n", table_rng, table_vctl, table_db);
       if (result == 3) begin
+        if (table_db < table_min) table_min = table_db;
+        if (table_db > table_max) table_max = table_db;
+        entries = entries + 1;
+      end else if (result != -1) begin
+        check(1'b0, "an unreadable line in table.txt");
+        $fclose(table_in);
+        table_in = 0;
+      end
+    end
+    if (table_in != 0) $fclose(table_in);
+    check(entries > 1, "the fit table holds fewer than two points");
+
+    // GAIN: at every point asked for, written out with the noise figure and IIP3
+    table_in = $fopen("points.txt", "r");
+    table_out = $fopen("model_gain.txt", "w");
+    check(table_in != 0, "points.txt is missing");
+    points = 0;
+    while (table_in != 0 && !$feof(table_in)) begin
+      result = $fscanf(table_in, "%f %f\n", table_rng, table_vctl);
+      if (result == 2) begin
         range_high = (table_rng > 0.5);
         vctrl = table_vctl;
         #1;
         check(!unknown(gain_db) && !unknown(nf_db), "an unknown gain or noise figure");
         level_db = 20.0 * $log10($sqrt(out_re * out_re + out_im * out_im) / (0.5 * SMALL_EMF));
         $fdisplay(table_out, "%0d %.6f %.6f %.6f %.6f", range_high, vctrl, level_db, nf_db, iip3_dbm);
-        if (table_db < table_min) table_min = table_db;
-        if (table_db > table_max) table_max = table_db;
+        check(level_db >= table_min - MARGIN_DB && level_db <= table_max + MARGIN_DB,
+              "a gain outside its table's range");
         points = points + 1;
       end else if (result != -1) begin
         check(1'b0, "an unreadable line in points.txt");
@@ -96,17 +115,7 @@ module barloop_tb;
     end
     if (table_in != 0) $fclose(table_in);
     $fclose(table_out);
-    check(points > 0, "no table points");
-
-    // the whole table again, now that its range is known
-    table_in = $fopen("model_gain.txt", "r");
-    while (table_in != 0 && !$feof(table_in)) begin
-      result = $fscanf(table_in, "%f %f %f %f %f\n", table_rng, table_vctl, level_db, emf, phase);
-      if (result == 5)
-        check(level_db >= table_min - MARGIN_DB && level_db <= table_max + MARGIN_DB,
-              "a gain outside its table's range");
-    end
-    if (table_in != 0) $fclose(table_in);
+    check(points > 0, "no points");
 
     // TWO TONES at minimum gain: a beat envelope 2 A cos(theta), IM3 from the third harmonic
     range_high = 1'b0;

@@ -35,6 +35,8 @@ OMEGA = 2 * math.pi * F0
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 N_SPAN = 3.0
+G_FLOOR = 3e-6  # S: below it a point's gain hardly depends on the channel
+CAP_LOW, CAP_HIGH = 0.1e-12, 10e-12  # F: bounds of the long segment's channel capacitance
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -56,6 +58,17 @@ def src_path_ohm(path=ROOT / "ip" / "barloop_core.sp"):
 
 # CHANNEL LAW
 
+def line_capacitance(cap_code):
+    """The long segment's channel capacitance from its fitting code: CAP_LOW to CAP_HIGH, log-spaced."""
+    share = 1 / (1 + math.exp(min(-cap_code, 700.0)))
+    return CAP_LOW * (CAP_HIGH / CAP_LOW) ** share
+
+
+def capacitance_code(cap):
+    share = math.log(cap / CAP_LOW) / math.log(CAP_HIGH / CAP_LOW)
+    return math.log(share / (1 - share))
+
+
 def slope_factor(n_code):
     """n from its fitting code: 1 to 1 + N_SPAN."""
     return 1 + N_SPAN / (1 + math.exp(min(-n_code, 700.0)))
@@ -75,10 +88,10 @@ def short_segment(v, params, ut):
 
 
 def long_segment(v, params, ut):
-    log_beta, vt, n_code, log_cap = params
+    log_beta, vt, n_code, cap_code = params
     f, share = inversion(v, vt, n_code, ut)
     g = np.exp(log_beta) * f + 1e-15
-    gamma = np.sqrt(1j * OMEGA * np.exp(log_cap) * share / g)
+    gamma = np.sqrt(1j * OMEGA * line_capacitance(cap_code) * share / g)
     return g * gamma / np.tanh(gamma)
 
 
@@ -176,7 +189,7 @@ def stage2_points(path):
 
 
 def fit(stage1_txt, stage2_txt, temp_c, points=33):
-    """(circuit constants, law, report) of one corner."""
+    """(circuit constants, law, report) of one corner; report[range] holds the fit's errors and its table."""
     voc, zd1 = norton(stage1_txt)
     rng, vctl, a2, yin2, yext = stage2_points(stage2_txt)
     for high in (1, 0):
@@ -208,34 +221,53 @@ def fit(stage1_txt, stage2_txt, temp_c, points=33):
         mask = rng == high
         volts, target = vctl[mask], blocks_db[mask]
         table = np.arange(len(volts)) % 2 == 0
-        top = law_start(volts, target, high, constants)
+        conductance = np.array([conductance_for(db, constants) for db in target])
+        conducting = table & (conductance > G_FLOOR)
+
+        def split(flat):
+            return {name: flat[4 * i:4 * i + 4] for i, name in enumerate(names)}
+
+        def gain_error(flat):
+            return gain_db(volts[table], high, constants, split(flat)) - target[table]
+
+        def conductance_error(flat):
+            y = np.abs(channel(volts[conducting], high, split(flat), constants["ut"]))
+            return np.log(y + 1e-30) - np.log(conductance[conducting])
+
+        # each start is fitted to the gain, and to the conductance that gives each point's gain with
+        # and without a refit to the gain; the law with the least largest error on the table is kept
         best = None
-        for start in top:
-            def residual(flat):
-                trial = {name: flat[4 * i:4 * i + 4] for i, name in enumerate(names)}
-                return gain_db(volts[table], high, constants, trial) - target[table]
-            params, cost = least_squares(residual, np.concatenate(start))
-            if best is None or cost < best[1]:
-                best = (params, cost)
+        for start in law_start(volts, conductance, high, constants):
+            by_conductance, _ = least_squares(conductance_error, np.concatenate(start))
+            for params in (least_squares(gain_error, np.concatenate(start))[0], by_conductance,
+                           least_squares(gain_error, by_conductance)[0]):
+                worst = np.max(np.abs(gain_error(params)))
+                if np.isfinite(worst) and (best is None or worst < best[1]):
+                    best = (params, worst)
+        if best is None:
+            raise MeasureError(f"range {high}: no start of the law's fit converged")
         law.update({name: best[0][4 * i:4 * i + 4] for i, name in enumerate(names)})
         error = gain_db(volts, high, constants, law) - target
-        report[high] = dict(table=float(np.max(np.abs(error[table]))), between=float(np.max(np.abs(error[~table]))))
+        report[high] = dict(table=float(np.max(np.abs(error[table]))), between=float(np.max(np.abs(error[~table]))),
+                            points=[(high, float(v), float(db)) for v, db in zip(volts[table], target[table])])
     return constants, law, report
 
 
-def law_start(volts, target_db, high, constants):
+def law_start(volts, g, high, constants):
     """Starting points for the law's fit, from the conductance that gives each point's gain."""
-    ut = constants["ut"]
-    g = np.array([conductance_for(db, constants) for db in target_db])
     slope = (g[-1] - g[-2]) / (volts[-1] - volts[-2])
     if not slope > 0:
         raise MeasureError("the channel's conductance does not rise at the top of the range")
-    vt = volts[-1] - g[-1] / slope
-    short = [math.log(slope), vt, -1.6, math.log(0.3)]
+
+    def reaching(share):
+        return float(volts[np.argmax(g >= share * g[-1])])
+
     if not high:
-        return [[short]]
-    return [[[math.log(slope * scale), vt - shift, 0.0, math.log(cap)], short]
-            for scale in (0.08, 0.15) for shift in (0.35,) for cap in (1e-12, 3e-12)]
+        return [[[math.log(slope * scale), reaching(share), n_code, math.log(0.5)]]
+                for scale in (1.5, 3.0) for share in (0.05, 0.15) for n_code in (-1.6, 0.0)]
+    return [[[math.log(slope * scale), reaching(0.02), n_code, capacitance_code(cap)],
+             [math.log(slope * 1.5), reaching(share), -1.6, math.log(0.3)]]
+            for scale in (0.05, 0.15) for share in (0.2, 0.4) for cap in (0.7e-12, 2e-12) for n_code in (-1.6, 0.5)]
 
 
 def conductance_for(target_db, constants):

@@ -100,3 +100,23 @@ def test_printed_finds_one_figure_among_ngspice_lines(tmp_path):
         datasheet.printed(path, "out_dc")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.printed(path, "ivdd_ma")
+
+
+def model_run(tmp_path, shift=0.0):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "points.txt").write_text("1 0.000000 12.5\n1 1.800000 27.1\n0 0.000000 12.5\n")
+    (folder / "model_gain.txt").write_text(f"1 {shift:.6f} 12.6 5.0 -8.0\n1 1.800000 27.0 3.2 -20.0\n"
+                                           "0 0.000000 12.5 5.0 -8.0\n")
+    return tmp_path
+
+
+def test_model_curves_pair_the_table_and_the_model(tmp_path):
+    curves = datasheet.model_curves(model_run(tmp_path), "tt")
+    assert curves[1] == [(0.0, 12.5, 12.6), (1.8, 27.1, 27.0)]
+    assert curves[0] == [(0.0, 12.5, 12.5)]
+
+
+def test_model_curves_at_other_points_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.model_curves(model_run(tmp_path, shift=0.05), "tt")

@@ -93,19 +93,21 @@ def test_inversion_law_limits():
     assert f_low[0] / f_low[1] == pytest.approx(math.e, rel=0.01)
 
 
-def test_long_segment_is_a_plain_conductance_when_its_capacitance_vanishes():
-    volts = np.array([1.2, 1.8])
-    plain = fit.short_segment(volts, [math.log(0.02), 0.9, 0.0, -700.0], UT)
-    line = fit.long_segment(volts, [math.log(0.02), 0.9, 0.0, math.log(1e-18)], UT)
+def test_long_segment_is_a_conductance_with_a_third_of_its_capacitance_when_short():
+    # far in strong inversion gamma is small and g gamma coth(gamma) = g + jw C / 3
+    volts = np.array([2.9])
+    cap = 2e-12
+    line = fit.long_segment(volts, [math.log(20.0), 0.9, 0.0, fit.capacitance_code(cap)], UT)[0]
+    plain = fit.short_segment(volts, [math.log(20.0), 0.9, 0.0, -700.0], UT)[0]
     assert line.real == pytest.approx(plain, rel=1e-4)
-    loaded = fit.long_segment(volts, [math.log(0.02), 0.9, 0.0, math.log(2e-12)], UT)
-    assert np.all(loaded.imag > 0)
+    assert line.imag == pytest.approx(fit.OMEGA * cap / 3, rel=1e-3)
+    assert fit.line_capacitance(fit.capacitance_code(cap)) == pytest.approx(cap)
 
 
 CONSTANTS = dict(voc=-1.2 + 3.6j, zd1=110 + 108j, a0=-0.58 + 2.76j, gm=0.018 + 0.0034j, ys2=0.0024 - 7e-6j,
                  y0=-1e-5 + 0.0019j, y1=3.7e-4 + 0.0019j, rw=2.55, yoff=1e-4 + 0.0023j, cgc=7.15e-12, ut=UT)
 LAW = {"ma": [math.log(0.025), 1.30, -0.9, math.log(0.58)],
-       "mbl": [math.log(0.018), 0.98, -1.0, math.log(1.4e-12)],
+       "mbl": [math.log(0.018), 0.98, -1.0, fit.capacitance_code(1.4e-12)],
        "mb": [math.log(0.23), 1.32, -30.0, math.log(1e-3)]}
 
 
@@ -183,7 +185,7 @@ def test_model_two_tone_iip3_and_table(tmp_path):
     known_model(tmp_path)
     table = [(rng, k * 1.8 / 32, float(fit.gain_db(np.array([k * 1.8 / 32]), rng, CONSTANTS, LAW)[0]))
              for rng in (1, 0) for k in range(33)]
-    (tmp_path / "points.txt").write_text("".join(f"{rng} {v:.6f} {db:.6f}\n" for rng, v, db in table))
+    bench.write_points(tmp_path, table[::2], table)
     figures = bench.simulate(tmp_path)
     assert figures["model_iip3_dbm"] == pytest.approx(-4.0, abs=0.1)
     assert figures["model_wake_us"] == pytest.approx((30e-9 + 50e-9 * math.log(1 / (1 - 10 ** -0.05))) * 1e6,
@@ -194,6 +196,16 @@ def test_model_two_tone_iip3_and_table(tmp_path):
 
 def test_model_testbench_fails_on_a_gain_outside_its_table(tmp_path):
     known_model(tmp_path)
-    (tmp_path / "points.txt").write_text("".join(f"{rng} {k * 1.8 / 32:.6f} 40.0\n" for rng in (1, 0) for k in range(33)))
+    points = [(rng, k * 1.8 / 32, 0.0) for rng in (1, 0) for k in range(33)]
+    bench.write_points(tmp_path, [(1, 0.0, 40.0), (1, 1.8, 41.0)], points)
+    with pytest.raises(bench.RunError):
+        bench.simulate(tmp_path)
+
+
+def test_model_testbench_fails_without_its_table(tmp_path):
+    known_model(tmp_path)
+    points = [(rng, k * 1.8 / 32, 0.0) for rng in (1, 0) for k in range(33)]
+    bench.write_points(tmp_path, [(1, 0.0, 12.0), (1, 1.8, 27.0)], points)
+    (tmp_path / "table.txt").write_text("1 0.0 twelve\n")
     with pytest.raises(bench.RunError):
         bench.simulate(tmp_path)

@@ -324,6 +324,51 @@ def wake_table(run, names):
     return out
 
 
+MODEL = [("gain_err_db", "largest gain error (dB)"), ("gain_err_between_db", "between table points (dB)"),
+         ("iip3_dbm", "IIP3 at minimum gain, two tones (dBm)"), ("iip3_hi_top_dbm", "IIP3 at maximum gain (dBm)"),
+         ("iip3_lo_top_dbm", "IIP3 at the low range's top (dBm)"), ("model_gain_max_db", "maximum gain (dB)"),
+         ("model_nf_max_gain_db", "NF at maximum gain (dB)"), ("model_wake_us", "wake (us)")]
+
+
+def model_table(run, names):
+    out = ["| figure | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
+    logs = {corner: bench_folder(run, "model", corner) / "command.log" for corner in names}
+    for key, words in MODEL:
+        out.append(f"| {words} | " + " | ".join(number(printed(logs[corner], key)) for corner in names) + " |")
+    return out
+
+
+def model_curves(run, corner):
+    """{range: (vctrl, transistor dB, model dB)} of the model bench's comparison at one corner."""
+    folder = bench_folder(run, "model", corner)
+    table = read_columns(folder / "points.txt", 3)
+    model = read_columns(folder / "model_gain.txt", 5)
+    if len(table) != len(model):
+        raise DatasheetError(f"{folder}: {len(table)} table points and {len(model)} model points")
+    curves = {}
+    for (rng, vctl, db), (m_rng, m_vctl, m_db, _, _) in zip(table, model):
+        if rng != m_rng or abs(vctl - m_vctl) > 1e-6:
+            raise DatasheetError(f"{folder}: the model's points are not the table's")
+        curves.setdefault(int(rng), []).append((vctl, db, m_db))
+    return curves
+
+
+def read_columns(path, count):
+    rows = []
+    for number_, line in enumerate(existing(path).read_text().splitlines(), 1):
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise DatasheetError(f"{path}:{number_}: not a number") from None
+        if len(values) != count or not all(math.isfinite(value) for value in values):
+            raise DatasheetError(f"{path}:{number_}: {len(values)} finite fields, not {count}")
+        rows.append(values)
+    if not rows:
+        raise DatasheetError(f"{path}: no rows")
+    return rows
+
+
 def areas(layout):
     """{block: (width, height) in um} of the drawn blocks' GDS top cells."""
     # klayout is imported here, so that the tests can load this module under a Python without it
@@ -452,6 +497,23 @@ def draw_wake(run, corner, vdd, path, caption):
     plt.close(figure)
 
 
+def draw_model(curves, path, caption):
+    plt = pyplot()
+    figure, (gain_axis, error_axis) = plt.subplots(2, 1, figsize=(6, 4), sharex=True, height_ratios=[3, 1], layout="constrained")
+    for rng, label in ((1, "high range"), (0, "low range")):
+        vctl, table, model = zip(*curves[rng])
+        gain_axis.plot(vctl, table, "o", markersize=3, label=f"{label}, transistors")
+        gain_axis.plot(vctl, model, "-", linewidth=1, label=f"{label}, model")
+        error_axis.plot(vctl, [m - t for t, m in zip(table, model)], ".-", linewidth=1, label=label)
+    gain_axis.set_ylabel("gain (dB)")
+    gain_axis.legend(fontsize=7)
+    gain_axis.grid(True, linewidth=0.3)
+    error_axis.set_xlabel("vctrl (V)")
+    error_axis.set_ylabel("model - tr. (dB)")
+    error_axis.grid(True, linewidth=0.3)
+    save(figure, path, caption)
+
+
 def draw_mismatch(pairs, found, path, caption):
     plt = pyplot()
     bounds = {spec["name"]: spec for spec in specs()}
@@ -554,6 +616,12 @@ def main(argv):
         "",
         *mismatch_table(pairs, found),
         "",
+        "## Model",
+        "",
+        "From the model bench at each corner (command.log); model_match is judged at tt only.",
+        "",
+        *model_table(run, names),
+        "",
         f"## Drawn blocks ({layout.resolve()})",
         "",
         *area_table(blocks),
@@ -566,6 +634,7 @@ def main(argv):
     draw_wake(run, slowest["where"], corners()[slowest["where"]]["vdd"], out / "datasheet_wake.png",
               f"wake bench at {slowest['where']}, the slowest corner; {run_words}")
     draw_mismatch(pairs, found, out / "datasheet_mismatch.png", f"gain and power benches, tt samples; {run_words}")
+    draw_model(model_curves(run, "tt"), out / "datasheet_model.png", f"model bench at tt; {run_words}")
 
     print("\n".join(lines))
 

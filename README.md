@@ -19,7 +19,7 @@ devices. Stage 2, the gain control and the bias are drawn in Magic from the kit'
                      Rb1 <- vb1 |  +Cex g-s     |          Rb2 <- vb2 |    RL to vdd             | 150 fF
  s1 --[Ls 1.2n]-- vss           M2 (5 V cascode, gate vcas)       src -- Rs (4 poly units) -- vss
  vdd --[Ld 9.8n]-- d1 ----------+ Rd shunt (tank Q <= 1.5)         |
-                                               |  gainctl (drawn): src -+- MB  (130 um, L 0.15) -+
+                                               |  gainctl (drawn): src -+- MB  (120 um, L 0.15) -+
                                                |                        +- MBL (40 um, L 3)      +- mid -|Cgc 6.1p|- vss
                                                |                        +- MA  (12 um, L 0.15)   +
                                                |    range -> inverter + 2 TGs: vctrl to MB/MBL or MA,
@@ -113,7 +113,8 @@ and a monotonicity dip of 7.9e-6 dB at one crossing.
 ## Tools
 
 The project needs the sign-off command `signoff` (on PATH on the project's machines), ngspice 45,
-Magic with the sky130A kit under `$PDK_ROOT`, and Python 3 with numpy and pytest; `make plots` also
+Magic with the sky130A kit under `$PDK_ROOT`, Icarus Verilog for the model (`.ci/run` installs the
+distribution's package where it is missing), and Python 3 with numpy and pytest; `make plots` also
 needs KLayout's Python module, and `make datasheet` needs KLayout's module and matplotlib under
 `$PYTHON_EXE` (the target installs matplotlib there when it is missing). `signoff` is the sign-off:
 its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
@@ -121,7 +122,9 @@ everything still failing stands in signoff/pending.
 
 There is no clocked or synthesised logic in Barloop: `en` and `range` are decoded by transistor
 inverters and transmission gates inside the bias and gain-control blocks. Hence there is no OpenROAD
-flow, no logic bench and no planted logic fault. The planted circuit fault is
-tests/faults/gainctl_pulldown_polarity.patch (a [[fault]] of signoff/barloop.toml on the .ac gain
-bench), and the planted layout fault is tests/faults/bias_rrep_short.patch (a [[fault]] of
-signoff/bias.toml, caught by LVS).
+flow, no logic bench and no planted logic fault. The planted faults are patches applied to a copy:
+tests/faults/stage1_cex_to_ground.patch (a net slip in stage 1, caught by the s11 row),
+tests/faults/stage2_ground_on_s1.patch (stage 2's ground pin on stage 1's source at the core's top
+level, so that the whole amplifier no longer equals its blocks, caught by model_match), both
+[[fault]] entries of signoff/barloop.toml, and tests/faults/bias_rrep_short.patch (a [[fault]] of
+signoff/bias.toml that rebuilds the layout, caught by LVS).

@@ -118,8 +118,13 @@ neighbours (not kept in the repository); "signoff" means a run of `signoff` on s
    bus laid on MB's stripe vias, stripe metal on 60 %: 157.4 fF, src's extracted capacitance 22.9 fF
    against 28.7, counted path resistance 1.78 ohm. Shortening MB's diffusion contacts to 2.6 um a
    side met the row (147.8 fF) but sends the current along 120 ohm/sq diffusion, about 8 ohm that
-   neither the model nor the count sees, so it was not kept. The row stays pending with its figure;
-   the whole amplifier's extracted span meets 12.5 dB at every corner.
+   neither the model nor the count sees, so it was not kept. Attempt 4, kept: MB narrowed from 130 um
+   (nf 26) to 120 um (nf 24 of 5 um), drawn 0.48 um west so that its end stripe stays on MBL's
+   (`signoff run signoff/gainctl.toml`): coff_ff 149.9 fF at ss_hot, ron_ohm 19.0 ohm (17.6 before),
+   src's extracted wiring 21.7 fF against 22.9, counted path resistance 1.92 ohm. The whole amplifier
+   at ss_hot gained span, 13.13 dB against 13.05, and function, 12.99 dB against 12.91 (`signoff sim
+   signoff/barloop.toml gain|func`, extracted). The row is met with 0.1 fF to spare, and ron_ohm with
+   1 ohm, so MB's width is bounded from both sides.
 20. **With the extracted blocks the wake bench failed at ss_cold.** signoff run in a copy of the tree
    with stage 2, gainctl and bias extracted: t_us = 3, because the settled envelope at maximum gain
    sat 0.35 dB under the .ac gain (ss_hot 0.29 dB), over the 0.3 dB check. Cause: the -40 dBm tone

@@ -6,10 +6,10 @@ and the operating point first. It runs at the cold corners and at both ends of e
 schematic netlists of every block, one run for each case:
 
 ```
-signoff sim tools/stress.toml stress --schematic --corner CORNER --at rng=R --at ctl=C --at pfirst=-45
+signoff sim tools/stress.toml stress --schematic --corner CORNER --at rng=R --at ctl=C
 ```
 
-This page is typed out by tools/stress_table.py from `make stress`, run at commit f7ff992 with uncommitted changes to ip/, tb/ or measure/.
+This page is typed out by tools/stress_table.py from `make stress`, run at commit b9991e0 with uncommitted changes to ip/, tb/ or measure/.
 
 | corner | process, supply, temperature, passives |
 |---|---|
@@ -32,20 +32,19 @@ the output point is the output amplitude as power into 50 ohm. Over every run, n
 moved more than 0.003 dB between its last 8 cycles and the 8 before. At vctrl = 0 every
 gain-control device is off in either range, so high_0 and low_0 give the same gain.
 
-The deck's own sweep starts at -30 dBm. The last column shows how far the gain has
-fallen there already, by up to 1.32 dB, which a sweep from -30 dBm would take for the
-small-signal gain, so `make stress` starts at -45 dBm.
+The last column shows how far the gain has fallen at -30 dBm, by up to 1.28 dB. A sweep
+that started there would take a compressed gain for the small-signal one, so the sweep starts at -45 dBm.
 
 | corner | setting | small-signal gain (dB) | input P1dB (dBm) | output P1dB (dBm) | compression at -30 dBm (dB) |
 |---|---|---|---|---|---|
-| ff_cold | high_vdd | 28.44 | -29.9 | -2.5 | 0.99 |
-| ff_cold | high_0 | 12.19 | -17.1 | -5.9 | 0.04 |
-| ff_cold | low_vdd | 23.13 | -24.7 | -2.6 | 0.29 |
-| ff_cold | low_0 | 12.19 | -17.1 | -5.9 | 0.04 |
-| ss_cold | high_vdd | 27.16 | -31.2 | -5.1 | 1.32 |
-| ss_cold | high_0 | 11.97 | -24.7 | -13.7 | 0.26 |
-| ss_cold | low_vdd | 18.41 | -24.9 | -7.5 | 0.31 |
-| ss_cold | low_0 | 11.97 | -24.7 | -13.7 | 0.26 |
+| ff_cold | high_vdd | 28.35 | -29.9 | -2.5 | 0.97 |
+| ff_cold | high_0 | 12.08 | -17.0 | -6.0 | 0.04 |
+| ff_cold | low_vdd | 23.11 | -24.7 | -2.6 | 0.29 |
+| ff_cold | low_0 | 12.08 | -17.0 | -6.0 | 0.04 |
+| ss_cold | high_vdd | 26.99 | -31.0 | -5.1 | 1.28 |
+| ss_cold | high_0 | 11.79 | -24.6 | -13.8 | 0.25 |
+| ss_cold | low_vdd | 18.37 | -24.9 | -7.5 | 0.30 |
+| ss_cold | low_0 | 11.79 | -24.6 | -13.8 | 0.25 |
 
 ## Device voltages
 
@@ -65,16 +64,16 @@ Each cell names the device and voltage nearest its rating.
 | corner | setting | level (dBm) | thin oxide, of 1.98 V | 5 V cascode |
 |---|---|---|---|---|
 | ff_cold | high_vdd | -10 | xdut.xcore.x3.xmpdb Vds 1.998 V | xdut.xcore.x1.xm2 Vgs 1.199 V of 5 V |
-| ff_cold | high_vdd | -5 | xdut.xcore.x3.xmpdb Vds 1.996 V | xdut.xcore.x1.xm2 Vgd 1.320 V of 5 V |
+| ff_cold | high_vdd | -5 | xdut.xcore.x3.xmpdb Vds 1.996 V | xdut.xcore.x1.xm2 Vgd 1.321 V of 5 V |
 | ff_cold | high_0 | -10 | xdut.xcore.x3.xmtbn Vgs 1.982 V | xdut.xcore.x1.xm2 Vgd 1.240 V of 5 V |
-| ff_cold | high_0 | -5 | xdut.xcore.x3.xmtbn Vgs 1.982 V | xdut.xcore.x1.xm2 Vgd 1.395 V of 5 V |
+| ff_cold | high_0 | -5 | xdut.xcore.x3.xmtbn Vgs 1.982 V | xdut.xcore.x1.xm2 Vgd 1.394 V of 5 V |
 | ff_cold | low_vdd | -10 | xdut.xcore.x3.xmpda Vds 1.981 V | xdut.xcore.x1.xm2 Vgd 1.226 V of 5 V |
 | ff_cold | low_vdd | -5 | xdut.xcore.x3.xmpda Vds 1.981 V | xdut.xcore.x1.xm2 Vgd 1.370 V of 5 V |
 | ff_cold | low_0 | -10 | xdut.xcore.x4.xmip Vgd 1.980 V | xdut.xcore.x1.xm2 Vgd 1.240 V of 5 V |
-| ff_cold | low_0 | -5 | xdut.xcore.x4.xmip Vgd 1.980 V | xdut.xcore.x1.xm2 Vgd 1.395 V of 5 V |
+| ff_cold | low_0 | -5 | xdut.xcore.x4.xmip Vgd 1.980 V | xdut.xcore.x1.xm2 Vgd 1.394 V of 5 V |
 | ss_cold | high_vdd | -10 | xdut.xcore.x3.xmpdb Vds 1.626 V | xdut.xcore.x1.xm2 Vgs 1.344 V of 5 V |
 | ss_cold | high_vdd | -5 | xdut.xcore.x3.xmpdb Vds 1.626 V | xdut.xcore.x1.xm2 Vgs 1.393 V of 5 V |
-| ss_cold | high_0 | -10 | xdut.xcore.x3.xmtbn Vgs 1.622 V | xdut.xcore.x1.xm2 Vgs 1.343 V of 5 V |
+| ss_cold | high_0 | -10 | xdut.xcore.x3.xmtbn Vgs 1.621 V | xdut.xcore.x1.xm2 Vgs 1.343 V of 5 V |
 | ss_cold | high_0 | -5 | xdut.xcore.x3.xmtbn Vgs 1.622 V | xdut.xcore.x1.xm2 Vgs 1.392 V of 5 V |
 | ss_cold | low_vdd | -10 | xdut.xcore.x3.xmtbn Vgd 1.621 V | xdut.xcore.x1.xm2 Vgs 1.343 V of 5 V |
 | ss_cold | low_vdd | -5 | xdut.xcore.x3.xminvp Vgs 1.621 V | xdut.xcore.x1.xm2 Vgs 1.393 V of 5 V |
@@ -94,26 +93,26 @@ No device exceeds a rating in ss_cold high_vdd, ss_cold high_0, ss_cold low_vdd,
 |---|---|---|---|---|---|---|---|
 | ff_cold | high_vdd | xdut.xcore.x3.xminvn | Vgd | 1.9802 | 1.98 | 0.23 | 0.02 |
 | ff_cold | high_vdd | xdut.xcore.x3.xminvp | Vgd | 1.9802 | 1.98 | 0.23 | 0.02 |
-| ff_cold | high_vdd | xdut.xcore.x3.xmtbp | Vgs | 1.9975 | 1.98 | 17.46 | 0.38 |
-| ff_cold | high_vdd | xdut.xcore.x3.xmtan | Vgd | 1.9947 | 1.98 | 14.73 | 0.31 |
-| ff_cold | high_vdd | xdut.xcore.x3.xmtap | Vds | 1.9946 | 1.98 | 14.57 | 0.30 |
+| ff_cold | high_vdd | xdut.xcore.x3.xmtbp | Vgs | 1.9973 | 1.98 | 17.31 | 0.38 |
+| ff_cold | high_vdd | xdut.xcore.x3.xmtan | Vgd | 1.9946 | 1.98 | 14.59 | 0.31 |
+| ff_cold | high_vdd | xdut.xcore.x3.xmtap | Vds | 1.9944 | 1.98 | 14.43 | 0.29 |
 | ff_cold | high_vdd | xdut.xcore.x3.xmpda | Vgd | 1.9802 | 1.98 | 0.20 | 0.01 |
-| ff_cold | high_vdd | xdut.xcore.x3.xmpdb | Vds | 1.9978 | 1.98 | 17.77 | 0.39 |
+| ff_cold | high_vdd | xdut.xcore.x3.xmpdb | Vds | 1.9976 | 1.98 | 17.65 | 0.38 |
 | ff_cold | high_vdd | xdut.xcore.x4.xmip | Vgd | 1.9803 | 1.98 | 0.34 | 0.01 |
 | ff_cold | high_vdd | xdut.xcore.x4.xmin | Vgd | 1.9803 | 1.98 | 0.34 | 0.01 |
 | ff_cold | high_vdd | xdut.xcore.x4.xmsr | Vgs | 1.9801 | 1.98 | 0.09 | 0.00 |
 | ff_cold | high_vdd | xdut.xcore.x4.xmsn | Vgs | 1.9801 | 1.98 | 0.09 | 0.00 |
 | ff_cold | high_0 | xdut.xcore.x3.xminvn | Vgs | 1.9802 | 1.98 | 0.19 | 0.00 |
 | ff_cold | high_0 | xdut.xcore.x3.xminvp | Vgd | 1.9801 | 1.98 | 0.06 | 0.00 |
-| ff_cold | high_0 | xdut.xcore.x3.xmtbn | Vgs | 1.9821 | 1.98 | 2.13 | 0.07 |
-| ff_cold | high_0 | xdut.xcore.x3.xmtap | Vgd | 1.9820 | 1.98 | 2.01 | 0.06 |
-| ff_cold | high_0 | xdut.xcore.x3.xmpda | Vgd | 1.9806 | 1.98 | 0.59 | 0.02 |
+| ff_cold | high_0 | xdut.xcore.x3.xmtbn | Vgs | 1.9820 | 1.98 | 2.02 | 0.06 |
+| ff_cold | high_0 | xdut.xcore.x3.xmtap | Vgd | 1.9819 | 1.98 | 1.90 | 0.06 |
+| ff_cold | high_0 | xdut.xcore.x3.xmpda | Vgd | 1.9806 | 1.98 | 0.60 | 0.02 |
 | ff_cold | high_0 | xdut.xcore.x4.xmip | Vgd | 1.9803 | 1.98 | 0.30 | 0.01 |
 | ff_cold | high_0 | xdut.xcore.x4.xmin | Vgd | 1.9803 | 1.98 | 0.30 | 0.01 |
 | ff_cold | high_0 | xdut.xcore.x4.xmsr | Vgs | 1.9801 | 1.98 | 0.10 | 0.00 |
 | ff_cold | high_0 | xdut.xcore.x4.xmsn | Vgs | 1.9801 | 1.98 | 0.10 | 0.00 |
 | ff_cold | low_vdd | xdut.xcore.x3.xmtbn | Vgd | 1.9810 | 1.98 | 1.04 | 0.02 |
-| ff_cold | low_vdd | xdut.xcore.x3.xmtbp | Vds | 1.9803 | 1.98 | 0.34 | 0.01 |
+| ff_cold | low_vdd | xdut.xcore.x3.xmtbp | Vds | 1.9803 | 1.98 | 0.32 | 0.01 |
 | ff_cold | low_vdd | xdut.xcore.x3.xmtap | Vgs | 1.9812 | 1.98 | 1.20 | 0.03 |
 | ff_cold | low_vdd | xdut.xcore.x3.xmpda | Vds | 1.9813 | 1.98 | 1.32 | 0.03 |
 | ff_cold | low_vdd | xdut.xcore.x4.xmip | Vgd | 1.9803 | 1.98 | 0.32 | 0.01 |
