@@ -22,9 +22,9 @@ extracted and stage 1 schematic; "crossings" is ``make crossings`` (doc/crossing
      - critical
      - Channel on the src side with Cgc's plate on vss, so the MIM hides behind the off channel;
        stage 2 cascoded (doc/failures.md 14), which lifted the span by 1.7 dB.
-     - Gain bench at every corner (signoff run, extracted: worst 13.05 dB at ss_hot). The gainctl block rows
-       print the branch's on resistance and off capacitance (signoff/gainctl.toml; coff_ff pending at
-       157.4 fF against 150).
+     - Gain bench at every corner (signoff run, extracted: worst 13.12 dB at ss_hot). The gainctl block rows
+       print the branch's on resistance and off capacitance (signoff/gainctl.toml: 19.0 ohm against 20
+       and 149.9 fF against 150 at ss_hot, after MB was narrowed to 120 um, doc/failures.md 19).
    * - D2
      - The power and pd benches counted the bench reference; pd failed about 25x.
      - serious
@@ -70,12 +70,15 @@ extracted and stage 1 schematic; "crossings" is ``make crossings`` (doc/crossing
      - A strong input overstresses stage 1, and gain control cannot help.
      - serious
      - M2 is a 5 V device; the largest-input sweep is still to be built.
-     - Pending ``stress_sweep`` (comes with the model).
+     - ``make stress`` (doc/stress.md): no device over its rating at ss_cold; at ff_cold, -10 dBm,
+       the range decode's switches are up to 18 mV over 1.98 V (signoff/pending); M2 under 1.4 V of
+       its 5 V gate rating.
    * - D10
      - RF transients, mismatch samples and faults at every corner would take CI past 30 minutes.
      - minor
      - Short transients, power from .op plus 200 ns, the circuit fault on the .ac S11 bench.
-     - .ci/run prints its elapsed time (978 s for the whole of CI on 8 cores, 905 s of it the whole amplifier's rows).
+     - .ci/run prints its elapsed time (1108 s for the whole of CI on 8 cores at 6bae205, 840 s of it
+       the whole amplifier's rows and 180 s its two faults, with the model bench at every corner).
    * - R1
      - A capacitance-only extraction hides the via and wire resistance of the 8-20 ohm gain branch.
      - serious
@@ -86,8 +89,8 @@ extracted and stage 1 schematic; "crossings" is ``make crossings`` (doc/crossing
      - A thin-oxide cascode M2 cannot take d1's swing.
      - serious
      - M2 is a 5 V nfet_g5v0d10v5 from the first cut; vcas budgeted at ss_cold.
-     - Headroom bench in the crossings (M2 margin at least 1.06 V); full sweep pending
-       ``stress_sweep``.
+     - Headroom bench in the crossings (M2 margin at least 1.06 V); ``make stress`` (M2 at most
+       2.31 V Vds and 1.39 V Vgd at -5 dBm).
    * - R3
      - Wires between blocks vanish from every simulation once the blocks are drawn.
      - serious
@@ -101,7 +104,7 @@ extracted and stage 1 schematic; "crossings" is ``make crossings`` (doc/crossing
      - One bounded attempt, kept: a 40 um, L 3 part of the wide segment turns on about 0.2 V earlier
        (doc/failures.md 16). Window and slope are printed per range, with stretch rows of 40 dB/V and
        0.5 V on the high range.
-     - Gain bench at every corner (signoff run: high range 0.53-0.73 V and 23-37 dB/V over the corners) and crossings.
+     - Gain bench at every corner (signoff run: high range 0.53-0.74 V and 23-37 dB/V over the corners) and crossings.
    * - E2
      - Moving the channel to the vss side would put Cgc's plate on src and save little slope.
      - serious if taken
@@ -113,8 +116,8 @@ extracted and stage 1 schematic; "crossings" is ``make crossings`` (doc/crossing
      - Schematic span raised to at least 13.8 dB at every corner and crossing (cascode; 13.1 dB before); path
        resistance counted and kept under 2 ohm of vias and wires. The 15 fF budget at src was missed:
        the extraction adds about 23 fF in gainctl and 27 fF in stage 2.
-     - Gain and func benches on the extracted blocks, every corner (signoff run: span 13.05 dB at ss_hot,
-       function 12.91 dB at ss_hot); crossings for the schematic.
+     - Gain and func benches on the extracted blocks, every corner (signoff run: span 13.12 dB at ss_hot,
+       function 12.97 dB at ss_hot); crossings for the schematic.
    * - E4
      - vcas 0.16 V under vdd at ss_cold leaves the mirror a few tens of millivolts.
      - minor

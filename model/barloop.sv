@@ -22,7 +22,8 @@ module barloop #(
   parameter real MBL_BETA = 0.0, MBL_VT = 0.0, MBL_N = 1.0, MBL_CAP = 0.0,
   // noise: F = NF_F1 + NF_F2 |A0 / A2|^2
   parameter real NF_F1 = 1.0, NF_F2 = 0.0,
-  // IIP3 (dBm) at the two ends of each range, interpolated against gain in dB
+  // IIP3 (dBm) at the two ends of each range, input P1dB + 9.6 dB of single-tone compression runs,
+  // interpolated against gain in dB
   parameter real IIP3_HI_TOP = 0.0, IIP3_HI_BOTTOM = 0.0,
   parameter real IIP3_LO_TOP = 0.0, IIP3_LO_BOTTOM = 0.0,
   // wake-up and supply

@@ -7,8 +7,9 @@ SIGNOFF_VDD set). It prints, as "name = value":
   gain_err_between_db  the same at the points between them
   iip3_dbm             IIP3 at minimum gain from the model's two-tone run
 and the model's own figures. The transistors' gain is the gain bench's deck (tb/gain.sp), run here
-at the same corner. IIP3 comes from single-tone compression runs at both ends of each range, as the
-input 1 dB compression point plus 9.6 dB, which holds for a memoryless cubic.
+at the same corner. IIP3 comes from single-tone compression runs (tb/compress.sp) at the top of each
+range and at the bottom, which both ranges share, as the input 1 dB compression point plus 9.6 dB,
+which holds for a memoryless cubic.
 """
 import math
 import os

@@ -105,7 +105,10 @@ def test_printed_finds_one_figure_among_ngspice_lines(tmp_path):
 def model_run(tmp_path, shift=0.0):
     folder = tmp_path / "spec" / "model" / "tt"
     folder.mkdir(parents=True)
-    (folder / "points.txt").write_text("1 0.000000 12.5\n1 1.800000 27.1\n0 0.000000 12.5\n")
+    (folder / "gain").mkdir()
+    rows = [(1, 0.0, 0.5 * 10 ** (12.5 / 20)), (1, 1.8, 0.5 * 10 ** (27.1 / 20)), (0, 0.0, 0.5 * 10 ** (12.5 / 20))]
+    (folder / "gain" / "gain.txt").write_text("".join(
+        f" rng vctl pass vre vim\n {rng} {vctl} 0 {re:.9e} 0.0\n" for rng, vctl, re in rows))
     (folder / "model_gain.txt").write_text(f"1 {shift:.6f} 12.6 5.0 -8.0\n1 1.800000 27.0 3.2 -20.0\n"
                                            "0 0.000000 12.5 5.0 -8.0\n")
     return tmp_path
@@ -113,8 +116,8 @@ def model_run(tmp_path, shift=0.0):
 
 def test_model_curves_pair_the_table_and_the_model(tmp_path):
     curves = datasheet.model_curves(model_run(tmp_path), "tt")
-    assert curves[1] == [(0.0, 12.5, 12.6), (1.8, 27.1, 27.0)]
-    assert curves[0] == [(0.0, 12.5, 12.5)]
+    assert curves[1] == [pytest.approx((0.0, 12.5, 12.6)), pytest.approx((1.8, 27.1, 27.0))]
+    assert curves[0] == [pytest.approx((0.0, 12.5, 12.5))]
 
 
 def test_model_curves_at_other_points_fail(tmp_path):

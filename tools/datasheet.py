@@ -339,9 +339,12 @@ def model_table(run, names):
 
 
 def model_curves(run, corner):
-    """{range: (vctrl, transistor dB, model dB)} of the model bench's comparison at one corner."""
+    """{range: [(vctrl, transistor dB, model dB)]} of the model bench's comparison at one corner: the
+    gain deck's sweep that the bench ran there, and the model's gain at the same points."""
     folder = bench_folder(run, "model", corner)
-    table = read_columns(folder / "points.txt", 3)
+    table = [(rng, vctl, db) for rng, vctl, kind, db in
+             ((rng, vctl, kind, gain_db(re, im)) for rng, vctl, kind, re, im in
+              read(folder / "gain" / "gain.txt", ["rng", "vctl", "pass", "vre", "vim"])) if kind == 0]
     model = read_columns(folder / "model_gain.txt", 5)
     if len(table) != len(model):
         raise DatasheetError(f"{folder}: {len(table)} table points and {len(model)} model points")

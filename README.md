@@ -8,6 +8,8 @@ them, which gives two overlapping ranges. It wakes from power-down in well under
 radio keeps the receiver off for more than 99 % of the time. The supply is 1.62-1.98 V over -20 to
 85 C, and the output drives a mixer input of 150 fF. The circuits are hand-written SPICE on the kit's
 devices. Stage 2, the gain control and the bias are drawn in Magic from the kit's device generators.
+A real-number SystemVerilog model, fitted at each corner to block runs, is compared with the
+transistors in CI, and the datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -43,53 +45,84 @@ devices. Stage 2, the gain control and the bias are drawn in Magic from the kit'
 Files: ip/stage1.sp, ip/stage2.sp, ip/gainctl.sp, ip/bias.sp (the leaf blocks), ip/barloop_core.sp (the
 blocks with estimated wiring between them and to the pins, and the counted via and wire resistance of
 the gain path), ip/barloop.sp (core plus Lg, Ls, Ld), ip/coil.sp (lumped coil of Q 10); layout/*.tcl
-(Magic scripts of the drawn blocks); benches in tb/ (tb/fixture.sp is the common fixture);
-measurements in measure/ with their tests in tests/; sign-off configurations in signoff/; design notes
-in doc/ (failures.md, design_review.rst, crossings.md, blocks.md); the first draft of the datasheet in
-doc/datasheet.md.
+(Magic scripts of the drawn blocks); benches in tb/ (tb/fixture.sp is the common fixture, tb/supply.sp
+its supply and pins, tb/model_*.sp the model's block runs); the model in model/ (barloop.sv, its
+testbench barloop_tb.sv, the fit and the bench's driver); measurements in measure/ with their tests in
+tests/; sign-off configurations in signoff/; the datasheet doc/datasheet.md with its generated tables
+and curves; design notes in doc/ (failures.md, design_review.rst, crossings.md, stress.md, blocks.md).
 
 ## Results
 
 Every row of the specification and the project's own stretch rows, from `signoff run
-signoff/barloop.toml` in CI's fresh clone of commit 91c2788 (`bash .ci/run`, 978 s): the value at
+signoff/barloop.toml` in CI's fresh clone of commit 6bae205 (`bash .ci/run`, 1108 s): the value at
 typical (tt, 1.80 V, 27 C) and the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot)
-or the 30 mismatch samples at tt. The run ended SIGNOFF OPEN, with only model_match pending. The table
-is typed out by tools/results_table.py from that run's spec/values.csv.
+or the 30 mismatch samples at tt. The run ended SIGNOFF PASS. The table is typed out by
+tools/results_table.py from that run's spec/values.csv.
 
 | row | limit | at tt | worst | where | status |
 |---|---|---|---|---|---|
-| gain_max | >= 14 dB | 27.15 | 24.45 | ss_hot | met |
-| gain_span | >= 12 dB | 14.59 | 13.05 | ss_hot | met |
-| gain_monotonic | >= 0 dB | 1.408e-06 | 1.342e-07 | ss_cold | met |
-| range_overlap | >= 1 dB | 7.948 | 4.866 | ss_hot | met |
-| nf_max_gain | <= 4.5 dB | 3.158 | 4.169 | ss_hot | met |
+| gain_max | >= 14 dB | 27.04 | 24.29 | ss_hot | met |
+| gain_span | >= 12 dB | 14.67 | 13.12 | ss_hot | met |
+| gain_monotonic | >= 0 dB | 1.403e-06 | 1.344e-07 | ss_cold | met |
+| range_overlap | >= 1 dB | 8.113 | 5.035 | ss_hot | met |
+| nf_max_gain | <= 4.5 dB | 3.161 | 4.179 | ss_hot | met |
 | s11 | <= -10 dB | -25.23 | -15.42 | ss_hot | met |
-| wake | <= 2 us | 0.2507 | 0.263 | ss_cold | met |
+| wake | <= 2 us | 0.2495 | 0.2609 | ss_cold | met |
 | power | <= 10 mW | 6.899 | 6.899 | tt | met |
 | pd_current | <= 2 uA | - | 0.04941 | ff_hot | met |
-| stability_k | >= 1 | 893.6 | 632.4 | ff_cold | met |
+| stability_k | >= 1 | 897.5 | 635.2 | ff_cold | met |
 | stability_delta | <= 1 | 0.7975 | 0.8239 | ss_hot | met |
-| function_typical | >= 14 dB | 27.01 | 27.01 | tt | met |
-| function | >= 12 dB | 14.46 | 12.91 | ss_hot | met |
-| gain_max_mismatch | >= 14 dB | - | 26.61 | tt sample 21 | met |
-| power_mismatch | <= 10 mW | - | 7.441 | tt sample 4 | met |
-| model_match | <= 0.5 dB | - | - | - | pending |
-| iip3_min_gain | >= -10 dBm | - | - | - | not measured (stretch) |
-| nf_typical | <= 3.5 dB | 3.158 | 3.158 | tt | met (stretch) |
-| law_slope_high | <= 40 dB/V | 28.47 | 37.19 | ff_cold | met (stretch) |
-| law_window_high | >= 0.5 V | 0.6187 | 0.5254 | ss_cold | met (stretch) |
+| function_typical | >= 14 dB | 26.91 | 26.91 | tt | met |
+| function | >= 12 dB | 14.55 | 12.97 | ss_hot | met |
+| gain_max_mismatch | >= 14 dB | - | 26.63 | tt sample 30 | met |
+| power_mismatch | <= 10 mW | - | 7.61 | tt sample 2 | met |
+| model_match | <= 0.5 dB | 0.2013 | 0.2013 | tt | met |
+| iip3_min_gain | >= -10 dBm | -8.639 | -17.07 | ss_cold | missed (stretch) |
+| nf_typical | <= 3.5 dB | 3.161 | 3.161 | tt | met (stretch) |
+| law_slope_high | <= 40 dB/V | 28.6 | 36.83 | ff_cold | met (stretch) |
+| law_window_high | >= 0.5 V | 0.6244 | 0.5278 | ss_cold | met (stretch) |
 
 Every row is simulated on the whole amplifier with stage2, gainctl, bias extracted from their layouts and stage1 as schematic; signoff's own table labels these figures schematic.
 
-The drawn blocks' own configurations ended SIGNOFF PASS for stage 2 and the bias, and SIGNOFF OPEN for
-the gain control, whose off-capacitance row (157.4 fF at ss_hot against 150 fF) stands in
-signoff/pending. The gain law at every corner, the crossings of the specification's ranges and the
-blocks' operating points are in doc/crossings.md and doc/blocks.md; pictures of the drawn blocks are
-doc/layout_stage2.png, doc/layout_gainctl.png and doc/layout_bias.png (`make plots`).
+The drawn blocks' own configurations (signoff/stage2.toml, signoff/gainctl.toml, signoff/bias.toml)
+ended SIGNOFF PASS in the same run. The gain control's off capacitance meets its 150 fF row with
+0.1 fF to spare at ss_hot (doc/blocks.md). The stretch row iip3_min_gain is missed at the two slow
+corners, where stage 2 runs out of headroom at 1.62 V (doc/failures.md 25). The gain law at every
+corner, the crossings of the specification's ranges, the largest-input sweep and the blocks'
+operating points are in doc/datasheet.md, doc/crossings.md, doc/stress.md and doc/blocks.md;
+pictures of the drawn blocks are doc/layout_stage2.png, doc/layout_gainctl.png and
+doc/layout_bias.png (`make plots`).
 
-Pending (signoff/pending, printed by CI): the model and its agreement row, the gain control's off
-capacitance, the model fault, the largest-input sweep, the datasheet's linearity and model sections,
-and a monotonicity dip of 7.9e-6 dB at one crossing.
+Pending (signoff/pending, printed by CI): at ff_cold and -10 dBm the range decode's switches stand up
+to 18 mV over the thin oxide's 1.98 V (doc/stress.md).
+
+## Model
+
+model/barloop.sv is a real-number, timed SystemVerilog model of the amplifier at 2.44 GHz. Its RF
+ports are complex amplitudes of the carrier, as two reals each: `rf_re`, `rf_im` for the source EMF
+and `out_re`, `out_im` for v(out) into the mixer. `en` and `range_high` are logic and `vctrl` is real
+volts; `gain_db`, `nf_db`, `iip3_dbm` and `i_supply` report the current setting. The gain is the
+circuit's equation: stage 1 as a Norton source at d1, loaded by stage 2's input admittance, and stage
+2 as A0 / (1 + GM Zs), where Zs is Rs in parallel with the src path and the branch. The branch's
+channel follows a smooth law through weak and strong inversion for each segment, and the long segment
+MBL is a distributed RC line. The output is compressed by a bandpass cubic set by the IIP3, the gain
+approaches its value after en rises with a delay and a time constant, and the noise figure is
+F1 + F2 |1 + GM Zs|^2.
+
+The model bench (`model` in signoff/barloop.toml, `python3 -m model.bench`) runs at every corner. It
+makes the block runs at that corner through signoff's header and netlists (tb/model_stage1.sp,
+tb/model_stage2.sp, tb/model_noise.sp, tb/model_wake.sp and tb/compress.sp at the top of each range
+and at its bottom), fits the parameters (model/fit.py), writes them as fit_params.svh into its run
+folder, runs the model's self-checking testbench (model/barloop_tb.sv) in Icarus, and compares the
+model's gain with the gain bench's deck at the same corner: 33 points a range, of which the even ones
+are the fit's table and the odd ones lie between. IIP3 is the input 1 dB compression point plus
+9.6 dB, which holds for a memoryless cubic. To run it alone: `signoff sim signoff/barloop.toml model
+--corner tt`.
+
+In the sign-off run of 6bae205 the model is within 0.20 dB of the transistors at tt (model_match,
+0.17 dB between table points), and within 0.36 dB at every corner (ff_cold, between table points,
+where the high range's law is steepest). Its IIP3 at minimum gain is -8.6 dBm at tt. Every corner's
+figures are in doc/datasheet.md.
 
 ## Commands
 

@@ -2,8 +2,8 @@
 
 These are the operating points and figures that the block files used to carry in their headers. They
 come from the block benches of the drawn blocks (`signoff run signoff/bias.toml`, `signoff/gainctl.toml`
-and `signoff/stage2.toml`, extracted, at commit 91c2788) and from the headroom bench of `make crossings`
-at the same commit (schematic, doc/crossings.md). Stage 1 is not drawn, so its figures are schematic.
+and `signoff/stage2.toml`, extracted), run by CI in a fresh clone of commit 6bae205, and from the headroom
+bench of `make crossings` (schematic, doc/crossings.md). Stage 1 is not drawn, so its figures are schematic.
 
 ## Stage 1
 
@@ -24,11 +24,11 @@ gate sits at vdd through a 1.5 ns RC filter.
 
 | corner | src (V) | out (V) | vdd current of stage 2, bias and gain control (mA) | gain at maximum, 200 ohm source (dB) |
 |---|---|---|---|---|
-| tt | 0.509 | 1.258 | 1.365 | 12.16 |
-| ss_cold | 0.523 | 1.060 | 1.274 | 11.55 |
-| ss_hot | 0.554 | 1.027 | 1.283 | 9.94 |
-| ff_cold | 0.460 | 1.493 | 1.449 | 13.49 |
-| ff_hot | 0.485 | 1.466 | 1.458 | 11.39 |
+| tt | 0.509 | 1.258 | 1.365 | 12.08 |
+| ss_cold | 0.523 | 1.060 | 1.274 | 11.43 |
+| ss_hot | 0.554 | 1.027 | 1.283 | 9.81 |
+| ff_cold | 0.460 | 1.493 | 1.449 | 13.44 |
+| ff_hot | 0.485 | 1.466 | 1.458 | 11.32 |
 
 The gain is referred to the 200 ohm source's available voltage. M3 keeps at least 0.078 V over Vdsat
 (ss_hot) and M4 at least 0.12 V (the crossing ff, 1.62 V, 85 C, res high).
@@ -40,14 +40,15 @@ The branch is seen from stage 2's source through the 0.5 ohm wire estimate. On i
 
 | corner | on, Re(Z) (ohm) | on, Im(Z) (ohm) | off capacitance (fF) | off, parallel resistance (kohm) |
 |---|---|---|---|---|
-| tt | 7.86 | -9.05 | 150.1 | 9.89 |
-| ss_cold | 13.84 | -9.64 | 156.4 | 10.62 |
-| ss_hot | 17.63 | -10.95 | 157.4 | 11.15 |
-| ff_cold | 4.01 | -9.47 | 142.0 | 8.61 |
-| ff_hot | 7.28 | -9.83 | 143.1 | 9.05 |
+| tt | 8.52 | -9.17 | 143.0 | 9.89 |
+| ss_cold | 14.96 | -9.95 | 149.0 | 10.63 |
+| ss_hot | 19.02 | -11.44 | 149.9 | 11.16 |
+| ff_cold | 4.35 | -9.51 | 135.4 | 8.61 |
+| ff_hot | 7.89 | -9.94 | 136.5 | 9.05 |
 
-The off resistance is mostly Rtie (10 kohm, src to mid). The off capacitance misses the block's own
-150 fF row at three corners (doc/failures.md 19, signoff/pending).
+The off resistance is mostly Rtie (10 kohm, src to mid). The off capacitance meets the block's own
+150 fF row with 0.1 fF to spare at ss_hot, and the on resistance its 20 ohm with 1 ohm, so MB's width
+is bounded from both sides (doc/failures.md 19).
 
 ## Bias
 

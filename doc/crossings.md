@@ -1,7 +1,7 @@
 # Crossings of the specification's ranges
 
 This page is typed out by tools/crossings_table.py from `make crossings`, run at
-commit 91c2788, on the schematic netlists (`signoff sim tools/crossings.toml BENCH --schematic --samples 0`).
+commit 6bae205, on the schematic netlists (`signoff sim tools/crossings.toml BENCH --schematic --samples 0`).
 The three crossings that are no sign-off corner stand beside the five corners of the lock. Every
 figure is the bench's own print at that case; a row that misses is marked **missed**.
 
@@ -22,18 +22,18 @@ figure is the bench's own print at that case; a row that misses is marked **miss
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_cold_rlow | ff_hot_lv_rlow | ff_hot_lv_rhigh |
 |---|---|---|---|---|---|---|---|---|
-| max_db | 27.25 | 27.25 | 24.55 | 28.49 | 25.62 | 26.27 | 23.92 | 24.68 |
-| span_db | 15.43 | 15.27 | 14.07 | 16.3 | 14.67 | 14.26 | 13.79 | 15.08 |
-| overlap_db | 8.299 | 6.463 | 5.43 | 10.96 | 8.411 | 6.812 | 6.984 | 7.047 |
-| min_step_db | 1.367e-06 | 1.331e-07 | 6.014e-06 | 2.044e-07 | 8.298e-06 | -7.9e-06 | 1.042e-05 | 3.155e-06 |
-| window_hi_v | 0.6073 | 0.5172 | 0.6557 | 0.5279 | 0.7196 | 0.5633 | 0.6935 | 0.6356 |
-| slope_hi_db_per_v | 29.98 | 34.53 | 28.23 | 38.81 | 24.52 | 31.86 | 23.33 | 32.23 |
-| window_lo_v | 0.4254 | 0.2562 | 0.2998 | 0.5026 | 0.5827 | 0.3364 | 0.4181 | 0.336 |
-| slope_lo_db_per_v | 21.31 | 24.37 | 17.75 | 29.52 | 17.06 | 20.49 | 16.89 | 20.51 |
+| max_db | 27.14 | 27.08 | 24.38 | 28.41 | 25.52 | 26.14 | 23.8 | 24.53 |
+| span_db | 15.47 | 15.28 | 14.09 | 16.32 | 14.69 | 14.26 | 13.78 | 15.07 |
+| overlap_db | 8.428 | 6.605 | 5.57 | 11.05 | 8.507 | 6.923 | 7.075 | 7.17 |
+| min_step_db | 1.351e-06 | 1.317e-07 | 5.98e-06 | 1.985e-07 | 8.115e-06 | 7.084e-07 | 1.016e-05 | 3.083e-06 |
+| window_hi_v | 0.6133 | 0.5198 | 0.6581 | 0.5335 | 0.7268 | 0.5674 | 0.6972 | 0.6378 |
+| slope_hi_db_per_v | 30.03 | 34.71 | 28.35 | 38.41 | 24.46 | 31.51 | 23.3 | 32.26 |
+| window_lo_v | 0.4252 | 0.2562 | 0.2997 | 0.5018 | 0.5821 | 0.3366 | 0.4179 | 0.3359 |
+| slope_lo_db_per_v | 21.72 | 24.94 | 18.2 | 29.78 | 17.29 | 20.84 | 17.17 | 20.87 |
 
 - maximum gain at 2.44 GHz into 150 fF, every corner, extracted: at least 14; met on the schematic.
 - monotonic gain span across both ranges at 2.44 GHz, every corner, extracted: at least 12; met on the schematic.
-- smallest gain step as vctrl rises within either range (monotonic tuning): at least 0; **missed on the schematic**.
+- smallest gain step as vctrl rises within either range (monotonic tuning): at least 0; met on the schematic.
 - overlap of the gain intervals of the low and high ranges: at least 1; met on the schematic.
 - steepest gain slope against vctrl in the high range, at 2.44 GHz: at most 40; met on the schematic (stretch).
 - vctrl from 10 % to 90 % of the high range's gain span: at least 0.5; met on the schematic (stretch).
@@ -50,7 +50,7 @@ figure is the bench's own print at that case; a row that misses is marked **miss
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_cold_rlow | ff_hot_lv_rlow | ff_hot_lv_rhigh |
 |---|---|---|---|---|---|---|---|---|
-| nf_db | 3.165 | 2.835 | 4.191 | 2.5 | 3.647 | 2.815 | 3.854 | 3.919 |
+| nf_db | 3.169 | 2.841 | 4.202 | 2.502 | 3.652 | 2.82 | 3.862 | 3.928 |
 
 - noise figure at maximum gain and 2.44 GHz from .noise, source at 290 K, every corner, extracted: at most 4.5; met on the schematic.
 - noise figure at maximum gain, typical, extracted: at most 3.5; met on the schematic (stretch).
@@ -59,7 +59,7 @@ figure is the bench's own print at that case; a row that misses is marked **miss
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_cold_rlow | ff_hot_lv_rlow | ff_hot_lv_rhigh |
 |---|---|---|---|---|---|---|---|---|
-| k_min | 921.3 | 1039 | 1152 | 644.3 | 786.1 | 1549 | 931.6 | 556 |
+| k_min | 927.5 | 1046 | 1159 | 648.2 | 790.9 | 1561 | 936.9 | 558 |
 | delta_max | 0.7976 | 0.8161 | 0.8239 | 0.7637 | 0.7733 | 0.7641 | 0.7729 | 0.8227 |
 
 - least Rollett K from 0.1 to 10 GHz at both ends of each range: at least 1; met on the schematic.
@@ -68,9 +68,9 @@ figure is the bench's own print at that case; a row that misses is marked **miss
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_cold_rlow | ff_hot_lv_rlow | ff_hot_lv_rhigh |
 |---|---|---|---|---|---|---|---|---|
-| t_us | 0.24 | 0.2556 | 0.2405 | 0.1929 | 0.1937 | 0.1843 | 0.1892 | 0.2761 |
-| final_db | 27.12 | 27.06 | 24.38 | 28.36 | 25.53 | 26.15 | 23.83 | 24.55 |
-| ac_db | 27.25 | 27.25 | 24.55 | 28.49 | 25.62 | 26.27 | 23.92 | 24.68 |
+| t_us | 0.2392 | 0.254 | 0.2388 | 0.1925 | 0.1933 | 0.1835 | 0.1884 | 0.2745 |
+| final_db | 27.01 | 26.89 | 24.21 | 28.28 | 25.43 | 26.02 | 23.71 | 24.4 |
+| ac_db | 27.14 | 27.08 | 24.38 | 28.41 | 25.52 | 26.14 | 23.8 | 24.53 |
 
 - enable to within 1 dB of final gain at 2.44 GHz, transient, every corner: at most 2; met on the schematic.
 

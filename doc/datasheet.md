@@ -1,4 +1,4 @@
-# Barloop datasheet (first draft)
+# Barloop datasheet
 
 Barloop is a 2.4 GHz variable-gain low-noise amplifier for a Bluetooth Low Energy receiver, on
 SKY130. It is a two-stage inductively degenerated cascode LNA. Stage 1 is matched to 50 ohm by the
@@ -8,12 +8,14 @@ with a MIM capacitor. The branch's gate is split into a wide and a narrow segmen
 pin steers `vctrl` to one of them, which gives two overlapping gain ranges. The amplifier wakes from
 power-down within 2 us, because the radio keeps the receiver off for most of the time.
 
-All figures below come from simulation. We name the run behind each one. The tables are
+All figures below come from simulation, and each names its run. The tables are copied from
 doc/datasheet_tables.md, which tools/datasheet.py generates (`make datasheet`) from the sign-off run
-of commit f7ff992 (`signoff run signoff/barloop.toml`, whole amplifier, every corner) and from the
-freq bench at tt. In both runs stage 2, the gain control and the bias are extracted from their
-layouts and stage 1 is schematic. The coils are lumped models of Q 10 at 2.44 GHz. The sign-off's
-own table labels every figure "schematic", because stage 1 is not drawn.
+that CI made in a fresh clone of commit 6bae205 (`bash .ci/run`, `signoff run signoff/barloop.toml`,
+whole amplifier, every corner, SIGNOFF PASS) and from the freq bench at tt. In both runs stage 2, the
+gain control and the bias are extracted from their layouts and stage 1 is schematic. signoff's own
+table labels every figure "schematic", because stage 1 is not drawn. The coils are lumped models of
+Q 10 at 2.44 GHz. The compression figures come from `make stress` at the same commit, on the
+schematic, and the model's from its bench in the same sign-off run.
 
 ## Pins
 
@@ -30,7 +32,7 @@ own table labels every figure "schematic", because stage 1 is not drawn.
 
 The benches drive `en` and `range` through 1 kohm and `vctrl` through 10 kohm, and they feed `iref`
 from a pfet mirror on its own supply that keeps driving in power-down. The output DC level at each
-corner is in the tables (output DC level at maximum gain).
+corner is under Output level below.
 
 ## Operating conditions
 
@@ -57,30 +59,30 @@ signoff/barloop.toml.
 
 | row | limit | min | typ | max | unit | worst at | status |
 |---|---|---|---|---|---|---|---|
-| gain_max | >= 14 | 24.45 | 27.15 | 28.37 | dB | ss_hot | met |
-| gain_span | >= 12 | 13.05 | 14.59 | 15.7 | dB | ss_hot | met |
-| gain_monotonic | >= 0 | 1.342e-07 | 1.408e-06 | 8.9e-06 | dB | ss_cold | met |
-| range_overlap | >= 1 | 4.866 | 7.948 | 11.08 | dB | ss_hot | met |
-| nf_max_gain | <= 4.5 | 2.503 | 3.158 | 4.169 | dB | ss_hot | met |
+| gain_max | >= 14 | 24.29 | 27.04 | 28.29 | dB | ss_hot | met |
+| gain_span | >= 12 | 13.12 | 14.67 | 15.77 | dB | ss_hot | met |
+| gain_monotonic | >= 0 | 1.344e-07 | 1.403e-06 | 8.775e-06 | dB | ss_cold | met |
+| range_overlap | >= 1 | 5.035 | 8.113 | 11.21 | dB | ss_hot | met |
+| nf_max_gain | <= 4.5 | 2.505 | 3.161 | 4.179 | dB | ss_hot | met |
 | s11 | <= -10 | -25.23 | -25.23 | -15.42 | dB | ss_hot | met |
-| wake | <= 2 | 0.2019 | 0.2507 | 0.263 | us | ss_cold | met |
+| wake | <= 2 | 0.2015 | 0.2495 | 0.2609 | us | ss_cold | met |
 | power | <= 10 | 6.899 | 6.899 | 6.899 | mW | tt | met |
 | pd_current | <= 2 | 0.04941 | - | 0.04941 | uA | ff_hot | met |
-| stability_k | >= 1 | 632.4 | 893.6 | 1096 |  | ff_cold | met |
+| stability_k | >= 1 | 635.2 | 897.5 | 1104 |  | ff_cold | met |
 | stability_delta | <= 1 | 0.7635 | 0.7975 | 0.8239 |  | ss_hot | met |
-| function_typical | >= 14 | 27.01 | 27.01 | 27.01 | dB | tt | met |
-| function | >= 12 | 12.91 | 14.46 | 15.57 | dB | ss_hot | met |
-| gain_max_mismatch | >= 14 | 26.61 | 27.07 | 27.45 | dB | tt sample 21 | met |
-| power_mismatch | <= 10 | 6.129 | 6.816 | 7.441 | mW | tt sample 4 | met |
-| model_match | <= 0.5 | - | - | - | dB | - | pending |
-| iip3_min_gain | >= -10 | - | - | - | dBm | - | not measured (stretch) |
-| nf_typical | <= 3.5 | 3.158 | 3.158 | 3.158 | dB | tt | met (stretch) |
-| law_slope_high | <= 40 | 23.46 | 28.47 | 37.19 | dB/V | ff_cold | met (stretch) |
-| law_window_high | >= 0.5 | 0.5254 | 0.6187 | 0.7345 | V | ss_cold | met (stretch) |
+| function_typical | >= 14 | 26.91 | 26.91 | 26.91 | dB | tt | met |
+| function | >= 12 | 12.97 | 14.55 | 15.64 | dB | ss_hot | met |
+| gain_max_mismatch | >= 14 | 26.63 | 27.07 | 27.55 | dB | tt sample 30 | met |
+| power_mismatch | <= 10 | 6.393 | 6.952 | 7.61 | mW | tt sample 2 | met |
+| model_match | <= 0.5 | 0.2013 | 0.2013 | 0.2013 | dB | tt | met |
+| iip3_min_gain | >= -10 | -17.07 | -8.639 | -8.091 | dBm | ss_cold | missed (stretch) |
+| nf_typical | <= 3.5 | 3.161 | 3.161 | 3.161 | dB | tt | met (stretch) |
+| law_slope_high | <= 40 | 23.47 | 28.6 | 36.83 | dB/V | ff_cold | met (stretch) |
+| law_window_high | >= 0.5 | 0.5278 | 0.6244 | 0.7414 | V | ss_cold | met (stretch) |
 
 The row definitions (band, settings, time windows) are the `about` texts of
-signoff/barloop.limits.toml. The run ended SIGNOFF OPEN with only model_match open, and that row
-stands in signoff/pending.
+signoff/barloop.limits.toml. Every locked row is met. The stretch row iip3_min_gain is missed at the
+two slow corners (see Linearity).
 
 ## Gain law
 
@@ -90,47 +92,58 @@ between adjacent points.
 
 | corner | high range window (V) | high range slope (dB/V) | low range window (V) | low range slope (dB/V) |
 |---|---|---|---|---|
-| tt | 0.6187 | 28.47 | 0.4263 | 19.67 |
-| ss_cold | 0.5254 | 32.61 | 0.2548 | 22.19 |
-| ss_hot | 0.6665 | 26.45 | 0.299 | 15.91 |
-| ff_cold | 0.5365 | 37.19 | 0.5127 | 29.14 |
-| ff_hot | 0.7345 | 23.46 | 0.5891 | 16.18 |
+| tt | 0.6244 | 28.6 | 0.4262 | 20.21 |
+| ss_cold | 0.5278 | 32.88 | 0.255 | 22.91 |
+| ss_hot | 0.6688 | 26.66 | 0.2989 | 16.48 |
+| ff_cold | 0.5419 | 36.83 | 0.5122 | 29.53 |
+| ff_hot | 0.7414 | 23.47 | 0.5881 | 16.51 |
 
 ![Gain against vctrl at the five corners](datasheet_gain_law.png)
 
-The curves are the gain bench's sweeps of the sign-off run of f7ff992 (extracted stage 2, gain
-control and bias, schematic stage 1). At low vctrl the channel is off and the gain sits at its
-minimum in either range. This dead zone follows from the channel's place on the source side of the
-branch (doc/failures.md 5). The two ranges overlap by at least 4.9 dB (range_overlap at ss_hot). The
-AGC loop should expect the steepest law at ff_cold.
+The curves are the gain bench's sweeps of the sign-off run. At low vctrl the channel is off and the
+gain sits at its minimum in either range. This dead zone follows from the channel's place on the
+source side of the branch (doc/failures.md 5). The two ranges overlap by at least 5.0 dB
+(range_overlap at ss_hot). The AGC loop should expect the steepest law at ff_cold.
 
 ## Frequency response
 
 ![S11, gain and noise figure from 1 to 4 GHz at tt](datasheet_freq.png)
 
 The curves are the freq bench (tb/freq.sp, `signoff sim tools/datasheet.toml freq --corner tt`) at
-tt, run by `make datasheet` on the layouts built from layout/*.tcl at f7ff992, with stage 2, the gain
-control and the bias extracted and stage 1 schematic. S11 and gain come from one .ac, and NF from
-.noise with a noiseless source, as in the sign-off's s11, gain and noise benches. At 2.44 GHz the
-bench reads 27.15 dB of gain and 3.158 dB of NF at maximum gain, the same as the sign-off's gain and
-noise benches at tt.
+tt, run by `make datasheet` on the layouts built from layout/*.tcl at 6bae205. S11 and gain come from
+one .ac, and NF from .noise with a noiseless source, as in the sign-off's s11, gain and noise benches.
+At 2.44 GHz the bench reads the same gain and NF at maximum gain as the sign-off's gain and noise
+benches at tt.
 
 | figure | maximum gain | minimum gain |
 |---|---|---|
-| gain at 2.44 GHz (dB) | 27.15 | 12.56 |
-| S11 at 2.44 GHz (dB) | -35.99 | -35.89 |
-| NF at 2.44 GHz (dB) | 3.158 | 5.087 |
-| peak gain (dB) | 27.55 | 12.56 |
-| frequency of peak gain (GHz) | 2.22 | 2.41 |
-| lower -3 dB frequency (GHz) | 1.52 | 1.665 |
-| upper -3 dB frequency (GHz) | 2.838 | 3.184 |
+| gain at 2.44 GHz (dB) | 27.04 | 12.37 |
+| S11 at 2.44 GHz (dB) | -35.99 | -35.9 |
+| NF at 2.44 GHz (dB) | 3.161 | 5.15 |
+| peak gain (dB) | 27.44 | 12.38 |
+| frequency of peak gain (GHz) | 2.22 | 2.4 |
+| lower -3 dB frequency (GHz) | 1.519 | 1.655 |
+| upper -3 dB frequency (GHz) | 2.84 | 3.177 |
 | S11 under -10 dB from (GHz) | 2.131 | 2.134 |
 | S11 under -10 dB to (GHz) | 2.773 | 2.771 |
-| least NF (dB) | 3.058 | 5.08 |
+| least NF (dB) | 3.062 | 5.143 |
 | frequency of least NF (GHz) | 2.27 | 2.4 |
 
 The input match does not move with the gain setting, because the gain is set in stage 2, behind
-stage 1's cascode. At maximum gain the peak lies at 2.22 GHz, and the gain at 2.44 GHz is 0.4 dB under it.
+stage 1's cascode. At maximum gain the peak lies at 2.22 GHz, and the gain at 2.44 GHz is 0.4 dB
+under it.
+
+## Output level
+
+From the operating point that the gain bench prints before its sweep (range high, vctrl = vdd).
+
+| corner | vdd (V) | out (V) | current into vdd (mA) |
+|---|---|---|---|
+| tt | 1.8 | 1.256 | 3.783 |
+| ss_cold | 1.62 | 1.056 | 3.748 |
+| ss_hot | 1.62 | 1.024 | 3.755 |
+| ff_cold | 1.98 | 1.494 | 3.786 |
+| ff_hot | 1.98 | 1.466 | 3.849 |
 
 ## Power on and off
 
@@ -141,13 +154,13 @@ per-cycle fit of measure/envelope.py over a -40 dBm tone at 2.44 GHz, with en ri
 a 1 ns edge. The wake time runs from en's 50 % crossing to the envelope's last exit from the .ac gain
 +-1 dB.
 
-| corner | wake at maximum gain (us) | wake at minimum gain (us) |
-|---|---|---|
-| tt | 0.2507 | 0.206 |
-| ss_cold | 0.263 | 0.2302 |
-| ss_hot | 0.2486 | 0.213 |
-| ff_cold | 0.2019 | 0.1691 |
-| ff_hot | 0.2027 | 0.1687 |
+| corner | maximum gain (us) | minimum gain (us) | settled gain at maximum, .ac (dB) |
+|---|---|---|---|
+| tt | 0.2495 | 0.2064 | 27.04 |
+| ss_cold | 0.2609 | 0.2306 | 27 |
+| ss_hot | 0.247 | 0.213 | 24.29 |
+| ff_cold | 0.2015 | 0.1695 | 28.29 |
+| ff_hot | 0.2023 | 0.1687 | 25.36 |
 
 Supply current comes from the power bench at tt (a 200 ns transient at maximum gain, averaged over
 its last 100 ns) and the pd bench at ff_hot (en low, averaged over the last 200 ns of 1 us). Both
@@ -169,21 +182,64 @@ count the current into vdd and into iref.
 ![Maximum gain against supply power over 30 mismatch samples](datasheet_mismatch.png)
 
 The points are the gain_max_mismatch and power_mismatch rows of the sign-off run at tt. Sample N of
-both benches runs with seed N, so each point is one die. Gain and power rise together across the
-samples.
+both benches runs with seed N, so each point is one die.
 
 | figure | samples | nominal (tt) | mean | sigma | min | max |
 |---|---|---|---|---|---|---|
-| maximum gain (dB) | 30 | 27.15 | 27.07 | 0.1749 | 26.61 | 27.45 |
-| supply power (mW) | 30 | 6.899 | 6.816 | 0.2777 | 6.129 | 7.441 |
+| maximum gain (dB) | 30 | 27.04 | 27.07 | 0.2321 | 26.63 | 27.55 |
+| supply power (mW) | 30 | 6.899 | 6.952 | 0.3082 | 6.393 | 7.61 |
 
-## Linearity and model
+## Linearity
 
-These parts wait on the largest-input sweep and the real-number model (signoff/pending), and this
-draft gives no figure for them.
+We step one 2.44 GHz tone from -45 to -5 dBm of available power at both ends of each range, at
+ff_cold and ss_cold (`make stress`, schematic, doc/stress.md, commit 6bae205). The input 1 dB
+compression point is:
 
-- Compression: see doc/stress.md
-- Model: see the model section
+| corner | high range, vctrl = vdd | low range, vctrl = vdd | vctrl = 0, either range |
+|---|---|---|---|
+| ff_cold | -29.9 dBm | -24.7 dBm | -17.0 dBm |
+| ss_cold | -31.0 dBm | -24.9 dBm | -24.6 dBm |
+
+At maximum gain the output limits: it compresses near -2.5 dBm (ff_cold) and -5.1 dBm (ss_cold) of
+output power into 50 ohm. At minimum gain at the slow corners stage 2 compresses first. A scratch
+compression run at ss_cold in the low range at vctrl = 0 (tb/compress.sp with d1 and src probed,
+extracted blocks) read 1 dB of compression at d1 only near -14 dBm, while out had lost 1 dB by
+-25 dBm and src followed out. At 1.62 V M3 keeps only 0.094 V of Vds over Vdsat (headroom bench,
+doc/crossings.md), and at -25 dBm src swings 0.115 V with the gate, so M3 leaves saturation on the
+peaks. IIP3 at minimum gain therefore misses the -10 dBm stretch figure at ss_cold and ss_hot and
+meets it at the fast and typical corners (doc/failures.md 25).
+
+No device exceeds its rating at ss_cold. At ff_cold, where the supply is itself the thin oxide's
+1.98 V, the range decode's switches and pull-downs stand at their rating before any signal and the RF
+ripple on MB's bypassed gate takes them up to 18 mV over it at -10 dBm (listed in signoff/pending).
+The 5 V cascode M2 stays under 1.4 V of its 5 V gate rating and 2.4 V of its 10.5 V drain rating.
+
+## Model
+
+model/barloop.sv is the real-number model (see README). Its bench fits it at every corner to block
+runs of that corner and compares its gain with the whole amplifier's at 33 points a range, of which
+the even ones are the fit's table and the odd ones lie between (model bench of the sign-off run).
+IIP3 is the input 1 dB compression point of tb/compress.sp plus 9.6 dB, which holds for a memoryless
+cubic, and the model's own two-tone run at minimum gain reads it back as iip3_dbm. The model's wake
+follows the supply current's approach after en rises, which is slower than the gain's, so it reads
+0.03 to 0.09 us longer than the wake bench.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| largest gain error (dB) | 0.2013 | 0.1818 | 0.2184 | 0.3644 | 0.2383 |
+| between table points (dB) | 0.1724 | 0.1716 | 0.1481 | 0.3644 | 0.2383 |
+| IIP3 at minimum gain, two tones (dBm) | -8.639 | -17.07 | -16.6 | -8.091 | -8.585 |
+| IIP3 at maximum gain (dBm) | -20.18 | -22.19 | -20.76 | -20.68 | -18.28 |
+| IIP3 at the low range's top (dBm) | -14.24 | -16.54 | -15.33 | -16.3 | -13.19 |
+| maximum gain (dB) | 27.03 | 26.99 | 24.29 | 28.29 | 25.35 |
+| NF at maximum gain (dB) | 3.218 | 2.892 | 4.264 | 2.529 | 3.713 |
+| wake (us) | 0.282 | 0.345 | 0.341 | 0.228 | 0.227 |
+
+![Model against transistors at tt](datasheet_model.png)
+
+model_match is judged at tt, where the model is within 0.20 dB of the transistors. At ff_cold the
+high range's law is steeper than the table's 62 mV spacing resolves, and the model misses by 0.36 dB
+between table points.
 
 ## Layout
 
@@ -203,6 +259,6 @@ blocks are doc/layout_stage2.png, doc/layout_gainctl.png and doc/layout_bias.png
 ## Regenerating
 
 `make datasheet RUN=FOLDER` runs the freq bench at tt in this tree and then tools/datasheet.py on the
-sign-off run in FOLDER (default build/signoff/barloop, as `make test` leaves it). It writes the four
+sign-off run in FOLDER (default build/signoff/barloop, as `make test` leaves it). It writes the
 doc/datasheet_*.png pictures and doc/datasheet_tables.md. The script stops with an error on a missing
 file or a line it cannot read, and it refuses a run whose source files differ from its clone's.

@@ -141,7 +141,9 @@ neighbours (not kept in the repository); "signoff" means a run of `signoff` on s
    -20 C with res and cap low (schematic) the gain falls by 7.9e-6 dB from vctrl = 0 to 0.05 V in the
    low range, then rises; the first crossings run, before Rd was cut and M1R split, read +6.3e-7 dB
    there. Doubling MA's gate bypass (-7.85e-6 dB) or taking MA off src (-8.9e-6 dB) did not remove
-   it (scratch gain runs), so the cause is still open. Not mended; listed in signoff/pending.
+   it (scratch gain runs), so the cause is still open. At 6bae205, with MB narrowed to 120 um
+   (entry 19), `make crossings` reads +7.1e-7 dB there and the row holds at every crossing. The cause
+   was not found, so a dip of this size can come back with any change to the branch.
 
 ## Model
 22. **A constant stage-1 gain left 0.6 dB of model error.** Whole-amplifier .ac at tt with d1 probed:
@@ -161,3 +163,14 @@ neighbours (not kept in the repository); "signoff" means a run of `signoff` on s
    with the same deck and cells. Cause: the kit's models need ngspice's HSPICE compatibility, which
    signoff sets in its own start-up file. Fix: model/spice.py writes a .spiceinit with `set
    ngbehavior=hsa` into each run folder and points ngspice at it.
+
+## Linearity
+25. **IIP3 at minimum gain misses its stretch figure at the slow corners.** Model bench of the sign-off
+   run at 6bae205: -17.1 dBm at ss_cold and -16.6 dBm at ss_hot against the stretch row's -10 dBm,
+   -8.1 to -8.6 dBm at the other corners. A scratch compression run at ss_cold, low range, vctrl = 0
+   (tb/compress.sp with d1 and src probed, extracted blocks) put stage 1's 1 dB point at d1 near
+   -14 dBm, while out had lost 1 dB by -25 dBm and src followed it, so stage 2 compresses first.
+   Cause: at 1.62 V M3 keeps 0.094 V of Vds over Vdsat at ss_cold (0.078 V at ss_hot, headroom bench
+   of `make crossings`), while at -25 dBm src swings 0.115 V with the gate, so M3 leaves saturation on
+   every peak; at tt the margin is 0.32 V. Not mended: the row is a stretch row, and more headroom
+   means moving M4's gate or Rs, which sets every locked row again.

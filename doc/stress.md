@@ -9,7 +9,7 @@ schematic netlists of every block, one run for each case:
 signoff sim tools/stress.toml stress --schematic --corner CORNER --at rng=R --at ctl=C
 ```
 
-This page is typed out by tools/stress_table.py from `make stress`, run at commit b9991e0 with uncommitted changes to ip/, tb/ or measure/.
+This page is typed out by tools/stress_table.py from `make stress`, run at commit 6bae205.
 
 | corner | process, supply, temperature, passives |
 |---|---|
