@@ -174,3 +174,11 @@ neighbours (not kept in the repository); "signoff" means a run of `signoff` on s
    of `make crossings`), while at -25 dBm src swings 0.115 V with the gate, so M3 leaves saturation on
    every peak; at tt the margin is 0.32 V. Not mended: the row is a stretch row, and more headroom
    means moving M4's gate or Rs, which sets every locked row again.
+26. **Range-decode switches stand over 1.98 V at ff_cold.** `make stress` at 6bae205 (schematic):
+   at ff_cold and -10 dBm, in the high range at vctrl = vdd, MB's gate pull-down XMpdb reads Vds
+   1.998 V and the gate switch XMtbp Vgs 1.997 V, 18 mV over the thin oxide's 1.98 V; at -45 dBm the
+   excess is 0.4 mV. Cause: at ff_cold the supply is itself 1.98 V and vctrl may reach it, so MB's
+   gate and both devices stand at the rating before any signal, and the RF ripple on MB's gate
+   (bypassed by 7.3 pF), which grows with the input level, rides on top. A larger bypass only scales the ripple
+   down, so no size removes the excess while vctrl reaches vdd at the highest supply. Not mended;
+   listed in signoff/pending with its figure.
