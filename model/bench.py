@@ -20,6 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import compress
+from measure.gain import gain_db
 from measure.noise import nf_db
 from measure.table import MeasureError, read
 from model import fit, spice
@@ -46,8 +47,7 @@ def corner():
 def transistor_table(path):
     """[(range, vctrl, dB)] of the gain deck's sweep (the reruns left out)."""
     rows = read(path, ["rng", "vctl", "pass", "vre", "vim"])
-    table = [(rng, vctl, 20 * math.log10(math.hypot(re, im) / 0.5)) for rng, vctl, kind, re, im in rows
-             if kind == 0]
+    table = [(rng, vctl, gain_db(re, im)) for rng, vctl, kind, re, im in rows if kind == 0]
     if len(table) != 66:
         raise MeasureError(f"{path}: {len(table)} sweep points, not 66")
     return table
@@ -61,15 +61,12 @@ def noise_fit(path, constants, law):
     factor = np.array([10 ** (nf_db(inoise) / 10) for _, _, inoise in rows])
     loss = np.array([abs(stage2_loss(vctrl, rng, constants, law)) ** 2 for rng, vctrl, _ in rows])
     (f1, f2), *_ = np.linalg.lstsq(np.column_stack([np.ones(4), loss]), factor, rcond=None)
-    return f1, f2, rows, factor
+    return f1, f2
 
 
 def stage2_loss(vctrl, high, p, law):
     """1 + GM Zs at one setting."""
-    y = fit.channel(np.array([vctrl]), high, law, p["ut"])[0]
-    ych = 1 / (1 / y + 1 / (1j * fit.OMEGA * p["cgc"]))
-    yext = 1 / (p["rw"] + 1 / (p["yoff"] + ych))
-    return 1 + p["gm"] / (p["ys2"] + yext)
+    return 1 + p["gm"] * fit.source_impedance(fit.channel(np.array([vctrl]), high, law, p["ut"])[0], p)
 
 
 def wake_fit(path):
@@ -161,7 +158,7 @@ def compare(table, model_path):
     if len(model) != len(table):
         raise MeasureError(f"{model_path}: {len(model)} points for a table of {len(table)}")
     table_error, between_error = 0.0, 0.0
-    for index, ((rng, vctl, db), (m_rng, m_vctl, m_db)) in enumerate(zip(table, model)):
+    for index, ((rng, vctl, db), (m_rng, m_vctl, m_db, _, _)) in enumerate(zip(table, model)):
         if rng != m_rng or abs(vctl - m_vctl) > 1e-6:
             raise MeasureError(f"{model_path}: point {index} is at range {m_rng}, {m_vctl} V, not {rng}, {vctl} V")
         error = abs(m_db - db)
@@ -173,6 +170,7 @@ def compare(table, model_path):
 
 
 def read_model(path):
+    """Rows (range, vctrl, gain dB, NF dB, IIP3 dBm) of the testbench's model_gain.txt."""
     rows = []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         words = line.split()
@@ -181,7 +179,7 @@ def read_model(path):
         values = [float(word) for word in words]
         if not all(math.isfinite(value) for value in values):
             raise MeasureError(f"{path}:{number}: a field is not finite")
-        rows.append(values[:3])
+        rows.append(values)
     return rows
 
 
@@ -200,7 +198,7 @@ def main():
     iip3["hi_bottom"] = iip3["lo_bottom"] = iip3.pop("bottom")
 
     constants, law, report = fit.fit(stage1 / "stage1.txt", stage2 / "stage2.txt", temp)
-    f1, f2, _, _ = noise_fit(noise / "noise.txt", constants, law)
+    f1, f2 = noise_fit(noise / "noise.txt", constants, law)
     wake_parameters = wake_fit(wake / "wake.txt")
     write_parameters(folder / "fit_params.svh", parameters(constants, law, f1, f2, iip3, wake_parameters, vdd))
 
@@ -220,14 +218,9 @@ def main():
     print(f"model_wake_us = {figures['model_wake_us']:.4f}")
     print(f"model_i_on_ma = {figures['model_i_on_ma']:.4f}")
     print(f"model_i_off_ua = {figures['model_i_off_ua']:.4f}")
-    model = read_model_full(folder / "model_gain.txt")
-    top = [row for row in model if row[0] == 1 and abs(row[1] - vdd) < 1e-6]
+    top = [row for row in read_model(folder / "model_gain.txt") if row[0] == 1 and abs(row[1] - vdd) < 1e-6]
     print(f"model_gain_max_db = {top[0][2]:.4f}")
     print(f"model_nf_max_gain_db = {top[0][3]:.4f}")
-
-
-def read_model_full(path):
-    return [[float(word) for word in line.split()] for line in Path(path).read_text().splitlines()]
 
 
 if __name__ == "__main__":

@@ -21,7 +21,6 @@ high range at vctrl = vdd. The law's parameters are fitted by Levenberg-Marquard
 the block runs give together, on every second vctrl point of each range (the table's points); the
 points between them are left for the comparison.
 """
-import cmath
 import math
 import re
 from pathlib import Path
@@ -109,11 +108,15 @@ def gain(v, high, p, law):
     return gain_of_channel(channel(v, high, law, p["ut"]), p)
 
 
-def gain_of_channel(g, p):
+def source_impedance(g, p):
+    """Zs of stage 2 for the channel admittance g."""
     ych = 1 / (1 / g + 1 / (1j * OMEGA * p["cgc"]))
     yext = 1 / (p["rw"] + 1 / (p["yoff"] + ych))
-    zs = 1 / (p["ys2"] + yext)
-    a2 = p["a0"] / (1 + p["gm"] * zs)
+    return 1 / (p["ys2"] + yext)
+
+
+def gain_of_channel(g, p):
+    a2 = p["a0"] / (1 + p["gm"] * source_impedance(g, p))
     yin2 = p["y0"] + p["y1"] * a2 / p["a0"]
     return p["voc"] * a2 / (1 + p["zd1"] * yin2) / 0.5
 
@@ -246,7 +249,7 @@ def fit(stage1_txt, stage2_txt, temp_c, points=33):
                     best = (params, worst)
         if best is None:
             raise MeasureError(f"range {high}: no start of the law's fit converged")
-        law.update({name: best[0][4 * i:4 * i + 4] for i, name in enumerate(names)})
+        law.update(split(best[0]))
         error = gain_db(volts, high, constants, law) - target
         report[high] = dict(table=float(np.max(np.abs(error[table]))), between=float(np.max(np.abs(error[~table]))),
                             points=[(high, float(v), float(db)) for v, db in zip(volts[table], target[table])])
