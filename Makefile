@@ -1,5 +1,7 @@
+SHELL := /bin/bash
 SIGNOFF ?= signoff
-BENCHES := gain s11 noise stab wake power pd func
+# the runs of `make` at tt, one a bench (signoff runs a bench once more for each row's `at` setting)
+TYPICAL := gain s11 noise stab wake power pd func model
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LAYOUTS := bias stage2 gainctl
@@ -7,17 +9,18 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 .PHONY: all typical crossings stress layout plots datasheet test unit signoff clean FORCE
 
-all:
-	@$(MAKE) --no-print-directory -j$(words $(BENCHES)) typical
+all: layout
+	@$(MAKE) --no-print-directory -j$(words $(TYPICAL)) typical
 
-# every bench at tt side by side, each in its own run folder; then the rows at tt with their limits
-typical: $(BENCHES:%=build/typical/%.log)
-	@for b in $(BENCHES); do cat build/typical/$$b.log; done
-	@python3 tools/typical_table.py $(BENCHES)
+# every bench at tt side by side without mismatch samples, each in its own run folder, on the drawn
+# blocks' extraction; then the rows at tt with their limits
+typical: $(TYPICAL:%=build/typical/%.log)
+	@python3 tools/typical_table.py $(TYPICAL:%=build/typical/%)
 
 build/typical/%.log: FORCE
-	@mkdir -p build/typical; rm -f $@
-	@$(SIGNOFF) sim signoff/barloop.toml $* --corner tt > $@.part 2>&1 || { cat $@.part; exit 1; }
+	@mkdir -p build/typical; rm -rf $@ build/typical/$*
+	@echo "== signoff sim signoff/barloop.toml $* --corner tt --samples 0"
+	@$(SIGNOFF) sim signoff/barloop.toml $* --corner tt --samples 0 --out build/typical/$* > $@.part 2>&1 || { cat $@.part; exit 1; }
 	@mv $@.part $@
 
 FORCE:
@@ -86,8 +89,17 @@ test: unit layout signoff
 unit:
 	python3 -m pytest -q tests
 
+# every configuration runs, whatever the one before it gave; then each verdict with its time, and
+# the exit status fails if any configuration failed
 signoff:
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
+	@mkdir -p build/ci; rm -f build/ci/verdicts; status=0; \
+	for c in $(CONFIGS); do \
+	  start=$$(date +%s); echo "== signoff run $$c"; \
+	  $(SIGNOFF) run $$c 2>&1 | tee build/ci/$$(basename $$c .toml).log; rc=$${PIPESTATUS[0]}; \
+	  [ $$rc -eq 0 ] || status=1; \
+	  echo "$$c: $$(tail -n 1 build/ci/$$(basename $$c .toml).log) (exit $$rc, $$(( $$(date +%s) - start )) s)" >> build/ci/verdicts; \
+	done; \
+	echo "== verdicts"; cat build/ci/verdicts; exit $$status
 
 clean:
 	rm -rf build

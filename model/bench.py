@@ -15,6 +15,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +29,7 @@ from model.spice import RunError
 
 ROOT = Path(__file__).resolve().parent.parent
 IIP3_OVER_P1DB_DB = 9.6
+WORKERS = 4
 # Both ranges' bottoms are one state (every segment off), so one run serves both.
 SETTINGS = {"hi_top": (1, 1), "lo_top": (0, 1), "bottom": (0, 0)}
 # The compression deck's sweep in 2 dB steps, without the device-stress nets of the largest-input sweep
@@ -189,12 +191,14 @@ def main():
     header, netlist, folder = spice.environment()
     temp, vdd = corner()
 
-    stage1 = spice.run("model_stage1.sp", folder, header, netlist)
-    stage2 = spice.run("model_stage2.sp", folder, header, netlist)
-    noise = spice.run("model_noise.sp", folder, header, netlist)
-    wake = spice.run("model_wake.sp", folder, header, netlist)
-    reference = spice.run("gain.sp", folder, header, netlist)
-    iip3 = {name: iip3_at(folder, header, netlist, name, rng, top) for name, (rng, top) in SETTINGS.items()}
+    # the three compression runs take about 40 s each and the rest 17 s together, so four side by side
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        compressions = {name: pool.submit(iip3_at, folder, header, netlist, name, rng, top)
+                        for name, (rng, top) in SETTINGS.items()}
+        blocks = [pool.submit(spice.run, deck, folder, header, netlist)
+                  for deck in ("model_stage1.sp", "model_stage2.sp", "model_noise.sp", "model_wake.sp", "gain.sp")]
+        stage1, stage2, noise, wake, reference = [run.result() for run in blocks]
+        iip3 = {name: run.result() for name, run in compressions.items()}
     iip3["hi_bottom"] = iip3["lo_bottom"] = iip3.pop("bottom")
 
     constants, law, report = fit.fit(stage1 / "stage1.txt", stage2 / "stage2.txt", temp)

@@ -1,30 +1,34 @@
-* Barloop wake bench: enable to within 1 dB of the small-signal gain
+* Barloop wake bench: enable to within 1 dB of the small-signal gain, at one setting of the high range
 .include fixture.sp
 .param vdd=1.8
-.csparam emfpk=6.3246m
+* setting: ctl 1 vctrl at vdd (maximum gain), 0 vctrl at 0; signoff/barloop.toml runs each in its own run
+.param ctl=1
+* -50 dBm available: at -40 dBm the tone itself compressed the settled gain by 0.17 dB at ss_cold
+.csparam emfpk=2m
 .csparam vddc={vdd}
-Vs emf 0 dc 0 ac 1 sin(0 6.3246m 2.44g)
+Vs emf 0 dc 0 ac 1 sin(0 2m 2.44g)
 Rsrc emf rfin 50
 Cmix out 0 150f
-Ven en_s 0 dc {vdd} pwl(0 0 100n 0 101n {vdd})
+Ven en_s 0 dc {vdd} pwl(0 0 20n 0 21n {vdd})
 Vrng rng_s 0 {vdd}
-Vctl vctl_s 0 {vdd}
+Vctl vctl_s 0 {ctl * vdd}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out en
-foreach s 1 0
-  alter vctl dc = $s * vddc
-  tran 10p 3u 0 10p
-  let vout = v(out)
-  let ven = v(en)
-  let emf = const.emfpk + 0 * time
-  wrdata wake_{$s}.txt vout ven emf
-  ac lin 1 2.44g 2.44g
-  let vre = real(v(out))
-  let vim = imag(v(out))
-  wrdata ac_{$s}.txt vre vim
-end
+* The record ends 2.01 us after en's 50 % crossing, so a wake slower than the row's 2 us fails.
+* The step sets how far the settled envelope sits under the .ac gain, growing about as h^2: at
+* maximum gain 0.075 / 0.14 / 0.19 dB at ss_cold and 0.081 / 0.15 / 0.20 dB at ss_hot for 10 / 20 /
+* 25 ps, against measure/envelope.py's 0.3 dB; 20 ps keeps 0.15 dB of it and runs in about 2.5 min
+tran 20p 2.03u 0 20p
+let vout = v(out)
+let ven = v(en)
+let emf = const.emfpk + 0 * time
+wrdata wake.txt vout ven emf
+ac lin 1 2.44g 2.44g
+let vre = real(v(out))
+let vim = imag(v(out))
+wrdata ac.txt vre vim
 .endc
 .end

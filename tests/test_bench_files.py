@@ -18,34 +18,35 @@ def waveform(levels_db, stop, en_at=0.1e-6, tau=50e-9):
     return t, v, en
 
 
-def lay_wake(folder, dbs, taus):
-    for setting, db in dbs.items():
-        t, v, en = waveform([(0, db), (1, db)], 3e-6, tau=taus[setting])
-        write_table(folder / f"wake_{setting}.txt", ["time", "vout", "ven", "emf"], [[a, b, c, EMF] for a, b, c in zip(t, v, en)])
-        amp = 0.5 * 10 ** (db / 20)
-        write_table(folder / f"ac_{setting}.txt", ["frequency", "vre", "vim"], [[F0, 0.0, amp]])
+def lay_wake(folder, db, tau, ac_db=None):
+    t, v, en = waveform([(0, db), (1, db)], 2.03e-6, en_at=20e-9, tau=tau)
+    write_table(folder / "wake.txt", ["time", "vout", "ven", "emf"], [[a, b, c, EMF] for a, b, c in zip(t, v, en)])
+    amp = 0.5 * 10 ** ((db if ac_db is None else ac_db) / 20)
+    write_table(folder / "ac.txt", ["frequency", "vre", "vim"], [[F0, 0.0, amp]])
 
 
-ONE_DB = np.log(1 / (1 - 10 ** (-1 / 20)))      # 1 dB settling time of an exponential, in tau
-
-
-@pytest.mark.parametrize("slow", [1, 0])
-def test_wake_reports_the_slower_setting_in_either_order(tmp_path, monkeypatch, slow):
+@pytest.mark.parametrize("tau", [40e-9, 150e-9])
+def test_wake_time_and_gap_of_a_known_exponential(tmp_path, monkeypatch, tau):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    taus = {slow: 150e-9, 1 - slow: 40e-9}
-    lay_wake(tmp_path, {1: 28.0, 0: 12.0}, taus)
+    lay_wake(tmp_path, 28.0, tau, ac_db=28.2)
     fig = wake.run(tmp_path)
-    assert fig["t_us"] == pytest.approx(0.15 * ONE_DB, abs=0.002)
-    assert fig[f"t_us_{slow}"] == pytest.approx(0.15 * ONE_DB, abs=0.002)
-    assert fig[f"t_us_{1 - slow}"] == pytest.approx(0.04 * ONE_DB, abs=0.002)
-    assert fig["ac_db"] == pytest.approx(fig[f"ac_db_{slow}"])
-    assert fig["ac_db_1"] == pytest.approx(28.0) and fig["ac_db_0"] == pytest.approx(12.0)
+    # the band is 1 dB about the .ac gain, which the settled envelope misses by 0.2 dB
+    band = np.log(1 / (1 - 10 ** (-0.8 / 20)))
+    assert fig["t_us"] == pytest.approx(tau * 1e6 * band, abs=0.003)
+    assert fig["ac_db"] == pytest.approx(28.2)
+    assert fig["gap_db"] == pytest.approx(0.2, abs=0.01)
+
+
+def test_wake_past_the_record_fails_the_row(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    lay_wake(tmp_path, 28.0, 1.5e-6)
+    assert wake.run(tmp_path)["t_us"] >= 2.0
 
 
 def test_wake_fails_when_the_ac_reference_is_missing(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    lay_wake(tmp_path, {1: 28.0, 0: 12.0}, {1: 50e-9, 0: 50e-9})
-    (tmp_path / "ac_0.txt").unlink()
+    lay_wake(tmp_path, 28.0, 50e-9)
+    (tmp_path / "ac.txt").unlink()
     with pytest.raises(MeasureError):
         wake.run(tmp_path)
 

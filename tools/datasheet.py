@@ -32,6 +32,7 @@ from measure.table import MeasureError, read
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|[-+]?inf|nan)\s*$")
 SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
+SETTING = re.compile(r"\s+\w+=[-+0-9.eE]+")
 F0 = 2.44e9
 LAW = ["window_hi_v", "slope_hi_db_per_v", "window_lo_v", "slope_lo_db_per_v"]
 
@@ -110,9 +111,14 @@ def value_rows(path, names):
             if len(fields) != 5:
                 raise DatasheetError(f"{path}:{number}: {len(fields)} fields, not 5")
             row, where, text = fields[0], fields[1], fields[2]
+            # a row with `at` settings names them after the corner ('ss_cold ctl=0'); one set a row
+            settings = SETTING.findall(where)
+            where = SETTING.sub("", where).strip()
             sample = SAMPLE.match(where)
             if (sample.group(1) if sample else where) not in names:
-                raise DatasheetError(f"{path}:{number}: {where!r} is no corner of the lock")
+                raise DatasheetError(f"{path}:{number}: {fields[1]!r} is no corner of the lock")
+            if settings and any(place == where for place, _ in found.get(row, [])):
+                raise DatasheetError(f"{path}:{number}: {row} has more than one setting at {where}")
             try:
                 value = float(text)
             except ValueError:
@@ -313,14 +319,34 @@ def dc_table(run, names):
     return out
 
 
+def wake_folder(run, corner, setting):
+    """The wake bench's run at a corner: setting 1 (vctrl = vdd) is the deck's own, 0 the run at ctl = 0."""
+    if setting == 1:
+        return bench_folder(run, "wake", corner)
+    found = [path for path in (Path(run) / "spec" / "wake").glob(f"{corner}_ctl_*")
+             if path.is_dir() and float(path.name.removeprefix(f"{corner}_ctl_")) == 0]
+    if len(found) != 1:
+        raise DatasheetError(f"{run}/spec/wake: {len(found)} runs at {corner} with ctl = 0, not one")
+    return found[0]
+
+
+def wake_figures(run, corner, setting, keys):
+    folder = wake_folder(run, corner, setting)
+    figures = figure_lines(folder / "post.log")
+    missing = [key for key in keys if key not in figures]
+    if missing:
+        raise DatasheetError(f"{folder}/post.log lacks {missing}")
+    return folder, figures
+
+
 def wake_table(run, names):
-    out = ["| corner | maximum gain (us) | minimum gain (us) | settled gain at maximum, .ac (dB) |", "|---|---|---|---|"]
+    out = ["| corner | maximum gain (us) | minimum gain (us) | settled gain at maximum, .ac (dB) | settled envelope under .ac (dB) |",
+           "|---|---|---|---|---|"]
     for corner in names:
-        figures = figure_lines(bench_folder(run, "wake", corner) / "post.log")
-        missing = [key for key in ("t_us_1", "t_us_0", "ac_db_1") if key not in figures]
-        if missing:
-            raise DatasheetError(f"wake at {corner}: post.log lacks {missing}")
-        out.append(f"| {corner} | {number(figures['t_us_1'])} | {number(figures['t_us_0'])} | {number(figures['ac_db_1'])} |")
+        _, top = wake_figures(run, corner, 1, ("t_us", "ac_db", "gap_db"))
+        _, bottom = wake_figures(run, corner, 0, ("t_us",))
+        out.append(f"| {corner} | {number(top['t_us'])} | {number(bottom['t_us'])} | {number(top['ac_db'])} | "
+                   f"{number(top['gap_db'])} |")
     return out
 
 
@@ -469,29 +495,25 @@ def draw_freq(curves_by_setting, path, caption):
 
 def draw_wake(run, corner, vdd, path, caption):
     plt = pyplot()
-    folder = bench_folder(run, "wake", corner)
-    figures = figure_lines(folder / "post.log")
     figure, axes = plt.subplots(figsize=(6, 3.5), layout="constrained")
-    low = math.inf
+    low, high = math.inf, -math.inf
     for setting, colour in ((1, "tab:blue"), (0, "tab:orange")):
-        for key in (f"ac_db_{setting}", f"t_us_{setting}"):
-            if key not in figures:
-                raise DatasheetError(f"{folder}/post.log lacks {key}")
-        rows = read(folder / f"wake_{setting}.txt", ["time", "vout", "ven", "emf"])
+        folder, figures = wake_figures(run, corner, setting, ("ac_db", "t_us"))
+        rows = read(folder / "wake.txt", ["time", "vout", "ven", "emf"])
         time, vout, ven, emf = (np.array(column) for column in zip(*rows))
         if np.ptp(emf) != 0:
-            raise DatasheetError(f"{folder}/wake_{setting}.txt: the EMF column is not constant")
+            raise DatasheetError(f"{folder}/wake.txt: the EMF column is not constant")
         t_en = envelope.rising_crossing(time, ven, vdd / 2)
         centres, amplitude = envelope.cycles(time, vout, F0)
         level = envelope.gain_db(amplitude, emf[0])
-        ac_db = figures[f"ac_db_{setting}"]
-        low = min(low, ac_db)
-        label = f"{'maximum' if setting else 'minimum'} gain, within 1 dB after {figures[f't_us_{setting}']:.3f} us"
+        ac_db = figures["ac_db"]
+        low, high = min(low, ac_db), max(high, ac_db)
+        label = f"{'maximum' if setting else 'minimum'} gain, within 1 dB after {figures['t_us']:.3f} us"
         axes.plot((centres - t_en) * 1e6, level, color=colour, label=label)
         axes.axhspan(ac_db - 1, ac_db + 1, color=colour, alpha=0.15, linewidth=0)
-        axes.axvline(figures[f"t_us_{setting}"], color=colour, linestyle=":")
+        axes.axvline(figures["t_us"], color=colour, linestyle=":")
     axes.set_xlim(-0.1, 1.0)
-    axes.set_ylim(low - 25, max(figures["ac_db_1"], figures["ac_db_0"]) + 5)
+    axes.set_ylim(low - 25, high + 5)
     axes.set_xlabel("time after en rises through vdd/2 (us)")
     axes.set_ylabel("envelope gain at 2.44 GHz (dB)")
     axes.set_title(f"Wake from power-down at {corner}; bands are the .ac gain +-1 dB")
@@ -563,7 +585,8 @@ def main(argv):
     freq_extracted, freq_schematic = netlists(freq_run.resolve().parents[2])
     netlist_words = f"{', '.join(extracted)} extracted, {', '.join(schematic) or 'no block'} schematic"
     freq_words = f"{', '.join(freq_extracted)} extracted, {', '.join(freq_schematic) or 'no block'} schematic"
-    run_words = f"sign-off run {run.resolve()} (commit {commit}; {netlist_words})"
+    run_words = f"`signoff run signoff/barloop.toml` at commit {commit} ({netlist_words})"
+    freq_run_words = f"`signoff sim tools/datasheet.toml freq --corner tt` at commit {freq_commit} ({freq_words})"
 
     # values
     names = list(corners())
@@ -578,10 +601,7 @@ def main(argv):
 
     # tables
     lines = [
-        f"Generated by tools/datasheet.py from the sign-off run {run.resolve()} (commit {commit}) and the freq run "
-        f"{freq_run.resolve()} (commit {freq_commit}).",
-        "",
-        f"Netlists of the sign-off run: {netlist_words}. Netlists of the freq run: {freq_words}.",
+        f"Generated by tools/datasheet.py from {run_words} and {freq_run_words}.",
         "",
         "## Rows",
         "",
@@ -625,7 +645,7 @@ def main(argv):
         "",
         *model_table(run, names),
         "",
-        f"## Drawn blocks ({layout.resolve()})",
+        f"## Drawn blocks (the GDS of `make layout` that the sign-off run extracted, commit {commit})",
         "",
         *area_table(blocks),
     ]
@@ -633,7 +653,7 @@ def main(argv):
     # curves
     draw_gain_law(run, names, out / "datasheet_gain_law.png", f"gain bench, every corner; {run_words}")
     draw_freq(curves_by_setting, out / "datasheet_freq.png",
-              f"freq bench at tt, {freq_run.resolve()} (commit {freq_commit}; {freq_words})")
+              f"freq bench at tt; {freq_run_words}")
     draw_wake(run, slowest["where"], corners()[slowest["where"]]["vdd"], out / "datasheet_wake.png",
               f"wake bench at {slowest['where']}, the slowest corner; {run_words}")
     draw_mismatch(pairs, found, out / "datasheet_mismatch.png", f"gain and power benches, tt samples; {run_words}")

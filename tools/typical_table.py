@@ -1,40 +1,86 @@
-"""Print the rows of the latest `signoff sim ... --corner tt` runs as one table (used by `make`).
+"""Print the rows of `make`'s runs at tt (`signoff sim ... --corner tt --samples 0 --out FOLDER`) as one table.
 
-Reads build/signoff/barloop.sim.BENCH/spec/values.csv (written by signoff) and the limits in
-signoff/barloop.limits.toml; prints each row's value at tt (for a mismatch row, its worst sample at
-tt), its limit and whether it is met.
-A bench with no values file is printed as not run, and the command then exits 1.
+    python3 tools/typical_table.py FOLDER...
+
+Reads FOLDER/spec/values.csv of each run and the limits of signoff/barloop.limits.toml and
+signoff/barloop.toml; prints each row's value at tt (a row with `at` settings takes the run at those
+settings), its limit, whether it is met, and which blocks the run simulated from their extracted
+layouts. A folder with no values file, or a row with no value, is printed as not run, and the command
+then exits 1. `make` runs no mismatch sample, so a mismatch row says that CI runs it.
 """
 import sys
+import tomllib
+from pathlib import Path
 
-from rows import ROOT, limit_text, meets, specs, values, worst
+from rows import ROOT, limit_text, meets, source_state, specs, values
 
 
-def main():
+def settings(where):
+    """('tt', {name: value}) of a values.csv 'where' such as 'tt ctl=0.0'."""
+    corner, *pairs = where.split()
+    found = {}
+    for pair in pairs:
+        name, _, value = pair.partition("=")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            return corner, None
+    return corner, found
+
+
+def matches(spec, where):
+    corner, found = settings(where)
+    wanted = {name: float(value) for name, value in spec.get("at", {}).items()}
+    return corner == "tt" and found == wanted
+
+
+def blocks():
+    """(extracted, schematic) cell names of signoff/barloop.toml, by whether a layout key is set."""
+    config = tomllib.loads((ROOT / "signoff/barloop.toml").read_text())
+    cells = config.get("cell", [])
+    return [c["name"] for c in cells if c.get("layout")], [c["name"] for c in cells if not c.get("layout")]
+
+
+def main(folders):
     found, missing = {}, []
-    for bench in sys.argv[1:]:
-        path = ROOT / f"build/signoff/barloop.sim.{bench}/spec/values.csv"
+    for folder in folders:
+        path = Path(folder) / "spec/values.csv"
         if not path.is_file():
-            missing.append(bench)
+            missing.append(folder)
             continue
-        for name, rows in values(path, lambda where: where == "tt" or where.startswith("tt sample")).items():
+        for name, rows in values(path).items():
             found.setdefault(name, []).extend(rows)
-    print("| row | limit | value at tt | unit | netlist | status |")
+    extracted, schematic = blocks()
+    print(f"Rows at tt from {source_state()}; every row simulates the whole amplifier with "
+          f"{', '.join(extracted) or 'no block'} extracted from their layouts and {', '.join(schematic) or 'no block'} "
+          f"as schematic (signoff's netlist column says schematic while any block is).")
+    print()
+    print("| row | limit | value at tt | unit | extracted | status |")
     print("|---|---|---|---|---|---|")
+    unmeasured = []
     for spec in specs():
         name, limit = spec["name"], limit_text(spec, "at least", "at most")
-        if name not in found:
-            print(f"| {name} | {limit} | - | {spec.get('unit', '')} | - | not measured at tt |")
+        if spec.get("samples"):
+            print(f"| {name} | {limit} | - | {spec.get('unit', '')} | - | not run here: CI runs its {spec['samples']} mismatch samples |")
             continue
-        row = worst(spec, found[name])
-        value = float(row["value"])
+        rows = [row for row in found.get(name, []) if matches(spec, row["where"])]
+        if not rows:
+            unmeasured.append(name)
+            print(f"| {name} | {limit} | - | {spec.get('unit', '')} | - | not run |")
+            continue
+        if len(rows) != 1:
+            raise SystemExit(f"row {name}: {len(rows)} values at tt where one was expected")
+        value = float(rows[0]["value"])
         status = ("met" if meets(spec, value) else "missed") + (" (stretch)" if spec.get("stretch") else "")
-        samples = "" if row["where"] == "tt" else f", worst of {len(found[name])} samples"
-        print(f"| {name} | {limit} | {value:.4g} | {row['unit']} | {row['netlist']} | {status}{samples} |")
-    for bench in missing:
-        print(f"bench {bench}: not run (no {bench} values at tt)")
-    return 1 if missing else 0
+        if "corners" in spec and "tt" not in spec["corners"]:
+            status += f" at tt; the row is judged at {', '.join(spec['corners'])}"
+        print(f"| {name} | {limit} | {value:.4g} | {rows[0]['unit']} | {', '.join(extracted)} | {status} |")
+    for folder in missing:
+        print(f"{folder}: not run (no spec/values.csv)")
+    for name in unmeasured:
+        print(f"row {name}: no value at tt in these runs")
+    return 1 if missing or unmeasured else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
