@@ -2,7 +2,8 @@ Design review: findings and what answers them
 =============================================
 
 Each finding of the reviews of the plan (D1 to D10), of the second review of the plan (R1 to R3), of
-the review of the first cut (E1 to E6) and of the model step (M1 to M4) is listed with its failing case, its severity, the fix or the
+the review of the first cut (E1 to E6), of the model step (M1 to M4) and of the review of the drawn
+core (F2 and F4; F1, F3 and F5 to F9 are not answered yet and are not listed) is listed with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. "The signoff run" is ``signoff run
 signoff/barloop.toml`` at the commit named in README.md, with stage 2, the gain control and the bias
 extracted and stage 1 schematic; "crossings" is ``make crossings`` (doc/crossings.md, schematic).
@@ -65,7 +66,8 @@ extracted and stage 1 schematic; "crossings" is ``make crossings`` (doc/crossing
      - Reference the same deck's .ac gain; fail when the final envelope is 0.3 dB off; harmonics
        in the envelope fit (doc/failures.md 15).
      - tests/test_envelope.py (known step, slow tail, dead output, harmonics);
-       tests/test_bench_files.py picks the slower setting in either order.
+       tests/test_bench_files.py (a known exponential's time and settled gap, a wake past the record,
+       a missing .ac). Each setting is its own run: row wake at vctrl = vdd, wake_min_gain at 0.
    * - D9
      - A strong input overstresses stage 1, and gain control cannot help.
      - serious
@@ -77,8 +79,7 @@ extracted and stage 1 schematic; "crossings" is ``make crossings`` (doc/crossing
      - RF transients, mismatch samples and faults at every corner would take CI past 30 minutes.
      - minor
      - Short transients, power from .op plus 200 ns, the circuit fault on the .ac S11 bench.
-     - .ci/run prints its elapsed time (1108 s for the whole of CI on 8 cores at 6bae205, 840 s of it
-       the whole amplifier's rows and 180 s its two faults, with the model bench at every corner).
+     - Superseded by F4: the wake bench alone later passed signoff's 30 minute limit.
    * - R1
      - A capacitance-only extraction hides the via and wire resistance of the 8-20 ohm gain branch.
      - serious
@@ -114,7 +115,8 @@ extracted and stage 1 schematic; "crossings" is ``make crossings`` (doc/crossing
      - The span had about 1 dB for the whole layout.
      - serious
      - Schematic span raised to at least 13.8 dB at every corner and crossing (cascode; 13.1 dB before); path
-       resistance counted and kept under 2 ohm of vias and wires. The 15 fF budget at src was missed:
+       resistance counted at 2.19 ohm of vias and wires, which misses its 2.0 ohm budget (F2). The
+       15 fF budget at src was missed:
        the extraction adds about 23 fF in gainctl and 27 fF in stage 2.
      - Gain and func benches on the extracted blocks, every corner (signoff run: span 13.12 dB at ss_hot,
        function 12.97 dB at ss_hot); crossings for the schematic.
@@ -160,3 +162,25 @@ extracted and stage 1 schematic; "crossings" is ``make crossings`` (doc/crossing
      - The comparison is always against the whole amplifier's gain deck at the same corner; a planted
        slip in the core's top level (tests/faults/stage2_ground_on_s1.patch) must fail model_match.
      - [[fault]] of signoff/barloop.toml on spec:model_match.
+   * - F2
+     - Two figures not true: the review table said the src - branch - vss path was kept under 2 ohm,
+       while ip/barloop_core.sp counts 2.19 ohm; doc/datasheet_tables.md named the run folders of
+       the machine that made it.
+     - serious
+     - 2.19 ohm recorded as a missed budget (E3 above; signoff/pending row src_path_ohm) rather than
+       redrawn; tools/datasheet.py names each run by its command and commit, and no committed file
+       holds a machine path.
+     - Read: ip/barloop_core.sp's count against this table; ``grep -rn /tmp`` and ``grep -rn /work``
+       over the tree find nothing outside .git.
+   * - F4
+     - CI not robust in time: a fresh clone ran 2380 s and ended SIGNOFF FAIL, every wake run (two
+       3 us transients at 10 ps in one run) over signoff's 30 minute limit; 1704 s and 172 CPU-minutes
+       when it passed; make stopped at the first failing configuration.
+     - serious
+     - One wake setting a run, the record 2.01 us after en, -50 dBm, 20 ps chosen from the settled
+       gap at ss_cold and ss_hot (0.139 and 0.148 dB against the 0.3 dB check; 0.248 and 0.222 dB
+       for the old 10 ps at -40 dBm), func in 1.7 us, the model bench's runs four side by side,
+       every configuration run and judged at the end, each configuration's time and the CPU time
+       printed (doc/failures.md 27).
+     - Two fresh-clone runs of .ci/run with HOME empty (README.md, Results): 551 s at 53bf829, the
+       longest bench run 187 s (wake at tt, vctrl = 0), 54 CPU-minutes.

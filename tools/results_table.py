@@ -25,7 +25,8 @@ def main(path):
             print(f"| {name} | {limit} | - | - | - | {'pending' if name in pending else 'not measured'}{stretch} |")
             continue
         row = worst(spec, found[name])
-        typical = [r for r in found[name] if r["where"] == "tt"]
+        # the value at tt, at the row's own `at` settings where it has them ('tt ctl=0')
+        typical = [r for r in found[name] if r["where"].split()[0] == "tt" and "sample" not in r["where"]]
         status = ("met" if meets(spec, float(row["value"])) else ("pending" if name in pending else "missed")) + stretch
         at_tt = f"{float(typical[0]['value']):.4g}" if typical else "-"
         print(f"| {name} | {limit} | {at_tt} | {float(row['value']):.4g} | {row['where']} | {status} |")

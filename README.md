@@ -54,10 +54,11 @@ and curves; design notes in doc/ (failures.md, design_review.rst, crossings.md, 
 ## Results
 
 Every row of the specification and the project's own stretch rows, from `signoff run
-signoff/barloop.toml` in CI's fresh clone of commit 6bae205 (`bash .ci/run`, 1108 s): the value at
-typical (tt, 1.80 V, 27 C) and the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot)
-or the 30 mismatch samples at tt. The run ended SIGNOFF PASS. The table is typed out by
-tools/results_table.py from that run's spec/values.csv.
+signoff/barloop.toml` in CI's fresh clone of commit 53bf829 (`bash .ci/run` with HOME empty): the value
+at typical (tt, 1.80 V, 27 C) and the worst over the five corners (tt, ss_cold, ss_hot, ff_cold,
+ff_hot) or the 30 mismatch samples at tt. The run ended SIGNOFF PASS. The table is typed out by
+tools/results_table.py from that run's spec/values.csv. wake_min_gain is the project's own row: the
+wake bench's second setting (vctrl = 0), which runs beside the first.
 
 | row | limit | at tt | worst | where | status |
 |---|---|---|---|---|---|
@@ -67,18 +68,19 @@ tools/results_table.py from that run's spec/values.csv.
 | range_overlap | >= 1 dB | 8.113 | 5.035 | ss_hot | met |
 | nf_max_gain | <= 4.5 dB | 3.161 | 4.179 | ss_hot | met |
 | s11 | <= -10 dB | -25.23 | -15.42 | ss_hot | met |
-| wake | <= 2 us | 0.2495 | 0.2609 | ss_cold | met |
+| wake | <= 2 us | 0.2479 | 0.2586 | ss_cold | met |
 | power | <= 10 mW | 6.899 | 6.899 | tt | met |
 | pd_current | <= 2 uA | - | 0.04941 | ff_hot | met |
 | stability_k | >= 1 | 897.5 | 635.2 | ff_cold | met |
 | stability_delta | <= 1 | 0.7975 | 0.8239 | ss_hot | met |
-| function_typical | >= 14 dB | 26.91 | 26.91 | tt | met |
-| function | >= 12 dB | 14.55 | 12.97 | ss_hot | met |
+| function_typical | >= 14 dB | 26.93 | 26.93 | tt | met |
+| function | >= 12 dB | 14.58 | 12.99 | ss_hot | met |
 | gain_max_mismatch | >= 14 dB | - | 26.63 | tt sample 30 | met |
 | power_mismatch | <= 10 mW | - | 7.61 | tt sample 2 | met |
 | model_match | <= 0.5 dB | 0.2013 | 0.2013 | tt | met |
 | iip3_min_gain | >= -10 dBm | -8.639 | -17.07 | ss_cold | missed (stretch) |
 | nf_typical | <= 3.5 dB | 3.161 | 3.161 | tt | met (stretch) |
+| wake_min_gain | <= 2 us | 0.2065 | 0.2307 | ss_cold ctl=0 | met |
 | law_slope_high | <= 40 dB/V | 28.6 | 36.83 | ff_cold | met (stretch) |
 | law_window_high | >= 0.5 V | 0.6244 | 0.5278 | ss_cold | met (stretch) |
 
@@ -94,7 +96,17 @@ pictures of the drawn blocks are doc/layout_stage2.png, doc/layout_gainctl.png a
 doc/layout_bias.png (`make plots`).
 
 Pending (signoff/pending, printed by CI): at ff_cold and -10 dBm the range decode's switches stand up
-to 18 mV over the thin oxide's 1.98 V (doc/stress.md).
+to 18 mV over the thin oxide's 1.98 V (doc/stress.md); the minimum-gain IIP3 at the slow corners
+(-17.07 dBm at ss_cold, -16.60 dBm at ss_hot, against the stretch row's -10 dBm); the counted
+src - branch - vss path, 2.19 ohm against its 2.0 ohm budget.
+
+CI time, whole `.ci/run` on a fresh clone with HOME empty, 8 cores:
+
+| commit | elapsed | CPU | longest bench run | verdict |
+|---|---|---|---|---|
+| 709e38e (before) | 1349 s here; elsewhere 1704 s, and 2380 s | 172 CPU-minutes (the 1704 s run) | wake, about 19 minutes (both settings in one run) | SIGNOFF PASS; the 2380 s run SIGNOFF FAIL, wake over signoff's 30 minutes |
+| 53bf829 | 551 s (barloop 488 s, bias 10 s, gainctl 9 s, stage2 6 s) | 54 CPU-minutes | wake at tt, vctrl = 0, 187 s | SIGNOFF PASS, all four |
+
 
 ## Model
 
@@ -119,18 +131,23 @@ are the fit's table and the odd ones lie between. IIP3 is the input 1 dB compres
 9.6 dB, which holds for a memoryless cubic. To run it alone: `signoff sim signoff/barloop.toml model
 --corner tt`.
 
-In the sign-off run of 6bae205 the model is within 0.20 dB of the transistors at tt (model_match,
+In the sign-off run of 53bf829 the model is within 0.20 dB of the transistors at tt (model_match,
 0.17 dB between table points), and within 0.36 dB at every corner (ff_cold, between table points,
 where the high range's law is steepest). Its IIP3 at minimum gain is -8.6 dBm at tt. Every corner's
 figures are in doc/datasheet.md.
 
 ## Commands
 
-- `make` runs every bench at typical side by side (`signoff sim signoff/barloop.toml BENCH --corner
-  tt`, one run folder each) and prints the table of rows at tt with their limits.
+- `make` builds the layouts, runs every bench at typical side by side without mismatch samples
+  (`signoff sim signoff/barloop.toml BENCH --corner tt --samples 0`, one run folder each under
+  build/typical, on the extracted stage 2, gain control and bias), and prints the table of rows at tt
+  with their limits, the model's rows included (tools/typical_table.py). It took TIME_MAKE on a fresh
+  clone of COMMIT_MAKE.
 - `make test` is CI: the tests of the measurement code (pytest), the layouts from their Magic scripts
-  (`make layout`), then `signoff run` on every configuration in signoff/. `bash .ci/run` checks the
-  tools, installs the Python packages, runs `make test`, and prints signoff/pending and its own time.
+  (`make layout`), then `signoff run` on every configuration in signoff/: each runs whatever the one before gave,
+  each verdict is printed with its time, and the target fails at the end if any failed. `bash .ci/run`
+  checks the tools, installs what it uses, runs `make test`, and prints signoff/pending, each
+  configuration's time, the whole run's time and the CPU time of its processes.
 - `make crossings` runs the short benches on the schematic at the crossings of the specification's
   ranges (tools/crossings.toml) and types out doc/crossings.md. It is outside CI.
 - `make stress` runs the largest-input sweep on the schematic at ff_cold and ss_cold, both ends of each

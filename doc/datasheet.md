@@ -10,12 +10,12 @@ power-down within 2 us, because the radio keeps the receiver off for most of the
 
 All figures below come from simulation, and each names its run. The tables are copied from
 doc/datasheet_tables.md, which tools/datasheet.py generates (`make datasheet`) from the sign-off run
-that CI made in a fresh clone of commit 6bae205 (`bash .ci/run`, `signoff run signoff/barloop.toml`,
+that CI made in a fresh clone of commit 53bf829 (`bash .ci/run`, `signoff run signoff/barloop.toml`,
 whole amplifier, every corner, SIGNOFF PASS) and from the freq bench at tt. In both runs stage 2, the
 gain control and the bias are extracted from their layouts and stage 1 is schematic. signoff's own
 table labels every figure "schematic", because stage 1 is not drawn. The coils are lumped models of
-Q 10 at 2.44 GHz. The compression figures come from `make stress` at the same commit, on the
-schematic, and the model's from its bench in the same sign-off run.
+Q 10 at 2.44 GHz. The compression figures come from `make stress` at 6bae205, whose circuits are those of
+53bf829, on the schematic, and the model's from its bench in the same sign-off run.
 
 ## Pins
 
@@ -65,18 +65,19 @@ signoff/barloop.toml.
 | range_overlap | >= 1 | 5.035 | 8.113 | 11.21 | dB | ss_hot | met |
 | nf_max_gain | <= 4.5 | 2.505 | 3.161 | 4.179 | dB | ss_hot | met |
 | s11 | <= -10 | -25.23 | -25.23 | -15.42 | dB | ss_hot | met |
-| wake | <= 2 | 0.2015 | 0.2495 | 0.2609 | us | ss_cold | met |
+| wake | <= 2 | 0.1987 | 0.2479 | 0.2586 | us | ss_cold | met |
 | power | <= 10 | 6.899 | 6.899 | 6.899 | mW | tt | met |
 | pd_current | <= 2 | 0.04941 | - | 0.04941 | uA | ff_hot | met |
 | stability_k | >= 1 | 635.2 | 897.5 | 1104 |  | ff_cold | met |
 | stability_delta | <= 1 | 0.7635 | 0.7975 | 0.8239 |  | ss_hot | met |
-| function_typical | >= 14 | 26.91 | 26.91 | 26.91 | dB | tt | met |
-| function | >= 12 | 12.97 | 14.55 | 15.64 | dB | ss_hot | met |
+| function_typical | >= 14 | 26.93 | 26.93 | 26.93 | dB | tt | met |
+| function | >= 12 | 12.99 | 14.58 | 15.69 | dB | ss_hot | met |
 | gain_max_mismatch | >= 14 | 26.63 | 27.07 | 27.55 | dB | tt sample 30 | met |
 | power_mismatch | <= 10 | 6.393 | 6.952 | 7.61 | mW | tt sample 2 | met |
 | model_match | <= 0.5 | 0.2013 | 0.2013 | 0.2013 | dB | tt | met |
 | iip3_min_gain | >= -10 | -17.07 | -8.639 | -8.091 | dBm | ss_cold | missed (stretch) |
 | nf_typical | <= 3.5 | 3.161 | 3.161 | 3.161 | dB | tt | met (stretch) |
+| wake_min_gain | <= 2 | 0.1692 | 0.2065 | 0.2307 | us | ss_cold | met |
 | law_slope_high | <= 40 | 23.47 | 28.6 | 36.83 | dB/V | ff_cold | met (stretch) |
 | law_window_high | >= 0.5 | 0.5278 | 0.6244 | 0.7414 | V | ss_cold | met (stretch) |
 
@@ -110,7 +111,7 @@ source side of the branch (doc/failures.md 5). The two ranges overlap by at leas
 ![S11, gain and noise figure from 1 to 4 GHz at tt](datasheet_freq.png)
 
 The curves are the freq bench (tb/freq.sp, `signoff sim tools/datasheet.toml freq --corner tt`) at
-tt, run by `make datasheet` on the layouts built from layout/*.tcl at 6bae205. S11 and gain come from
+tt, run by `make datasheet` on the layouts built from layout/*.tcl at 53bf829. S11 and gain come from
 one .ac, and NF from .noise with a noiseless source, as in the sign-off's s11, gain and noise benches.
 At 2.44 GHz the bench reads the same gain and NF at maximum gain as the sign-off's gain and noise
 benches at tt.
@@ -150,17 +151,19 @@ From the operating point that the gain bench prints before its sweep (range high
 ![Wake transient envelope at ss_cold](datasheet_wake.png)
 
 The curve is the wake bench of the sign-off run at ss_cold, its slowest corner. The envelope is the
-per-cycle fit of measure/envelope.py over a -40 dBm tone at 2.44 GHz, with en rising at 0.1 us with
-a 1 ns edge. The wake time runs from en's 50 % crossing to the envelope's last exit from the .ac gain
-+-1 dB.
+per-cycle fit of measure/envelope.py over a -50 dBm tone at 2.44 GHz, with en rising at 20 ns with
+a 1 ns edge; each setting is its own run, and the record ends 2.01 us after en. The wake time runs
+from en's 50 % crossing to the envelope's last exit from the .ac gain +-1 dB. The last column is how
+far the settled envelope sits under the .ac gain, mostly the transient's 20 ps step (doc/failures.md
+27); the bench fails a run where it exceeds 0.3 dB.
 
-| corner | maximum gain (us) | minimum gain (us) | settled gain at maximum, .ac (dB) |
-|---|---|---|---|
-| tt | 0.2495 | 0.2064 | 27.04 |
-| ss_cold | 0.2609 | 0.2306 | 27 |
-| ss_hot | 0.247 | 0.213 | 24.29 |
-| ff_cold | 0.2015 | 0.1695 | 28.29 |
-| ff_hot | 0.2023 | 0.1687 | 25.36 |
+| corner | maximum gain (us) | minimum gain (us) | settled gain at maximum, .ac (dB) | settled envelope under .ac (dB) |
+|---|---|---|---|---|
+| tt | 0.2479 | 0.2065 | 27.04 | 0.1056 |
+| ss_cold | 0.2586 | 0.2307 | 27 | 0.138 |
+| ss_hot | 0.2467 | 0.2131 | 24.29 | 0.1483 |
+| ff_cold | 0.1987 | 0.1696 | 28.29 | 0.08665 |
+| ff_hot | 0.202 | 0.1692 | 25.36 | 0.08969 |
 
 Supply current comes from the power bench at tt (a 200 ns transient at maximum gain, averaged over
 its last 100 ns) and the pd bench at ff_hot (en low, averaged over the last 200 ns of 1 us). Both

@@ -182,3 +182,31 @@ neighbours (not kept in the repository); "signoff" means a run of `signoff` on s
    (bypassed by 7.3 pF), which grows with the input level, rides on top. A larger bypass only scales the ripple
    down, so no size removes the excess while vctrl reaches vdd at the highest supply. Not mended;
    listed in signoff/pending with its figure.
+
+## Run time
+27. **CI passed signoff's 30 minute limit on the wake bench.** Fresh-clone `.ci/run` at 709e38e with
+   HOME empty: 2380 s and SIGNOFF FAIL, every corner's wake run (both settings of the high range, 3 us
+   each at a 10 ps step, in one run) over 30 minutes; on a quieter machine 1704 s, each wake run 19
+   minutes, 172 CPU-minutes in all, and the Makefile stopped at the first failing configuration.
+   Cause: two long transients in one run per corner, each three times the row's 2 us, and func's 2 us
+   at the same step. Fix: the wake deck runs one setting a run (the second setting under the project's
+   row wake_min_gain, `at = {ctl = 0}`), its record ends 2.01 us after en's 50 % crossing, the tone is
+   -50 dBm, and the step is 20 ps; func takes 1.7 us at 20 ps; the model bench runs its block decks
+   four side by side; `make signoff` runs every configuration. The step came from the settled gap
+   between the envelope and the .ac gain at maximum gain (`signoff sim` of deck variants at 709e38e
+   plus these edits, one run each):
+
+   | step, tone | ss_cold gap (dB) | ss_hot gap (dB) | one run (s, 8 side by side) |
+   |---|---|---|---|
+   | 10 ps, -40 dBm (the old bench) | 0.248 | 0.222 | 273 |
+   | 10 ps, -50 dBm | 0.075 | 0.081 | 235 |
+   | 15 ps, -50 dBm | 0.101 | 0.109 | 182 |
+   | 20 ps, -40 dBm | 0.291 | 0.291 | 162 |
+   | 20 ps, -50 dBm (chosen) | 0.139 | 0.149 | 139 |
+   | 25 ps, -50 dBm | 0.187 | 0.201 | 124 |
+
+   The gap grows about as the step squared above a floor of 0.054 dB; at -40 dBm the tone itself
+   compresses the settled gain by a further 0.17 dB at ss_cold. At vctrl = 0 and 20 ps the gap is
+   0.017 dB at ss_cold and 0.021 dB at ss_hot. A first func timing with phases of 0.4 us read the
+   maximum gain 0.09 dB high at ss_hot: after the wake the gain overshoots by 0.15 dB and settles with
+   a tail of about 100 ns, so the first phase now runs to 0.9 us.
