@@ -141,8 +141,8 @@ figures are in doc/datasheet.md.
 - `make` builds the layouts, runs every bench at typical side by side without mismatch samples
   (`signoff sim signoff/barloop.toml BENCH --corner tt --samples 0`, one run folder each under
   build/typical, on the extracted stage 2, gain control and bias), and prints the table of rows at tt
-  with their limits, the model's rows included (tools/typical_table.py). It took TIME_MAKE on a fresh
-  clone of COMMIT_MAKE.
+  with their limits, the model's rows included (tools/typical_table.py). It took 103 s on a fresh
+  clone of 9afe115.
 - `make test` is CI: the tests of the measurement code (pytest), the layouts from their Magic scripts
   (`make layout`), then `signoff run` on every configuration in signoff/: each runs whatever the one before gave,
   each verdict is printed with its time, and the target fails at the end if any failed. `bash .ci/run`
