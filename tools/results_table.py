@@ -7,9 +7,8 @@ corners or samples with where it was, and met / missed / not measured (a stretch
 named in signoff/pending say pending. A last line says which blocks were extracted.
 """
 import sys
-import tomllib
 
-from rows import ROOT, limit_text, meets, specs, values, worst
+from rows import ROOT, at_tt, blocks, limit_text, meets, specs, values, worst
 
 
 def main(path):
@@ -25,14 +24,11 @@ def main(path):
             print(f"| {name} | {limit} | - | - | - | {'pending' if name in pending else 'not measured'}{stretch} |")
             continue
         row = worst(spec, found[name])
-        # the value at tt, at the row's own `at` settings where it has them ('tt ctl=0')
-        typical = [r for r in found[name] if r["where"].split()[0] == "tt" and "sample" not in r["where"]]
+        typical = [r for r in found[name] if at_tt(spec, r["where"])]
         status = ("met" if meets(spec, float(row["value"])) else ("pending" if name in pending else "missed")) + stretch
-        at_tt = f"{float(typical[0]['value']):.4g}" if typical else "-"
-        print(f"| {name} | {limit} | {at_tt} | {float(row['value']):.4g} | {row['where']} | {status} |")
-    cells = tomllib.loads((ROOT / "signoff/barloop.toml").read_text()).get("cell", [])
-    drawn = [cell["name"] for cell in cells if cell.get("layout")]
-    plain = [cell["name"] for cell in cells if not cell.get("layout")]
+        tt_text = f"{float(typical[0]['value']):.4g}" if typical else "-"
+        print(f"| {name} | {limit} | {tt_text} | {float(row['value']):.4g} | {row['where']} | {status} |")
+    drawn, plain = blocks()
     print()
     print(f"Every row is simulated on the whole amplifier with {', '.join(drawn) or 'no block'} extracted from their"
           f" layouts and {', '.join(plain) or 'no block'} as schematic; signoff's own table labels these figures"

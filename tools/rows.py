@@ -45,3 +45,30 @@ def source_state():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "ip", "tb", "measure"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     return f"commit {commit}" + (" with uncommitted changes to ip/, tb/ or measure/" if dirty else "")
+
+
+def settings(where):
+    """(corner, {name: value}) of a values.csv 'where' such as 'tt ctl=0.0'; None for a sample's."""
+    corner, *pairs = where.split()
+    found = {}
+    for pair in pairs:
+        name, _, value = pair.partition("=")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            return corner, None
+    return corner, found
+
+
+def at_tt(spec, where):
+    """Whether a values.csv 'where' is tt at the row's own `at` settings (none for most rows)."""
+    corner, found = settings(where)
+    wanted = {name: float(value) for name, value in spec.get("at", {}).items()}
+    return corner == "tt" and found == wanted
+
+
+def blocks():
+    """(extracted, schematic) cell names of signoff/barloop.toml, by whether a layout key is set."""
+    config = tomllib.loads((ROOT / "signoff/barloop.toml").read_text())
+    cells = config.get("cell", [])
+    return [c["name"] for c in cells if c.get("layout")], [c["name"] for c in cells if not c.get("layout")]

@@ -9,36 +9,9 @@ layouts. A folder with no values file, or a row with no value, is printed as not
 then exits 1. `make` runs no mismatch sample, so a mismatch row says that CI runs it.
 """
 import sys
-import tomllib
 from pathlib import Path
 
-from rows import ROOT, limit_text, meets, source_state, specs, values
-
-
-def settings(where):
-    """('tt', {name: value}) of a values.csv 'where' such as 'tt ctl=0.0'."""
-    corner, *pairs = where.split()
-    found = {}
-    for pair in pairs:
-        name, _, value = pair.partition("=")
-        try:
-            found[name] = float(value)
-        except ValueError:
-            return corner, None
-    return corner, found
-
-
-def matches(spec, where):
-    corner, found = settings(where)
-    wanted = {name: float(value) for name, value in spec.get("at", {}).items()}
-    return corner == "tt" and found == wanted
-
-
-def blocks():
-    """(extracted, schematic) cell names of signoff/barloop.toml, by whether a layout key is set."""
-    config = tomllib.loads((ROOT / "signoff/barloop.toml").read_text())
-    cells = config.get("cell", [])
-    return [c["name"] for c in cells if c.get("layout")], [c["name"] for c in cells if not c.get("layout")]
+from rows import at_tt, blocks, limit_text, meets, source_state, specs, values
 
 
 def main(folders):
@@ -63,7 +36,7 @@ def main(folders):
         if spec.get("samples"):
             print(f"| {name} | {limit} | - | {spec.get('unit', '')} | - | not run here: CI runs its {spec['samples']} mismatch samples |")
             continue
-        rows = [row for row in found.get(name, []) if matches(spec, row["where"])]
+        rows = [row for row in found.get(name, []) if at_tt(spec, row["where"])]
         if not rows:
             unmeasured.append(name)
             print(f"| {name} | {limit} | - | {spec.get('unit', '')} | - | not run |")
