@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LAYOUTS := bias stage2 gainctl
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typical crossings stress layout plots datasheet test unit signoff clean FORCE
+.PHONY: all typical crossings stress twotone layout plots datasheet test unit signoff clean FORCE
 
 all: layout
 	@$(MAKE) --no-print-directory -j$(words $(TYPICAL)) typical
@@ -25,19 +25,19 @@ build/typical/%.log: FORCE
 
 FORCE:
 
-# each block's short benches at the crossings of the specification's ranges, outside CI; a missed row is
-# recorded in doc/crossings.md, not fatal
+# the short benches at the crossings of the specification's ranges on the drawn blocks' extraction,
+# three simulations at once, outside CI; a missed row is recorded in doc/crossings.md, not fatal
 CROSSING_BENCHES := gain s11 noise stab wake headroom
 
-crossings:
-	@$(MAKE) --no-print-directory -j$(words $(CROSSING_BENCHES)) $(CROSSING_BENCHES:%=build/crossings/%.log)
-	python3 tools/crossings_table.py $(CROSSING_BENCHES) > doc/crossings.md.part
+crossings: layout
+	@rm -rf build/crossings; mkdir -p build/crossings
+	@echo "== signoff sim tools/crossings.toml $(CROSSING_BENCHES) --samples 0 -j 3"
+	@start=$$(date +%s); \
+	$(SIGNOFF) sim tools/crossings.toml $(CROSSING_BENCHES) --samples 0 -j 3 --out build/crossings/run > build/crossings/sim.log 2>&1; \
+	echo "exit $$?" >> build/crossings/sim.log; echo $$(( $$(date +%s) - start )) > build/crossings/seconds; \
+	echo "$$(cat build/crossings/seconds) s, log in build/crossings/sim.log"
+	python3 tools/crossings_table.py $(CROSSING_BENCHES) > doc/crossings.md.part || { rm -f doc/crossings.md.part; exit 1; }
 	mv doc/crossings.md.part doc/crossings.md
-
-build/crossings/%.log: FORCE
-	@mkdir -p build/crossings; rm -rf $@ build/crossings/$*
-	@$(SIGNOFF) sim tools/crossings.toml $* --schematic --samples 0 > $@ 2>&1; echo "exit $$?" >> $@
-	@cp -r build/signoff/barloop.sim.$*/spec build/crossings/$*
 
 # the largest-input sweep on the schematic at the cold corners and both ends of each range, outside CI,
 # three runs side by side; a failed run stops doc/stress.md
@@ -58,6 +58,27 @@ build/stress/%.log: FORCE
 	@mkdir -p build/stress; rm -rf $@ build/stress/$*
 	@$(SIGNOFF) sim tools/stress.toml stress --schematic --samples 0 -j 1 --corner $(word 1,$(subst ., ,$*)) \
 	  $(setting_$(word 2,$(subst ., ,$*))) --out build/stress/$* > $@ 2>&1; echo "exit $$?" >> $@
+
+# the two-tone IIP3 at minimum gain on the drawn blocks' extraction at tt and ss_cold, side by side, then
+# the model bench at each corner for the model's IIP3, outside CI; a failed run stops doc/stress.md's
+# two-tone section. The model bench runs four simulations of its own, so its runs go one at a time
+TWOTONE_CORNERS := tt ss_cold
+
+twotone: layout
+	@$(MAKE) --no-print-directory -j$(words $(TWOTONE_CORNERS)) $(TWOTONE_CORNERS:%=build/twotone/twotone.%.log)
+	@$(MAKE) --no-print-directory -j1 $(TWOTONE_CORNERS:%=build/twotone/model.%.log)
+	python3 tools/twotone_table.py $(TWOTONE_CORNERS) > doc/stress.md.part
+	mv doc/stress.md.part doc/stress.md
+
+build/twotone/twotone.%.log: FORCE
+	@mkdir -p build/twotone; rm -rf $@ build/twotone/twotone.$*
+	@echo "== signoff sim tools/stress.toml twotone --corner $* --samples 0"
+	@$(SIGNOFF) sim tools/stress.toml twotone --samples 0 -j 1 --corner $* --out build/twotone/twotone.$* > $@ 2>&1; echo "exit $$?" >> $@
+
+build/twotone/model.%.log: FORCE
+	@mkdir -p build/twotone; rm -rf $@ build/twotone/model.$*
+	@echo "== signoff sim signoff/barloop.toml model --corner $* --samples 0"
+	@$(SIGNOFF) sim signoff/barloop.toml model --corner $* --samples 0 --out build/twotone/model.$* > $@ 2>&1; echo "exit $$?" >> $@
 
 # the drawn blocks from their Magic scripts, into build/layout
 layout:

@@ -43,16 +43,16 @@ XRC xc vss vss sky130_fd_pr__res_high_po W=1.41 L=20
 * M3R: one 4 um finger of M3 at 30 uA
 XM3R vb2 vb2 r0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 * Rrep: 10 of Rs's poly unit in series, 40 x Rs, so V(Rrep) = V(Rs); change the unit in both blocks
-XRR1 r0 r1 vss sky130_fd_pr__res_high_po W=1.41 L=6.5
-XRR2 r1 r2 vss sky130_fd_pr__res_high_po W=1.41 L=6.5
-XRR3 r2 r3 vss sky130_fd_pr__res_high_po W=1.41 L=6.5
-XRR4 r3 r4 vss sky130_fd_pr__res_high_po W=1.41 L=6.5
-XRR5 r4 r5 vss sky130_fd_pr__res_high_po W=1.41 L=6.5
-XRR6 r5 r6 vss sky130_fd_pr__res_high_po W=1.41 L=6.5
-XRR7 r6 r7 vss sky130_fd_pr__res_high_po W=1.41 L=6.5
-XRR8 r7 r8 vss sky130_fd_pr__res_high_po W=1.41 L=6.5
-XRR9 r8 r9 vss sky130_fd_pr__res_high_po W=1.41 L=6.5
-XRR10 r9 vss vss sky130_fd_pr__res_high_po W=1.41 L=6.5
+XRR1 r0 r1 vss sky130_fd_pr__res_high_po W=1.41 L=5.6
+XRR2 r1 r2 vss sky130_fd_pr__res_high_po W=1.41 L=5.6
+XRR3 r2 r3 vss sky130_fd_pr__res_high_po W=1.41 L=5.6
+XRR4 r3 r4 vss sky130_fd_pr__res_high_po W=1.41 L=5.6
+XRR5 r4 r5 vss sky130_fd_pr__res_high_po W=1.41 L=5.6
+XRR6 r5 r6 vss sky130_fd_pr__res_high_po W=1.41 L=5.6
+XRR7 r6 r7 vss sky130_fd_pr__res_high_po W=1.41 L=5.6
+XRR8 r7 r8 vss sky130_fd_pr__res_high_po W=1.41 L=5.6
+XRR9 r8 r9 vss sky130_fd_pr__res_high_po W=1.41 L=5.6
+XRR10 r9 vss vss sky130_fd_pr__res_high_po W=1.41 L=5.6
 
 * POWER-DOWN
 XMUP pg en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29

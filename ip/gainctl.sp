@@ -3,11 +3,14 @@
 * The channel sits on the src side so that Cgc and its bottom plate hide behind the off channel;
 * the price is Vgs = vctrl - V(src), so conduction starts near vctrl = V(src) + Vth.
 * MB: wide segment, 120 um at L 0.15 sets the maximum gain (Ron about 12 ohm at tt); drains on src.
-* Wider misses the branch's off capacitance row on the extracted layout; narrower costs maximum gain
-XMB src gb mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 nrd=0.00242 nrs=0.00242
+* Wider misses the branch's off capacitance row on the extracted layout; narrower costs maximum gain.
+* lvt, because its gate drive at the top of the range is only vdd - V(src): at 1.62 V and 85 C the
+* standard device left the span 0.6 dB thinner
+XMB src gb mid vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 nrd=0.00242 nrs=0.00242
 * MBL: long-channel part of the wide segment on the same gate. Halo implants raise the threshold of
-* short channels, so at L 3 a square reaches a given conductance about 0.22 V of vctrl earlier, which spreads the law
-XMBL src gb mid vss sky130_fd_pr__nfet_01v8 L=3 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
+* short channels, so at L 3 a square reaches a given conductance about 0.22 V of vctrl earlier, which spreads the law.
+* lvt like MB, so that it still leads MB by that much
+XMBL src gb mid vss sky130_fd_pr__nfet_01v8_lvt L=3 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
 * MA: narrow segment, Ron about 110 ohm at tt, for a low range of 5 dB or more
 XMA src ga mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.02417 nrs=0.02417
 

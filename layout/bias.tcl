@@ -374,7 +374,8 @@ foreach key {inverter_nfet reference_switch reference copy copy_switch pulldown_
 # RESISTORS
 # Rrep: twelve units in one generated row, the two outer ones dummies on vss; the chain starts
 # (r0) on the unit nearest M3R and meanders along the row through pad bars. RC lies beside it.
-device rrep sky130_fd_pr__res_high_po_1p41 w 1.41 l 6.5 nx 12 {*}$rings
+set rrep_l 5.6
+device rrep sky130_fd_pr__res_high_po_1p41 w 1.41 l $rrep_l nx 12 {*}$rings
 device rc sky130_fd_pr__res_high_po_1p41 w 1.41 l 20 {*}$rings
 set res_top [expr {$yn - 3.37 - 1.3}]
 set res_pitch 1.89
@@ -382,7 +383,7 @@ set res_pitch 1.89
 set cy [expr {$res_top - [lindex $half(rrep) 1]}]
 set cx [lindex $half(rrep) 0]
 place rrep $cx $cy
-set pad [expr {(6.5 - 0.16) / 2.0 + 1.08}]
+set pad [expr {($rrep_l - 0.16) / 2.0 + 1.08}]
 proc unit_x {i} {
     global cx res_pitch
     expr {$cx + ($i - 5.5) * $res_pitch}

@@ -84,8 +84,8 @@ proc trim {x y} {
 # saves 2 to 9 fF, but the current then runs along 120 ohm/sq diffusion, 0.5 to 10 ohm that
 # neither the model nor the count sees. MBL and MA carry little of the on current: their src
 # metal is cut to 15 %, and MBL keeps 70 % on mid, where it shares MB's stripe.
-device mb sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 24 guard 0 viasrc -60 viadrn +60
-device mbl sky130_fd_pr__nfet_01v8 w 5 l 3 nf 8 guard 0 topc 0 viasrc -15 viadrn +70
+device mb sky130_fd_pr__nfet_01v8_lvt w 5 l 0.15 nf 24 guard 0 viasrc -60 viadrn +60
+device mbl sky130_fd_pr__nfet_01v8_lvt w 5 l 3 nf 8 guard 0 topc 0 viasrc -15 viadrn +70
 device ma sky130_fd_pr__nfet_01v8 w 6 l 0.15 nf 2 guard 0 viasrc -15 viadrn +15
 device n42 sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 topc 0 viagl 100
 device n1 sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 topc 0 viagl 100

@@ -6,6 +6,7 @@ Each build/stress/CORNER.SETTING/ is the --out folder of one `signoff sim tools/
 with its log beside it as CORNER.SETTING.log. The figures are the "name = value" lines of the run's
 post.log, and the levels and device voltages come from the compress.csv and stress.csv that the post
 scripts wrote there. A run that is missing, did not exit 0, or lacks a figure or a file stops the script.
+The page's two-tone section (tools/twotone_table.py) is kept as it stands.
 """
 import csv
 import re
@@ -13,6 +14,7 @@ import sys
 import tomllib
 
 from rows import ROOT, source_state
+from stress_doc import joined, parts
 
 sys.path.insert(0, str(ROOT))
 from measure.compress import FLAT_DB, SMALL, WINDOW
@@ -148,7 +150,8 @@ def main(runs):
         f"signoff sim tools/stress.toml stress --schematic --corner CORNER --at rng=R --at ctl=C",
         "```",
         "",
-        f"This page is typed out by tools/stress_table.py from `make stress`, run at {state}.",
+        "The sweep's sections are typed out by tools/stress_table.py from `make stress`,",
+        f"run at {state}; the two-tone section at the end, by tools/twotone_table.py from `make twotone`.",
         "",
         "| corner | process, supply, temperature, passives |",
         "|---|---|",
@@ -239,7 +242,7 @@ def main(runs):
             "|---|---|---|---|---|---|---|---|",
             *over,
         ]
-    print("\n".join(out))
+    print(joined("\n".join(out), parts()[1]))
 
 
 if __name__ == "__main__":

@@ -148,11 +148,19 @@ figures are in doc/datasheet.md.
   each verdict is printed with its time, and the target fails at the end if any failed. `bash .ci/run`
   checks the tools, installs what it uses, runs `make test`, and prints signoff/pending, each
   configuration's time, the whole run's time and the CPU time of its processes.
-- `make crossings` runs the short benches on the schematic at the crossings of the specification's
-  ranges (tools/crossings.toml) and types out doc/crossings.md. It is outside CI.
+- `make crossings` builds the layouts, runs the short benches on the extracted stage 2, gain control
+  and bias at the sign-off's corners and the crossings of the specification's ranges, the skewed
+  processes included (tools/crossings.toml, three simulations at once), and types out doc/crossings.md
+  with each case's figures and the gain span against its 12.5 dB design target. It is outside CI.
 - `make stress` runs the largest-input sweep on the schematic at ff_cold and ss_cold, both ends of each
-  range (tools/stress.toml, tb/compress.sp, three runs side by side), and types out doc/stress.md with
-  the compression points and the largest device voltages. It is outside CI.
+  range (tools/stress.toml, tb/compress.sp, three runs side by side), and types out the sweep's sections
+  of doc/stress.md, the compression points and the largest device voltages; the page's two-tone section
+  is kept. It is outside CI.
+- `make twotone` builds the layouts and runs the two-tone bench at minimum gain (tools/stress.toml,
+  tb/twotone.sp, measure/twotone.py) at tt and ss_cold side by side, on the extracted stage 2, gain
+  control and bias, then the model bench at each corner, one run at a time. It types out the two-tone
+  section of doc/stress.md, the transistors' IIP3 and IM3 slope beside the model's IIP3, and keeps the
+  sweep's sections. It is outside CI.
 - `make plots` draws doc/layout_*.png from the built layouts with KLayout's Python module
   (`$PYTHON_EXE`).
 - `make datasheet RUN=FOLDER` runs the freq bench at tt (`signoff sim tools/datasheet.toml freq
