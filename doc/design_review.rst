@@ -3,10 +3,11 @@ Design review: findings and what answers them
 
 Each finding of the reviews of the plan (D1 to D10), of the second review of the plan (R1 to R3), of
 the review of the first cut (E1 to E6), of the model step (M1 to M4) and of the review of the drawn
-core (F2 and F4; F1, F3 and F5 to F9 are not answered yet and are not listed) is listed with its failing case, its severity, the fix or the
+core (F1, F2, F4, F5 and F6; F3 and F7 to F9 are not answered yet and are not listed) is listed with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. "The signoff run" is ``signoff run
 signoff/barloop.toml`` at the commit named in README.md, with stage 2, the gain control and the bias
-extracted and stage 1 schematic; "crossings" is ``make crossings`` (doc/crossings.md, schematic).
+extracted and stage 1 schematic; "crossings" is ``make crossings`` (doc/crossings.md, on the same
+extracted blocks, at the five corners and 19 crossings, the skewed processes sf and fs included).
 
 .. list-table::
    :header-rows: 1
@@ -23,9 +24,9 @@ extracted and stage 1 schematic; "crossings" is ``make crossings`` (doc/crossing
      - critical
      - Channel on the src side with Cgc's plate on vss, so the MIM hides behind the off channel;
        stage 2 cascoded (doc/failures.md 14), which lifted the span by 1.7 dB.
-     - Gain bench at every corner (signoff run, extracted: worst 13.12 dB at ss_hot). The gainctl block rows
-       print the branch's on resistance and off capacitance (signoff/gainctl.toml: 19.0 ohm against 20
-       and 149.9 fF against 150 at ss_hot, after MB was narrowed to 120 um, doc/failures.md 19).
+     - Gain bench at every corner (signoff run, extracted: worst 13.53 dB at ss_hot). The gainctl block rows
+       print the branch's on resistance and off capacitance (signoff/gainctl.toml: 13.2 ohm against 20
+       and 140.0 fF against 150 at ss_hot, MB 120 um and lvt, doc/failures.md 19 and 32).
    * - D2
      - The power and pd benches counted the bench reference; pd failed about 25x.
      - serious
@@ -105,7 +106,7 @@ extracted and stage 1 schematic; "crossings" is ``make crossings`` (doc/crossing
      - One bounded attempt, kept: a 40 um, L 3 part of the wide segment turns on about 0.2 V earlier
        (doc/failures.md 16). Window and slope are printed per range, with stretch rows of 40 dB/V and
        0.5 V on the high range.
-     - Gain bench at every corner (signoff run: high range 0.53-0.74 V and 23-37 dB/V over the corners) and crossings.
+     - Gain bench at every corner (signoff run: high range 0.59-0.76 V and 22-37 dB/V over the corners) and crossings.
    * - E2
      - Moving the channel to the vss side would put Cgc's plate on src and save little slope.
      - serious if taken
@@ -118,12 +119,12 @@ extracted and stage 1 schematic; "crossings" is ``make crossings`` (doc/crossing
        resistance counted at 2.19 ohm of vias and wires, which misses its 2.0 ohm budget (F2). The
        15 fF budget at src was missed:
        the extraction adds about 23 fF in gainctl and 27 fF in stage 2.
-     - Gain and func benches on the extracted blocks, every corner (signoff run: span 13.12 dB at ss_hot,
-       function 12.97 dB at ss_hot); crossings for the schematic.
+     - Gain and func benches on the extracted blocks, every corner (signoff run: span 13.53 dB at ss_hot,
+       function 13.40 dB at ss_hot); crossings (F5).
    * - E4
      - vcas 0.16 V under vdd at ss_cold leaves the mirror a few tens of millivolts.
      - minor
-     - Every mirror output's Vds - Vdsat is printed at each case; the least is 0.051 V (M1R at the crossing ff, 1.62 V, 85 C, res low).
+     - Every mirror output's Vds - Vdsat is printed at each case; the least is 0.024 V (MP2 at the crossing fs, 1.62 V, -20 C, res high).
      - Headroom bench, ``make crossings`` (doc/crossings.md).
    * - E5
      - Block files read as reports.
@@ -184,3 +185,39 @@ extracted and stage 1 schematic; "crossings" is ``make crossings`` (doc/crossing
        printed (doc/failures.md 27).
      - Two fresh-clone runs of .ci/run with HOME empty (README.md, Results): 551 s at 53bf829, the
        longest bench run 187 s (wake at tt, vctrl = 0), 54 CPU-minutes.
+   * - F1
+     - Minimum-gain linearity failed at the slow corners and was not listed: at ss_cold, low range,
+       vctrl = 0, input P1dB -24.6 dBm and model IIP3 -17.1 dBm (ss_hot -16.6) against -10 dBm, as M3
+       kept only 0.094 V of Vds over Vdsat at 1.62 V (0.078 V at ss_hot).
+     - serious
+     - Listed in signoff/pending at once, then stage 2 re-split at 1.62 V (doc/failures.md 28 to 32):
+       M4 an lvt cascode of 6 um fingers, RL 455 to 385 ohm, Rs and Rrep of 5.6 um units (V(Rs)
+       10 % lower), MB and MBL lvt to win back the span. M3 keeps at least 0.259 V and M4 0.119 V at
+       the corners; the maximum gain fell 0.5 dB at tt (26.50 dB) and stays 24.39 dB at ss_hot.
+     - ``make stress`` at 13ca5c3 (doc/stress.md): input P1dB at minimum gain -18.1 dBm at ss_cold
+       and -17.3 dBm at ff_cold. Signoff run at 13ca5c3: model IIP3 at minimum gain -8.35 to -9.71 dBm
+       over the corners (ss_hot), span 13.53 dB and NF 4.12 dB at worst. Headroom bench in the
+       crossings.
+   * - F5
+     - The span was thin at a skewed crossing of the extracted core: fs, 85 C, 1.62 V, res and cap
+       low gave 12.13 dB against 12 dB; the crossings ran on the schematic without skews.
+     - serious
+     - ``make crossings`` runs on the extracted blocks with sf and fs at both temperature and supply
+       ends and both passive corners (24 cases); its headroom bench finds the drawn fingers by their
+       nets. MB and MBL lvt raised that crossing to 12.28 dB; the 12.5 dB target is still missed
+       there after three recorded attempts (doc/failures.md 33) and stands in signoff/pending
+       (span_crossings).
+     - ``make crossings`` at 13ca5c3 (doc/crossings.md): 12.28 dB at fs_hot_lv_rlow, at least
+       12.97 dB in every other case, 13.53 dB at the worst corner.
+   * - F6
+     - A rectangular-window two-tone record read IIP3 far too low (-19.4 dBm against -8.3 dBm Hann
+       at tt), because out's slow drift after the tones start leaks into the IM3 bins.
+     - measurement trap
+     - ``make twotone``: tb/twotone.sp steps two tones at 2.42 and 2.46 GHz from -45 to -35 dBm,
+       and measure/twotone.py reads each level over 100 ns of whole periods through a Hann window,
+       checks the level against the window before, and fails on a missing tone, an IM3 product near
+       the numerical floor, a broken window or an empty record.
+     - tests/test_twotone.py (an ideal cubic within 0.5 dB, the same with an exponential drift, a
+       factor on the cubic, a missing tone, an empty record, and the rectangular window's error on the
+       drift). ``make twotone`` at 13ca5c3 (doc/stress.md): -7.75 dBm at tt and -9.24 dBm at ss_cold
+       at -45 dBm a tone, beside the model's -8.49 and -9.48 dBm.

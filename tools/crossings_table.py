@@ -9,12 +9,11 @@ deck and its post script printed there; the rows' worst values and verdicts come
 and the span's design target from the row span_target. A bench or point with no run, a run that
 printed none of its figures, or a row with no value stops the script.
 """
-import csv
 import re
 import sys
 import tomllib
 
-from rows import ROOT, blocks, source_state
+from rows import ROOT, blocks, corner_words, source_state, table
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 SHOWN = {
@@ -53,7 +52,7 @@ def corners():
         for corner in config.get("corner", []):
             if corner["name"] not in seen:
                 seen.add(corner["name"])
-                words = f"{corner['process']}, {corner['vdd']} V, {corner['temp']} C, res {corner.get('res', 'typical')}, cap {corner.get('cap', 'typical')}"
+                words = corner_words(corner)
                 found.append((corner["name"], words, path == CONFIG))
     return found
 
@@ -88,15 +87,10 @@ def figures(spec_folder, bench, where):
 def values(spec_folder):
     """[csv rows] of the run's values.csv; a row with no value stops the script."""
     path = spec_folder / "values.csv"
-    if not path.is_file():
-        sys.exit(f"{path}: no such file")
-    with open(path) as handle:
-        found = list(csv.DictReader(handle))
+    found = table(path)
     missed = sorted({row["row"] for row in found if row["value"] in ("", "nan")})
     if missed:
         sys.exit(f"{path}: rows with no value: {missed}")
-    if not found:
-        sys.exit(f"{path}: no rows")
     return found
 
 

@@ -1,10 +1,43 @@
 """The rows, a signoff run's values and the source state, shared by the table scripts in tools/."""
 import csv
+import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def corner_words(corner):
+    """A [[corner]] table in words: process, supply, temperature, passives."""
+    return f"{corner['process']}, {corner['vdd']} V, {corner['temp']} C, res {corner.get('res', 'typical')}, cap {corner.get('cap', 'typical')}"
+
+
+def table(path):
+    """[csv rows] of a run's csv file; a missing or empty file stops the script."""
+    if not path.is_file():
+        sys.exit(f"{path}: no such file")
+    with open(path) as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        sys.exit(f"{path}: no rows")
+    return rows
+
+
+def printed(path, wanted):
+    """{name: value} of the "name = value" lines of a run's log; a missing log or figure stops the script."""
+    if not path.is_file():
+        sys.exit(f"{path}: no such file")
+    values = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    if missing := [name for name in wanted if name not in values]:
+        sys.exit(f"{path}: no figure {missing}")
+    return values
 
 
 def specs():

@@ -8,18 +8,15 @@ post.log, and the levels and device voltages come from the compress.csv and stre
 scripts wrote there. A run that is missing, did not exit 0, or lacks a figure or a file stops the script.
 The page's two-tone section (tools/twotone_table.py) is kept as it stands.
 """
-import csv
-import re
 import sys
 import tomllib
 
-from rows import ROOT, source_state
+from rows import ROOT, corner_words, printed, source_state, table
 from stress_doc import joined, parts
 
 sys.path.insert(0, str(ROOT))
 from measure.compress import FLAT_DB, SMALL, WINDOW
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 SETTINGS = {
     "high_vdd": ("high", "vdd", "--at rng=1 --at ctl=1"),
     "high_0": ("high", "0", "--at rng=1 --at ctl=0"),
@@ -63,28 +60,7 @@ def run_folder(run):
 
 
 def figures(folder):
-    path = folder / "post.log"
-    if not path.is_file():
-        sys.exit(f"{path}: no such file")
-    values = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    wanted = ["gain_ss_db", "ip1db_dbm", "op1db_dbm", "first_dbm", "last_dbm", "settle_db", "cycles_min"]
-    if missing := [name for name in wanted if name not in values]:
-        sys.exit(f"{path}: no figure {missing}")
-    return values
-
-
-def table(path):
-    if not path.is_file():
-        sys.exit(f"{path}: no such file")
-    with open(path) as handle:
-        rows = list(csv.DictReader(handle))
-    if not rows:
-        sys.exit(f"{path}: no rows")
-    return rows
+    return printed(folder / "post.log", ["gain_ss_db", "ip1db_dbm", "op1db_dbm", "first_dbm", "last_dbm", "settle_db", "cycles_min"])
 
 
 def gains(folder):
@@ -157,8 +133,7 @@ def main(runs):
         "|---|---|",
     ]
     for name in used:
-        corner = known[name]
-        out.append(f"| {name} | {corner['process']}, {corner['vdd']} V, {corner['temp']} C, res {corner.get('res', 'typical')}, cap {corner.get('cap', 'typical')} |")
+        out.append(f"| {name} | {corner_words(known[name])} |")
     out += ["", "| setting | range | vctrl | signoff options |", "|---|---|---|---|"]
     out += [f"| {name} | {words[0]} | {words[1]} | `{words[2]}` |" for name, words in SETTINGS.items() if any(case[1] == name for case in cases)]
 

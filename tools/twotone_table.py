@@ -9,18 +9,16 @@ command.log, and the levels come from the twotone.csv that the post script wrote
 of the page (tools/stress_table.py) are kept as they stand. A run that is missing, did not exit 0, ran
 a drawn block from its schematic, or lacks a figure or a file stops the script.
 """
-import csv
 import re
 import sys
 
-from rows import ROOT, blocks, source_state
+from rows import ROOT, blocks, corner_words, printed, source_state, table
 from stress_doc import TWOTONE_HEADING, joined, parts
 from stress_table import corners
 
 sys.path.insert(0, str(ROOT))
 from measure.twotone import F1, F2, PRODUCTS, WINDOW
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 SCHEMATIC = re.compile(r"^Not a sign-off\. (?:Schematic of (.+)|Extracted netlists); runs in ")
 TWOTONE_FIGURES = ["iip3_dbm", "im3_slope", "gain_db", "floor_margin_db", "settle_db", "first_dbm", "last_dbm", "held_ns"]
 MODEL_FIGURES = ["iip3_dbm", "iip3_lo_bottom_dbm"]
@@ -54,29 +52,9 @@ def point_folder(out, bench):
     return points[0]
 
 
-def figures(path, wanted):
-    if not path.is_file():
-        sys.exit(f"{path}: no such file")
-    values = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    if missing := [name for name in wanted if name not in values]:
-        sys.exit(f"{path}: no figure {missing}")
-    return values
-
-
 def levels(folder):
     """{level in dBm: IIP3 in dBm} of the run's twotone.csv."""
-    path = folder / "twotone.csv"
-    if not path.is_file():
-        sys.exit(f"{path}: no such file")
-    with open(path) as handle:
-        rows = list(csv.DictReader(handle))
-    if not rows:
-        sys.exit(f"{path}: no rows")
-    return {float(row["level_dbm"]): float(row["iip3_dbm"]) for row in rows}
+    return {float(row["level_dbm"]): float(row["iip3_dbm"]) for row in table(folder / "twotone.csv")}
 
 
 def case(corner):
@@ -86,8 +64,8 @@ def case(corner):
     on_layouts(log, finished(log))
     folder = point_folder(out, "twotone")
     finished(build / f"model.{corner}.log")
-    model = figures(point_folder(build / f"model.{corner}", "model") / "command.log", MODEL_FIGURES)
-    return figures(folder / "post.log", TWOTONE_FIGURES), levels(folder), model
+    model = printed(point_folder(build / f"model.{corner}", "model") / "command.log", MODEL_FIGURES)
+    return printed(folder / "post.log", TWOTONE_FIGURES), levels(folder), model
 
 
 def words(names):
@@ -146,8 +124,7 @@ def main(names):
         "|---|---|",
     ]
     for name in names:
-        corner = known[name]
-        out.append(f"| {name} | {corner['process']}, {corner['vdd']} V, {corner['temp']} C, res {corner.get('res', 'typical')}, cap {corner.get('cap', 'typical')} |")
+        out.append(f"| {name} | {corner_words(known[name])} |")
 
     out += [
         "",

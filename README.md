@@ -54,7 +54,7 @@ and curves; design notes in doc/ (failures.md, design_review.rst, crossings.md, 
 ## Results
 
 Every row of the specification and the project's own stretch rows, from `signoff run
-signoff/barloop.toml` in CI's fresh clone of commit 53bf829 (`bash .ci/run` with HOME empty): the value
+signoff/barloop.toml` in CI's fresh clone of commit 13ca5c3 (`bash .ci/run` with HOME empty): the value
 at typical (tt, 1.80 V, 27 C) and the worst over the five corners (tt, ss_cold, ss_hot, ff_cold,
 ff_hot) or the 30 mismatch samples at tt. The run ended SIGNOFF PASS. The table is typed out by
 tools/results_table.py from that run's spec/values.csv. wake_min_gain is the project's own row: the
@@ -62,43 +62,45 @@ wake bench's second setting (vctrl = 0), which runs beside the first.
 
 | row | limit | at tt | worst | where | status |
 |---|---|---|---|---|---|
-| gain_max | >= 14 dB | 27.04 | 24.29 | ss_hot | met |
-| gain_span | >= 12 dB | 14.67 | 13.12 | ss_hot | met |
-| gain_monotonic | >= 0 dB | 1.403e-06 | 1.344e-07 | ss_cold | met |
-| range_overlap | >= 1 dB | 8.113 | 5.035 | ss_hot | met |
-| nf_max_gain | <= 4.5 dB | 3.161 | 4.179 | ss_hot | met |
-| s11 | <= -10 dB | -25.23 | -15.42 | ss_hot | met |
-| wake | <= 2 us | 0.2479 | 0.2586 | ss_cold | met |
-| power | <= 10 mW | 6.899 | 6.899 | tt | met |
-| pd_current | <= 2 uA | - | 0.04941 | ff_hot | met |
-| stability_k | >= 1 | 897.5 | 635.2 | ff_cold | met |
-| stability_delta | <= 1 | 0.7975 | 0.8239 | ss_hot | met |
-| function_typical | >= 14 dB | 26.93 | 26.93 | tt | met |
-| function | >= 12 dB | 14.58 | 12.99 | ss_hot | met |
-| gain_max_mismatch | >= 14 dB | - | 26.63 | tt sample 30 | met |
-| power_mismatch | <= 10 mW | - | 7.61 | tt sample 2 | met |
-| model_match | <= 0.5 dB | 0.2013 | 0.2013 | tt | met |
-| iip3_min_gain | >= -10 dBm | -8.639 | -17.07 | ss_cold | missed (stretch) |
-| nf_typical | <= 3.5 dB | 3.161 | 3.161 | tt | met (stretch) |
-| wake_min_gain | <= 2 us | 0.2065 | 0.2307 | ss_cold ctl=0 | met |
-| law_slope_high | <= 40 dB/V | 28.6 | 36.83 | ff_cold | met (stretch) |
-| law_window_high | >= 0.5 V | 0.6244 | 0.5278 | ss_cold | met (stretch) |
+| gain_max | >= 14 dB | 26.5 | 24.39 | ss_hot | met |
+| gain_span | >= 12 dB | 14.79 | 13.53 | ss_hot | met |
+| gain_monotonic | >= 0 dB | 2.406e-06 | 2.81e-07 | ss_cold | met |
+| range_overlap | >= 1 dB | 8.277 | 5.381 | ss_hot | met |
+| nf_max_gain | <= 4.5 dB | 3.147 | 4.124 | ss_hot | met |
+| s11 | <= -10 dB | -25.23 | -15.44 | ss_hot | met |
+| wake | <= 2 us | 0.2487 | 0.2934 | ss_cold | met |
+| power | <= 10 mW | 6.957 | 6.957 | tt | met |
+| pd_current | <= 2 uA | - | 0.05171 | ff_hot | met |
+| stability_k | >= 1 | 852.6 | 652.7 | ff_cold | met |
+| stability_delta | <= 1 | 0.7602 | 0.7909 | ss_hot | met |
+| function_typical | >= 14 dB | 26.4 | 26.4 | tt | met |
+| function | >= 12 dB | 14.7 | 13.4 | ss_hot | met |
+| gain_max_mismatch | >= 14 dB | - | 26 | tt sample 13 | met |
+| power_mismatch | <= 10 mW | - | 7.561 | tt sample 3 | met |
+| model_match | <= 0.5 dB | 0.1653 | 0.1653 | tt | met |
+| iip3_min_gain | >= -10 dBm | -8.492 | -9.706 | ss_hot | met (stretch) |
+| nf_typical | <= 3.5 dB | 3.147 | 3.147 | tt | met (stretch) |
+| wake_min_gain | <= 2 us | 0.2094 | 0.2553 | ss_cold ctl=0 | met |
+| law_slope_high | <= 40 dB/V | 28.54 | 36.77 | ff_cold | met (stretch) |
+| law_window_high | >= 0.5 V | 0.6716 | 0.5854 | ff_cold | met (stretch) |
 
 Every row is simulated on the whole amplifier with stage2, gainctl, bias extracted from their layouts and stage1 as schematic; signoff's own table labels these figures schematic.
 
 The drawn blocks' own configurations (signoff/stage2.toml, signoff/gainctl.toml, signoff/bias.toml)
-ended SIGNOFF PASS in the same run. The gain control's off capacitance meets its 150 fF row with
-0.1 fF to spare at ss_hot (doc/blocks.md). The stretch row iip3_min_gain is missed at the two slow
-corners, where stage 2 runs out of headroom at 1.62 V (doc/failures.md 25). The gain law at every
-corner, the crossings of the specification's ranges, the largest-input sweep and the blocks'
-operating points are in doc/datasheet.md, doc/crossings.md, doc/stress.md and doc/blocks.md;
+ended SIGNOFF PASS in the same run. Stage 2 is split at 1.62 V so that M3 keeps 0.25 V over Vdsat
+at every corner: the input 1 dB compression point at minimum gain is -18.1 dBm at ss_cold and
+-17.3 dBm at ff_cold (`make stress`), and the two-tone IIP3 at minimum gain -7.75 dBm at tt and
+-9.24 dBm at ss_cold (`make twotone`), beside the model's -8.49 and -9.48 dBm (doc/stress.md,
+doc/failures.md 28 to 32). The gain law at every corner, the crossings of the specification's
+ranges, the skewed processes included, the largest-input and two-tone runs and the blocks' operating
+points are in doc/datasheet.md, doc/crossings.md, doc/stress.md and doc/blocks.md;
 pictures of the drawn blocks are doc/layout_stage2.png, doc/layout_gainctl.png and
 doc/layout_bias.png (`make plots`).
 
 Pending (signoff/pending, printed by CI): at ff_cold and -10 dBm the range decode's switches stand up
-to 18 mV over the thin oxide's 1.98 V (doc/stress.md); the minimum-gain IIP3 at the slow corners
-(-17.07 dBm at ss_cold, -16.60 dBm at ss_hot, against the stretch row's -10 dBm); the counted
-src - branch - vss path, 2.19 ohm against its 2.0 ohm budget.
+to 20 mV over the thin oxide's 1.98 V (doc/stress.md); the counted src - branch - vss path, 2.19 ohm
+against its 2.0 ohm budget; the gain span at one crossing of the specification's ranges, 12.28 dB at
+fs, 1.62 V, 85 C, res low, against the 12.5 dB design target (doc/crossings.md).
 
 CI time, whole `.ci/run` on a fresh clone with HOME empty, 8 cores:
 
@@ -106,6 +108,7 @@ CI time, whole `.ci/run` on a fresh clone with HOME empty, 8 cores:
 |---|---|---|---|---|
 | 709e38e (before) | 1349 s here; elsewhere 1704 s, and 2380 s | 172 CPU-minutes (the 1704 s run) | wake, about 19 minutes (both settings in one run) | SIGNOFF PASS; the 2380 s run SIGNOFF FAIL, wake over signoff's 30 minutes |
 | 53bf829 | 551 s (barloop 488 s, bias 10 s, gainctl 9 s, stage2 6 s) | 54 CPU-minutes | wake at tt, vctrl = 0, 187 s | SIGNOFF PASS, all four |
+| 13ca5c3 | 702 s (barloop 627 s, bias 13 s, gainctl 9 s, stage2 9 s), beside `make crossings` at three simulations | 58 CPU-minutes | wake at tt, vctrl = 0, 240 s | SIGNOFF PASS, all four |
 
 
 ## Model

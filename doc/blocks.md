@@ -2,8 +2,9 @@
 
 These are the operating points and figures that the block files used to carry in their headers. They
 come from the block benches of the drawn blocks (`signoff run signoff/bias.toml`, `signoff/gainctl.toml`
-and `signoff/stage2.toml`, extracted), run by CI in a fresh clone of commit 6bae205, and from the headroom
-bench of `make crossings` (schematic, doc/crossings.md). Stage 1 is not drawn, so its figures are schematic.
+and `signoff/stage2.toml`, extracted) at commit 13ca5c3, and from the headroom bench of `make crossings`
+(doc/crossings.md), whose operating point is that of the extraction. Stage 1 is not drawn, so its
+figures are schematic.
 
 ## Stage 1
 
@@ -13,25 +14,30 @@ a 5 V cascode, because d1 swings beyond a thin oxide at large inputs. Rd (265 oh
 d1 tank, which Ld (9.8 nH) resonates with d1's own capacitance.
 
 We keep M1 in saturation with vcas from the bias block. The least Vds - Vdsat of M1 over the five
-corners is 0.112 V (ff_hot), and 0.080 V at the crossing ss_cold with res and cap low. M2 keeps at
+corners is 0.115 V (ff_hot), and 0.050 V at the crossing fs, 1.62 V, 85 C, res low. M2 keeps at
 least 1.06 V.
 
 ## Stage 2
 
-M3 and its cascode M4 are 40 fingers of 4 um at L 0.15 each, biased at 40 times the vb2 replica's
-30 uA. Rs is four poly units in parallel, so V(Rs) copies the replica's drop over Rrep. The cascode
-gate sits at vdd through a 1.5 ns RC filter.
+M3 is 40 fingers of 4 um at L 0.15, biased at 40 times the vb2 replica's 30 uA. Rs is four poly units
+in parallel, so V(Rs) copies the replica's drop over Rrep and follows the poly sheet. The cascode M4 is
+40 lvt fingers of 6 um, its gate at vdd through a 1.5 ns RC filter, so M3's drain sits at vdd less
+Vgs4. At 1.62 V the stack is split for M3's headroom: the lvt cascode raises x3 by about 0.1 V over a
+standard one, Rs is 390 ohm (0.46 V at tt), and RL is 385 ohm, which costs little gain because out is
+mostly capacitive.
 
 | corner | src (V) | out (V) | vdd current of stage 2, bias and gain control (mA) | gain at maximum, 200 ohm source (dB) |
 |---|---|---|---|---|
-| tt | 0.509 | 1.258 | 1.365 | 12.08 |
-| ss_cold | 0.523 | 1.060 | 1.274 | 11.43 |
-| ss_hot | 0.554 | 1.027 | 1.283 | 9.81 |
-| ff_cold | 0.460 | 1.493 | 1.449 | 13.44 |
-| ff_hot | 0.485 | 1.466 | 1.458 | 11.32 |
+| tt | 0.462 | 1.344 | 1.397 | 11.48 |
+| ss_cold | 0.478 | 1.146 | 1.309 | 11.68 |
+| ss_hot | 0.505 | 1.119 | 1.320 | 9.80 |
+| ff_cold | 0.419 | 1.568 | 1.487 | 13.08 |
+| ff_hot | 0.443 | 1.545 | 1.499 | 10.73 |
 
-The gain is referred to the 200 ohm source's available voltage. M3 keeps at least 0.078 V over Vdsat
-(ss_hot) and M4 at least 0.12 V (the crossing ff, 1.62 V, 85 C, res high).
+The gain is referred to the 200 ohm source's available voltage. M3 keeps at least 0.259 V over Vdsat
+at the corners (ss_hot) and 0.269 V at the crossings (fs, 1.62 V, 85 C, res high). M4 keeps at least
+0.119 V at the corners (ff_hot), but only 0.012 V at the crossing sf, 1.98 V, 85 C, res high, where
+the high sheet puts the most across RL.
 
 ## Gain control
 
@@ -40,26 +46,28 @@ The branch is seen from stage 2's source through the 0.5 ohm wire estimate. On i
 
 | corner | on, Re(Z) (ohm) | on, Im(Z) (ohm) | off capacitance (fF) | off, parallel resistance (kohm) |
 |---|---|---|---|---|
-| tt | 8.52 | -9.17 | 143.0 | 9.89 |
-| ss_cold | 14.96 | -9.95 | 149.0 | 10.63 |
-| ss_hot | 19.02 | -11.44 | 149.9 | 11.16 |
-| ff_cold | 4.35 | -9.51 | 135.4 | 8.61 |
-| ff_hot | 7.89 | -9.94 | 136.5 | 9.05 |
+| tt | 6.78 | -8.96 | 134.2 | 9.93 |
+| ss_cold | 9.17 | -8.55 | 138.7 | 10.68 |
+| ss_hot | 13.18 | -9.42 | 140.0 | 11.22 |
+| ff_cold | 4.27 | -9.59 | 127.9 | 8.63 |
+| ff_hot | 5.90 | -9.75 | 129.8 | 9.07 |
 
-The off resistance is mostly Rtie (10 kohm, src to mid). The off capacitance meets the block's own
-150 fF row with 0.1 fF to spare at ss_hot, and the on resistance its 20 ohm with 1 ohm, so MB's width
-is bounded from both sides (doc/failures.md 19).
+The off resistance is mostly Rtie (10 kohm, src to mid). MB and MBL are lvt, because MB's gate drive
+at the top of the range is vdd less V(src); the on resistance meets the block's 20 ohm row with 6.8 ohm
+to spare at ss_hot, and the off capacitance its 150 fF with 10 fF. MB's width stays at 120 um
+(doc/failures.md 19).
 
 ## Bias
 
 | corner | vb1 (V) | vcas (V) | vb2 (V) | iref pin (uA) | settling (us) |
 |---|---|---|---|---|---|
-| tt | 0.879 | 1.370 | 1.341 | 49.67 | 0.323 |
-| ss_cold | 0.929 | 1.457 | 1.436 | 49.26 | 0.371 |
-| ss_hot | 0.890 | 1.427 | 1.418 | 49.20 | 0.385 |
-| ff_cold | 0.867 | 1.297 | 1.236 | 49.84 | 0.255 |
-| ff_hot | 0.836 | 1.265 | 1.222 | 49.96 | 0.266 |
+| tt | 0.879 | 1.370 | 1.278 | 49.67 | 0.307 |
+| ss_cold | 0.929 | 1.457 | 1.374 | 49.26 | 0.360 |
+| ss_hot | 0.890 | 1.427 | 1.353 | 49.20 | 0.375 |
+| ff_cold | 0.867 | 1.297 | 1.180 | 49.84 | 0.242 |
+| ff_hot | 0.836 | 1.265 | 1.163 | 49.96 | 0.251 |
 
 Settling runs from en's 50 % crossing to the last exit of vb1, vcas and vb2 from +-1 % of their final
-values. The mirror's tightest output is MP2 (vcas), 0.063 V over Vdsat at ss_cold, and the replica
-finger M1R has 0.051 V at the crossing ff, 1.62 V, 85 C, res low.
+values. The mirror's tightest output is MP2 (vcas), 0.062 V over Vdsat at ss_cold and 0.024 V at the
+crossing fs, 1.62 V, -20 C, res high; the replica finger M1R has 0.035 V at the crossing fs, 1.62 V,
+85 C, res low.

@@ -10,12 +10,12 @@ power-down within 2 us, because the radio keeps the receiver off for most of the
 
 All figures below come from simulation, and each names its run. The tables are copied from
 doc/datasheet_tables.md, which tools/datasheet.py generates (`make datasheet`) from the sign-off run
-that CI made in a fresh clone of commit 53bf829 (`bash .ci/run`, `signoff run signoff/barloop.toml`,
+that CI made in a fresh clone of commit 13ca5c3 (`bash .ci/run`, `signoff run signoff/barloop.toml`,
 whole amplifier, every corner, SIGNOFF PASS) and from the freq bench at tt. In both runs stage 2, the
 gain control and the bias are extracted from their layouts and stage 1 is schematic. signoff's own
 table labels every figure "schematic", because stage 1 is not drawn. The coils are lumped models of
-Q 10 at 2.44 GHz. The compression figures come from `make stress` at 6bae205, whose circuits are those of
-53bf829, on the schematic, and the model's from its bench in the same sign-off run.
+Q 10 at 2.44 GHz. The compression figures come from `make stress` at 13ca5c3 on the schematic, the
+two-tone figures from `make twotone` at 13ca5c3, and the model's from its bench in the sign-off run.
 
 ## Pins
 
@@ -59,31 +59,30 @@ signoff/barloop.toml.
 
 | row | limit | min | typ | max | unit | worst at | status |
 |---|---|---|---|---|---|---|---|
-| gain_max | >= 14 | 24.29 | 27.04 | 28.29 | dB | ss_hot | met |
-| gain_span | >= 12 | 13.12 | 14.67 | 15.77 | dB | ss_hot | met |
-| gain_monotonic | >= 0 | 1.344e-07 | 1.403e-06 | 8.775e-06 | dB | ss_cold | met |
-| range_overlap | >= 1 | 5.035 | 8.113 | 11.21 | dB | ss_hot | met |
-| nf_max_gain | <= 4.5 | 2.505 | 3.161 | 4.179 | dB | ss_hot | met |
-| s11 | <= -10 | -25.23 | -25.23 | -15.42 | dB | ss_hot | met |
-| wake | <= 2 | 0.1987 | 0.2479 | 0.2586 | us | ss_cold | met |
-| power | <= 10 | 6.899 | 6.899 | 6.899 | mW | tt | met |
-| pd_current | <= 2 | 0.04941 | - | 0.04941 | uA | ff_hot | met |
-| stability_k | >= 1 | 635.2 | 897.5 | 1104 |  | ff_cold | met |
-| stability_delta | <= 1 | 0.7635 | 0.7975 | 0.8239 |  | ss_hot | met |
-| function_typical | >= 14 | 26.93 | 26.93 | 26.93 | dB | tt | met |
-| function | >= 12 | 12.99 | 14.58 | 15.69 | dB | ss_hot | met |
-| gain_max_mismatch | >= 14 | 26.63 | 27.07 | 27.55 | dB | tt sample 30 | met |
-| power_mismatch | <= 10 | 6.393 | 6.952 | 7.61 | mW | tt sample 2 | met |
-| model_match | <= 0.5 | 0.2013 | 0.2013 | 0.2013 | dB | tt | met |
-| iip3_min_gain | >= -10 | -17.07 | -8.639 | -8.091 | dBm | ss_cold | missed (stretch) |
-| nf_typical | <= 3.5 | 3.161 | 3.161 | 3.161 | dB | tt | met (stretch) |
-| wake_min_gain | <= 2 | 0.1692 | 0.2065 | 0.2307 | us | ss_cold | met |
-| law_slope_high | <= 40 | 23.47 | 28.6 | 36.83 | dB/V | ff_cold | met (stretch) |
-| law_window_high | >= 0.5 | 0.5278 | 0.6244 | 0.7414 | V | ss_cold | met (stretch) |
+| gain_max | >= 14 | 24.39 | 26.5 | 27.93 | dB | ss_hot | met |
+| gain_span | >= 12 | 13.53 | 14.79 | 15.73 | dB | ss_hot | met |
+| gain_monotonic | >= 0 | 2.81e-07 | 2.406e-06 | 1.273e-05 | dB | ss_cold | met |
+| range_overlap | >= 1 | 5.381 | 8.277 | 11.13 | dB | ss_hot | met |
+| nf_max_gain | <= 4.5 | 2.495 | 3.147 | 4.124 | dB | ss_hot | met |
+| s11 | <= -10 | -25.23 | -25.23 | -15.44 | dB | ss_hot | met |
+| wake | <= 2 | 0.1979 | 0.2487 | 0.2934 | us | ss_cold | met |
+| power | <= 10 | 6.957 | 6.957 | 6.957 | mW | tt | met |
+| pd_current | <= 2 | 0.05171 | - | 0.05171 | uA | ff_hot | met |
+| stability_k | >= 1 | 652.7 | 852.6 | 973.9 |  | ff_cold | met |
+| stability_delta | <= 1 | 0.724 | 0.7602 | 0.7909 |  | ss_hot | met |
+| function_typical | >= 14 | 26.4 | 26.4 | 26.4 | dB | tt | met |
+| function | >= 12 | 13.4 | 14.7 | 15.66 | dB | ss_hot | met |
+| gain_max_mismatch | >= 14 | 26 | 26.51 | 27.02 | dB | tt sample 13 | met |
+| power_mismatch | <= 10 | 6.2 | 6.986 | 7.561 | mW | tt sample 3 | met |
+| model_match | <= 0.5 | 0.1653 | 0.1653 | 0.1653 | dB | tt | met |
+| iip3_min_gain | >= -10 | -9.706 | -8.492 | -8.354 | dBm | ss_hot | met (stretch) |
+| nf_typical | <= 3.5 | 3.147 | 3.147 | 3.147 | dB | tt | met (stretch) |
+| wake_min_gain | <= 2 | 0.168 | 0.2094 | 0.2553 | us | ss_cold | met |
+| law_slope_high | <= 40 | 22.15 | 28.54 | 36.77 | dB/V | ff_cold | met (stretch) |
+| law_window_high | >= 0.5 | 0.5854 | 0.6716 | 0.7584 | V | ff_cold | met (stretch) |
 
 The row definitions (band, settings, time windows) are the `about` texts of
-signoff/barloop.limits.toml. Every locked row is met. The stretch row iip3_min_gain is missed at the
-two slow corners (see Linearity).
+signoff/barloop.limits.toml. Every locked row and every stretch row is met.
 
 ## Gain law
 
@@ -93,17 +92,17 @@ between adjacent points.
 
 | corner | high range window (V) | high range slope (dB/V) | low range window (V) | low range slope (dB/V) |
 |---|---|---|---|---|
-| tt | 0.6244 | 28.6 | 0.4262 | 20.21 |
-| ss_cold | 0.5278 | 32.88 | 0.255 | 22.91 |
-| ss_hot | 0.6688 | 26.66 | 0.2989 | 16.48 |
-| ff_cold | 0.5419 | 36.83 | 0.5122 | 29.53 |
-| ff_hot | 0.7414 | 23.47 | 0.5881 | 16.51 |
+| tt | 0.6716 | 28.54 | 0.4589 | 19.7 |
+| ss_cold | 0.6045 | 33.26 | 0.2873 | 22.03 |
+| ss_hot | 0.7584 | 22.15 | 0.335 | 15.6 |
+| ff_cold | 0.5854 | 36.77 | 0.5314 | 28.81 |
+| ff_hot | 0.7531 | 24.46 | 0.6172 | 15.83 |
 
 ![Gain against vctrl at the five corners](datasheet_gain_law.png)
 
 The curves are the gain bench's sweeps of the sign-off run. At low vctrl the channel is off and the
 gain sits at its minimum in either range. This dead zone follows from the channel's place on the
-source side of the branch (doc/failures.md 5). The two ranges overlap by at least 5.0 dB
+source side of the branch (doc/failures.md 5). The two ranges overlap by at least 5.4 dB
 (range_overlap at ss_hot). The AGC loop should expect the steepest law at ff_cold.
 
 ## Frequency response
@@ -111,27 +110,27 @@ source side of the branch (doc/failures.md 5). The two ranges overlap by at leas
 ![S11, gain and noise figure from 1 to 4 GHz at tt](datasheet_freq.png)
 
 The curves are the freq bench (tb/freq.sp, `signoff sim tools/datasheet.toml freq --corner tt`) at
-tt, run by `make datasheet` on the layouts built from layout/*.tcl at 53bf829. S11 and gain come from
+tt, run by `make datasheet` on the layouts built from layout/*.tcl at 13ca5c3. S11 and gain come from
 one .ac, and NF from .noise with a noiseless source, as in the sign-off's s11, gain and noise benches.
 At 2.44 GHz the bench reads the same gain and NF at maximum gain as the sign-off's gain and noise
 benches at tt.
 
 | figure | maximum gain | minimum gain |
 |---|---|---|
-| gain at 2.44 GHz (dB) | 27.04 | 12.37 |
-| S11 at 2.44 GHz (dB) | -35.99 | -35.9 |
-| NF at 2.44 GHz (dB) | 3.161 | 5.15 |
-| peak gain (dB) | 27.44 | 12.38 |
-| frequency of peak gain (GHz) | 2.22 | 2.4 |
-| lower -3 dB frequency (GHz) | 1.519 | 1.655 |
-| upper -3 dB frequency (GHz) | 2.84 | 3.177 |
+| gain at 2.44 GHz (dB) | 26.5 | 11.71 |
+| S11 at 2.44 GHz (dB) | -35.97 | -35.94 |
+| NF at 2.44 GHz (dB) | 3.147 | 5.231 |
+| peak gain (dB) | 26.88 | 11.73 |
+| frequency of peak gain (GHz) | 2.23 | 2.39 |
+| lower -3 dB frequency (GHz) | 1.538 | 1.639 |
+| upper -3 dB frequency (GHz) | 2.849 | 3.159 |
 | S11 under -10 dB from (GHz) | 2.131 | 2.134 |
 | S11 under -10 dB to (GHz) | 2.773 | 2.771 |
-| least NF (dB) | 3.062 | 5.143 |
-| frequency of least NF (GHz) | 2.27 | 2.4 |
+| least NF (dB) | 3.045 | 5.22 |
+| frequency of least NF (GHz) | 2.26 | 2.39 |
 
 The input match does not move with the gain setting, because the gain is set in stage 2, behind
-stage 1's cascode. At maximum gain the peak lies at 2.22 GHz, and the gain at 2.44 GHz is 0.4 dB
+stage 1's cascode. At maximum gain the peak lies at 2.23 GHz, and the gain at 2.44 GHz is 0.4 dB
 under it.
 
 ## Output level
@@ -140,11 +139,11 @@ From the operating point that the gain bench prints before its sweep (range high
 
 | corner | vdd (V) | out (V) | current into vdd (mA) |
 |---|---|---|---|
-| tt | 1.8 | 1.256 | 3.783 |
-| ss_cold | 1.62 | 1.056 | 3.748 |
-| ss_hot | 1.62 | 1.024 | 3.755 |
-| ff_cold | 1.98 | 1.494 | 3.786 |
-| ff_hot | 1.98 | 1.466 | 3.849 |
+| tt | 1.8 | 1.342 | 3.815 |
+| ss_cold | 1.62 | 1.142 | 3.785 |
+| ss_hot | 1.62 | 1.115 | 3.793 |
+| ff_cold | 1.98 | 1.569 | 3.823 |
+| ff_hot | 1.98 | 1.545 | 3.89 |
 
 ## Power on and off
 
@@ -159,11 +158,11 @@ far the settled envelope sits under the .ac gain, mostly the transient's 20 ps s
 
 | corner | maximum gain (us) | minimum gain (us) | settled gain at maximum, .ac (dB) | settled envelope under .ac (dB) |
 |---|---|---|---|---|
-| tt | 0.2479 | 0.2065 | 27.04 | 0.1056 |
-| ss_cold | 0.2586 | 0.2307 | 27 | 0.138 |
-| ss_hot | 0.2467 | 0.2131 | 24.29 | 0.1483 |
-| ff_cold | 0.1987 | 0.1696 | 28.29 | 0.08665 |
-| ff_hot | 0.202 | 0.1692 | 25.36 | 0.08969 |
+| tt | 0.2487 | 0.2094 | 26.5 | 0.1011 |
+| ss_cold | 0.2934 | 0.2553 | 27.39 | 0.116 |
+| ss_hot | 0.2807 | 0.2393 | 24.39 | 0.126 |
+| ff_cold | 0.2012 | 0.1741 | 27.93 | 0.08499 |
+| ff_hot | 0.1979 | 0.168 | 24.86 | 0.08954 |
 
 Supply current comes from the power bench at tt (a 200 ns transient at maximum gain, averaged over
 its last 100 ns) and the pd bench at ff_hot (en low, averaged over the last 200 ns of 1 us). Both
@@ -171,13 +170,13 @@ count the current into vdd and into iref.
 
 | figure | corner | value | unit |
 |---|---|---|---|
-| supply power, enabled, maximum gain | tt | 6.899 | mW |
-| current into vdd | tt | 3.783 | mA |
+| supply power, enabled, maximum gain | tt | 6.957 | mW |
+| current into vdd | tt | 3.815 | mA |
 | current into iref | tt | 49.57 | uA |
 | stage 1 current | tt | 2.42 | mA |
-| stage 2 current | tt | 1.146 | mA |
-| power-down current, vdd and iref | ff_hot | 0.04941 | uA |
-| power-down current into vdd | ff_hot | 0.04914 | uA |
+| stage 2 current | tt | 1.178 | mA |
+| power-down current, vdd and iref | ff_hot | 0.05171 | uA |
+| power-down current into vdd | ff_hot | 0.05144 | uA |
 | power-down current into iref | ff_hot | 0.0002681 | uA |
 
 ## Mismatch
@@ -189,33 +188,39 @@ both benches runs with seed N, so each point is one die.
 
 | figure | samples | nominal (tt) | mean | sigma | min | max |
 |---|---|---|---|---|---|---|
-| maximum gain (dB) | 30 | 27.04 | 27.07 | 0.2321 | 26.63 | 27.55 |
-| supply power (mW) | 30 | 6.899 | 6.952 | 0.3082 | 6.393 | 7.61 |
+| maximum gain (dB) | 30 | 26.5 | 26.51 | 0.2647 | 26 | 27.02 |
+| supply power (mW) | 30 | 6.957 | 6.986 | 0.3717 | 6.2 | 7.561 |
 
 ## Linearity
 
 We step one 2.44 GHz tone from -45 to -5 dBm of available power at both ends of each range, at
-ff_cold and ss_cold (`make stress`, schematic, doc/stress.md, commit 6bae205). The input 1 dB
+ff_cold and ss_cold (`make stress`, schematic, doc/stress.md, commit 13ca5c3). The input 1 dB
 compression point is:
 
 | corner | high range, vctrl = vdd | low range, vctrl = vdd | vctrl = 0, either range |
 |---|---|---|---|
-| ff_cold | -29.9 dBm | -24.7 dBm | -17.0 dBm |
-| ss_cold | -31.0 dBm | -24.9 dBm | -24.6 dBm |
+| ff_cold | -30.6 dBm | -25.3 dBm | -17.3 dBm |
+| ss_cold | -30.8 dBm | -23.1 dBm | -18.1 dBm |
 
-At maximum gain the output limits: it compresses near -2.5 dBm (ff_cold) and -5.1 dBm (ss_cold) of
-output power into 50 ohm. At minimum gain at the slow corners stage 2 compresses first. A scratch
-compression run at ss_cold in the low range at vctrl = 0 (tb/compress.sp with d1 and src probed,
-extracted blocks) read 1 dB of compression at d1 only near -14 dBm, while out had lost 1 dB by
--25 dBm and src followed out. At 1.62 V M3 keeps only 0.094 V of Vds over Vdsat (headroom bench,
-doc/crossings.md), and at -25 dBm src swings 0.115 V with the gate, so M3 leaves saturation on the
-peaks. IIP3 at minimum gain therefore misses the -10 dBm stretch figure at ss_cold and ss_hot and
-meets it at the fast and typical corners (doc/failures.md 25).
+At maximum gain the output limits: it compresses near -3.7 dBm (ff_cold) and -4.5 dBm (ss_cold) of
+output power into 50 ohm. At minimum gain stage 2's M3 sets the limit, since src follows the gate.
+Stage 2 is split at 1.62 V so that M3 keeps at least 0.25 V of Vds over Vdsat at every corner
+(doc/crossings.md; doc/failures.md 28 to 32), and the slow corners now compress within 0.8 dB of
+ff_cold (-24.6 dBm at ss_cold before the re-split).
+
+The model's IIP3 at minimum gain is at least -9.71 dBm at every corner (ss_hot; Model below). A
+two-tone run on the transistors at minimum gain (`make twotone`, tones at 2.42 and 2.46 GHz, Hann
+window over whole periods, doc/stress.md) reads:
+
+| corner | IIP3 at -45 dBm a tone | at -40 dBm | at -35 dBm | IM3 slope | model IIP3 |
+|---|---|---|---|---|---|
+| tt | -7.75 dBm | -7.39 dBm | -8.82 dBm | 3.21 | -8.49 dBm |
+| ss_cold | -9.24 dBm | -9.25 dBm | -9.69 dBm | 3.08 | -9.48 dBm |
 
 No device exceeds its rating at ss_cold. At ff_cold, where the supply is itself the thin oxide's
 1.98 V, the range decode's switches and pull-downs stand at their rating before any signal and the RF
-ripple on MB's bypassed gate takes them up to 18 mV over it at -10 dBm (listed in signoff/pending).
-The 5 V cascode M2 stays under 1.4 V of its 5 V gate rating and 2.4 V of its 10.5 V drain rating.
+ripple on MB's bypassed gate takes them up to 20 mV over it at -10 dBm (listed in signoff/pending).
+The 5 V cascode M2 stays under 1.5 V of its 5 V gate rating and 2.4 V of its 10.5 V drain rating.
 
 ## Model
 
@@ -229,14 +234,14 @@ follows the supply current's approach after en rises, which is slower than the g
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| largest gain error (dB) | 0.2013 | 0.1818 | 0.2184 | 0.3644 | 0.2383 |
-| between table points (dB) | 0.1724 | 0.1716 | 0.1481 | 0.3644 | 0.2383 |
-| IIP3 at minimum gain, two tones (dBm) | -8.639 | -17.07 | -16.6 | -8.091 | -8.585 |
-| IIP3 at maximum gain (dBm) | -20.18 | -22.19 | -20.76 | -20.68 | -18.28 |
-| IIP3 at the low range's top (dBm) | -14.24 | -16.54 | -15.33 | -16.3 | -13.19 |
-| maximum gain (dB) | 27.03 | 26.99 | 24.29 | 28.29 | 25.35 |
-| NF at maximum gain (dB) | 3.218 | 2.892 | 4.264 | 2.529 | 3.713 |
-| wake (us) | 0.282 | 0.345 | 0.341 | 0.228 | 0.227 |
+| largest gain error (dB) | 0.1653 | 0.1756 | 0.2496 | 0.1218 | 0.1607 |
+| between table points (dB) | 0.1653 | 0.1756 | 0.2496 | 0.1218 | 0.1408 |
+| IIP3 at minimum gain, two tones (dBm) | -8.492 | -9.483 | -9.706 | -8.354 | -9.003 |
+| IIP3 at maximum gain (dBm) | -20.87 | -21.81 | -20.52 | -21.37 | -19.77 |
+| IIP3 at the low range's top (dBm) | -14.82 | -14.47 | -13.25 | -16.95 | -14.38 |
+| maximum gain (dB) | 26.48 | 27.34 | 24.33 | 27.97 | 24.87 |
+| NF at maximum gain (dB) | 3.199 | 2.85 | 4.2 | 2.517 | 3.688 |
+| wake (us) | 0.28 | 0.343 | 0.34 | 0.226 | 0.225 |
 
 ![Model against transistors at tt](datasheet_model.png)
 
@@ -254,7 +259,7 @@ KLayout's Python module. Stage 1 is not drawn yet, and the three coils are off-c
 |---|---|---|---|
 | stage2 | 91.87 | 31.00 | 2848 |
 | gainctl | 164.10 | 80.10 | 13144 |
-| bias | 64.81 | 43.50 | 2819 |
+| bias | 64.81 | 42.60 | 2761 |
 
 The gain control, with its 6.1 pF of MIM capacitance, is the largest block. The pictures of the
 blocks are doc/layout_stage2.png, doc/layout_gainctl.png and doc/layout_bias.png (`make plots`).

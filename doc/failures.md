@@ -172,8 +172,8 @@ neighbours (not kept in the repository); "signoff" means a run of `signoff` on s
    -14 dBm, while out had lost 1 dB by -25 dBm and src followed it, so stage 2 compresses first.
    Cause: at 1.62 V M3 keeps 0.094 V of Vds over Vdsat at ss_cold (0.078 V at ss_hot, headroom bench
    of `make crossings`), while at -25 dBm src swings 0.115 V with the gate, so M3 leaves saturation on
-   every peak; at tt the margin is 0.32 V. Not mended: the row is a stretch row, and more headroom
-   means moving M4's gate or Rs, which sets every locked row again.
+   every peak; at tt the margin is 0.32 V. Mended by the re-split of stage 2 (28 to 32): the stretch
+   row reads -9.71 dBm at worst (ss_hot) in the signoff run at 13ca5c3.
 26. **Range-decode switches stand over 1.98 V at ff_cold.** `make stress` at 6bae205 (schematic):
    at ff_cold and -10 dBm, in the high range at vctrl = vdd, MB's gate pull-down XMpdb reads Vds
    1.998 V and the gate switch XMtbp Vgs 1.997 V, 18 mV over the thin oxide's 1.98 V; at -45 dBm the
@@ -210,3 +210,53 @@ neighbours (not kept in the repository); "signoff" means a run of `signoff` on s
    0.017 dB at ss_cold and 0.021 dB at ss_hot. A first func timing with phases of 0.4 us read the
    maximum gain 0.09 dB high at ss_hot: after the wake the gain overshoots by 0.15 dB and settles with
    a tail of about 100 ns, so the first phase now runs to 0.9 us.
+
+## Stage 2 headroom
+These runs are `signoff sim` of the gain and noise benches and of a scratch operating-point deck on
+the schematic netlists, at ss_cold, ss_hot, ff_hot, tt and the crossing fs, 1.62 V, 85 C, res low
+(fs_hot_lv_rlow), each design variant on the tree of a538fd2 with the edits named. At 1.62 V the
+stack is vdd = V(RL) + Vds4 + Vds3 + V(Rs), and M4's gate is at vdd, so x3 = vdd - Vgs4; before these
+edits M3 kept 0.078 V over Vdsat at ss_hot and M4 0.178 V, V(Rs) 0.556 V and V(RL) 0.59 V.
+
+28. **An lvt cascode alone squeezed M4.** M4 made nfet_01v8_lvt at its old size: M3 rose to 0.170 V
+   over Vdsat at ss_hot but M4 fell to 0.056 V, and with 8 um fingers to -0.04 V at sf, 1.62 V,
+   85 C, res high. Cause: the lower Vgs4 lifts x3 while out stays where RL puts it, and the lvt
+   device's Vdsat is 0.02 V higher. Fix: RL shortened from 7 to 5.5 um (455 to 385 ohm); out is
+   mostly capacitive (175 fF of mixer and wire against RL), so the gain fell only 0.23 dB at tt.
+29. **An 8 um cascode finger cost NF and gain.** lvt M4 of 40 x 8 um: Vgs4 0.72 V at ss_hot, but NF
+   4.219 dB at ss_hot against 4.179 dB with 4 um fingers, and the maximum gain 2.0 dB lower at tt.
+   Cause: x3's and out's junction and gate capacitance. Fix: 6 um fingers, Vgs4 0.74 V.
+30. **A wider M3 lowered the span.** M3 and its replica finger at 6 um instead of 4 um, same current:
+   gm3 up 9 %, but the span fell from 12.89 to 12.57 dB at fs_hot_lv_rlow and from 13.84 to 13.59 dB
+   at ss_hot. Cause: M3's larger source junction on src raises the minimum gain more than gm3 lifts
+   the maximum. Not taken.
+31. **Less stage-2 current for headroom cost span and NF.** The replica's current 7 to 10 % lower
+   (MP3 narrower), Rs unchanged or longer: M3 0.25 to 0.26 V at ss_hot, but the span fell 0.1 dB
+   at ss_hot and 0.2 to 0.3 dB at fs_hot_lv_rlow, and NF rose to 4.229 dB at ss_hot. Cause: the
+   maximum gain follows gm3, and stage 2's noise rises as its current falls. Fix: the current stays,
+   and Rs and Rrep are both drawn of 5.6 um units instead of 6.5 um, so V(Rs) falls 10 % (0.507 V at
+   ss_hot); with the 6 um lvt cascode M3 keeps 0.259 V at ss_hot and 0.266 V at ss_cold, and NF at
+   ss_hot is 4.164 dB.
+32. **With M3's headroom restored the span lost 0.3 dB at ss_hot.** Signoff run at the design of 28
+   to 31: span 12.88 dB at ss_hot (13.12 before), the worst NF 4.142 dB. Cause: M3 near triode had
+   been lowering the minimum gain at the slow corners; in saturation its output resistance is higher
+   at every setting, and the minimum gain rose more than the maximum. Fix: MB and MBL, the wide
+   segment, made lvt, since MB's gate drive at the top of the range is only vdd - V(src): span 14.43
+   dB at ss_hot and 12.93 dB at fs_hot_lv_rlow on the schematic (13.78 and 12.52 without). MB alone
+   as lvt narrowed the high range's window to 0.474 V at ss_cold (stretch row law_window_high, at
+   least 0.5 V), as MB then overtook MBL's early conduction; with both lvt the window is 0.585 V at
+   worst. Signoff run at 13ca5c3: span 13.53 dB at ss_hot, NF 4.124 dB, model IIP3 at minimum gain
+   -9.71 dBm at ss_hot.
+
+33. **The span misses its 12.5 dB target at one crossing.** `make crossings` at 13ca5c3 on the
+   extracted blocks: 12.28 dB at fs, 1.62 V, 85 C, res and cap low (fs_hot_lv_rlow), against the
+   design target of 12.5 dB at every crossing (the locked row's 12 dB holds); 12.97 dB at the next
+   thinnest case, fs, 1.98 V, 85 C, res low. Cause: with the sheet low, V(Rs) is 0.39 V and gm3 Rs
+   5.6, and at 1.62 V and 85 C MB's gate drive, vdd - V(src), is at its least. Attempts, each a
+   `signoff sim` of the gain bench at that crossing on the schematic (12.52 dB with the design of
+   31): MB and MBL lvt, kept, 12.93 dB (12.13 to 12.28 dB extracted); MB widened from 120 to 130 or
+   140 um, 12.90 and 12.87 dB, as its junction on src raises the minimum gain more than its lower
+   resistance lifts the maximum; on the design of 28, stage 2's current 8 % higher, 13.10 against
+   12.89 dB, but M3 loses 0.04 V at ss_hot; M3 of 6 um fingers, 12.57 against 12.89 dB (30). Not mended: the remaining lever is a stage-2
+   bias that holds V(Rs) against the poly sheet, a new reference in the bias block; listed in
+   signoff/pending with its figure.

@@ -9,7 +9,8 @@ schematic netlists of every block, one run for each case:
 signoff sim tools/stress.toml stress --schematic --corner CORNER --at rng=R --at ctl=C
 ```
 
-This page is typed out by tools/stress_table.py from `make stress`, run at commit 6bae205.
+The sweep's sections are typed out by tools/stress_table.py from `make stress`,
+run at commit 13ca5c3; the two-tone section at the end, by tools/twotone_table.py from `make twotone`.
 
 | corner | process, supply, temperature, passives |
 |---|---|
@@ -29,22 +30,22 @@ Gain is from the available source voltage to out, as in the specification, and e
 its envelope over its last 8 cycles (measure/compress.py). The small-signal gain is the mean of the
 lowest 2 levels, which agree within 0.03 dB. The 1 dB points are interpolated between levels, and
 the output point is the output amplitude as power into 50 ohm. Over every run, no level's gain
-moved more than 0.003 dB between its last 8 cycles and the 8 before. At vctrl = 0 every
+moved more than 0.002 dB between its last 8 cycles and the 8 before. At vctrl = 0 every
 gain-control device is off in either range, so high_0 and low_0 give the same gain.
 
-The last column shows how far the gain has fallen at -30 dBm, by up to 1.28 dB. A sweep
+The last column shows how far the gain has fallen at -30 dBm, by up to 1.21 dB. A sweep
 that started there would take a compressed gain for the small-signal one, so the sweep starts at -45 dBm.
 
 | corner | setting | small-signal gain (dB) | input P1dB (dBm) | output P1dB (dBm) | compression at -30 dBm (dB) |
 |---|---|---|---|---|---|
-| ff_cold | high_vdd | 28.35 | -29.9 | -2.5 | 0.97 |
-| ff_cold | high_0 | 12.08 | -17.0 | -6.0 | 0.04 |
-| ff_cold | low_vdd | 23.11 | -24.7 | -2.6 | 0.29 |
-| ff_cold | low_0 | 12.08 | -17.0 | -6.0 | 0.04 |
-| ss_cold | high_vdd | 26.99 | -31.0 | -5.1 | 1.28 |
-| ss_cold | high_0 | 11.79 | -24.6 | -13.8 | 0.25 |
-| ss_cold | low_vdd | 18.37 | -24.9 | -7.5 | 0.30 |
-| ss_cold | low_0 | 11.79 | -24.6 | -13.8 | 0.25 |
+| ff_cold | high_vdd | 27.93 | -30.6 | -3.7 | 1.15 |
+| ff_cold | high_0 | 11.82 | -17.3 | -6.5 | 0.04 |
+| ff_cold | low_vdd | 22.65 | -25.3 | -3.7 | 0.33 |
+| ff_cold | low_0 | 11.82 | -17.3 | -6.5 | 0.04 |
+| ss_cold | high_vdd | 27.31 | -30.8 | -4.5 | 1.21 |
+| ss_cold | high_0 | 11.57 | -18.1 | -7.6 | 0.04 |
+| ss_cold | low_vdd | 18.54 | -23.1 | -5.5 | 0.23 |
+| ss_cold | low_0 | 11.57 | -18.1 | -7.6 | 0.04 |
 
 ## Device voltages
 
@@ -63,22 +64,22 @@ Each cell names the device and voltage nearest its rating.
 
 | corner | setting | level (dBm) | thin oxide, of 1.98 V | 5 V cascode |
 |---|---|---|---|---|
-| ff_cold | high_vdd | -10 | xdut.xcore.x3.xmpdb Vds 1.998 V | xdut.xcore.x1.xm2 Vgs 1.199 V of 5 V |
-| ff_cold | high_vdd | -5 | xdut.xcore.x3.xmpdb Vds 1.996 V | xdut.xcore.x1.xm2 Vgd 1.321 V of 5 V |
-| ff_cold | high_0 | -10 | xdut.xcore.x3.xmtbn Vgs 1.982 V | xdut.xcore.x1.xm2 Vgd 1.240 V of 5 V |
-| ff_cold | high_0 | -5 | xdut.xcore.x3.xmtbn Vgs 1.982 V | xdut.xcore.x1.xm2 Vgd 1.394 V of 5 V |
-| ff_cold | low_vdd | -10 | xdut.xcore.x3.xmpda Vds 1.981 V | xdut.xcore.x1.xm2 Vgd 1.226 V of 5 V |
-| ff_cold | low_vdd | -5 | xdut.xcore.x3.xmpda Vds 1.981 V | xdut.xcore.x1.xm2 Vgd 1.370 V of 5 V |
-| ff_cold | low_0 | -10 | xdut.xcore.x4.xmip Vgd 1.980 V | xdut.xcore.x1.xm2 Vgd 1.240 V of 5 V |
-| ff_cold | low_0 | -5 | xdut.xcore.x4.xmip Vgd 1.980 V | xdut.xcore.x1.xm2 Vgd 1.394 V of 5 V |
-| ss_cold | high_vdd | -10 | xdut.xcore.x3.xmpdb Vds 1.626 V | xdut.xcore.x1.xm2 Vgs 1.344 V of 5 V |
-| ss_cold | high_vdd | -5 | xdut.xcore.x3.xmpdb Vds 1.626 V | xdut.xcore.x1.xm2 Vgs 1.393 V of 5 V |
-| ss_cold | high_0 | -10 | xdut.xcore.x3.xmtbn Vgs 1.621 V | xdut.xcore.x1.xm2 Vgs 1.343 V of 5 V |
-| ss_cold | high_0 | -5 | xdut.xcore.x3.xmtbn Vgs 1.622 V | xdut.xcore.x1.xm2 Vgs 1.392 V of 5 V |
+| ff_cold | high_vdd | -10 | xdut.xcore.x3.xmpdb Vds 2.000 V | xdut.xcore.x1.xm2 Vgs 1.199 V of 5 V |
+| ff_cold | high_vdd | -5 | xdut.xcore.x3.xmpdb Vds 2.000 V | xdut.xcore.x1.xm2 Vgd 1.332 V of 5 V |
+| ff_cold | high_0 | -10 | xdut.xcore.x3.xmtbn Vgs 1.982 V | xdut.xcore.x1.xm2 Vgd 1.242 V of 5 V |
+| ff_cold | high_0 | -5 | xdut.xcore.x3.xmtbn Vgs 1.982 V | xdut.xcore.x1.xm2 Vgd 1.411 V of 5 V |
+| ff_cold | low_vdd | -10 | xdut.xcore.x3.xmpda Vds 1.981 V | xdut.xcore.x1.xm2 Vgd 1.231 V of 5 V |
+| ff_cold | low_vdd | -5 | xdut.xcore.x3.xmpda Vds 1.982 V | xdut.xcore.x1.xm2 Vgd 1.391 V of 5 V |
+| ff_cold | low_0 | -10 | xdut.xcore.x4.xmip Vgd 1.980 V | xdut.xcore.x1.xm2 Vgd 1.242 V of 5 V |
+| ff_cold | low_0 | -5 | xdut.xcore.x4.xmip Vgd 1.980 V | xdut.xcore.x1.xm2 Vgd 1.411 V of 5 V |
+| ss_cold | high_vdd | -10 | xdut.xcore.x3.xmpdb Vds 1.631 V | xdut.xcore.x1.xm2 Vgs 1.343 V of 5 V |
+| ss_cold | high_vdd | -5 | xdut.xcore.x3.xmpdb Vds 1.630 V | xdut.xcore.x1.xm2 Vgs 1.393 V of 5 V |
+| ss_cold | high_0 | -10 | xdut.xcore.x3.xmtbn Vgs 1.622 V | xdut.xcore.x1.xm2 Vgs 1.342 V of 5 V |
+| ss_cold | high_0 | -5 | xdut.xcore.x3.xmtbn Vgs 1.622 V | xdut.xcore.x1.xm2 Vgs 1.391 V of 5 V |
 | ss_cold | low_vdd | -10 | xdut.xcore.x3.xmtbn Vgd 1.621 V | xdut.xcore.x1.xm2 Vgs 1.343 V of 5 V |
-| ss_cold | low_vdd | -5 | xdut.xcore.x3.xminvp Vgs 1.621 V | xdut.xcore.x1.xm2 Vgs 1.393 V of 5 V |
-| ss_cold | low_0 | -10 | xdut.xcore.x3.xminvp Vgs 1.621 V | xdut.xcore.x1.xm2 Vgs 1.343 V of 5 V |
-| ss_cold | low_0 | -5 | xdut.xcore.x3.xminvp Vgs 1.621 V | xdut.xcore.x1.xm2 Vgs 1.392 V of 5 V |
+| ss_cold | low_vdd | -5 | xdut.xcore.x3.xmtbn Vgd 1.621 V | xdut.xcore.x1.xm2 Vgs 1.392 V of 5 V |
+| ss_cold | low_0 | -10 | xdut.xcore.x4.xmip Vgd 1.620 V | xdut.xcore.x1.xm2 Vgs 1.342 V of 5 V |
+| ss_cold | low_0 | -5 | xdut.xcore.x3.xminvp Vgs 1.621 V | xdut.xcore.x1.xm2 Vgs 1.391 V of 5 V |
 
 ## Over the rating at -10 dBm
 
@@ -91,35 +92,74 @@ No device exceeds a rating in ss_cold high_vdd, ss_cold high_0, ss_cold low_vdd,
 
 | corner | setting | device | voltage | at -10 dBm (V) | rating (V) | over (mV) | over at -45 dBm (mV) |
 |---|---|---|---|---|---|---|---|
-| ff_cold | high_vdd | xdut.xcore.x3.xminvn | Vgd | 1.9802 | 1.98 | 0.23 | 0.02 |
-| ff_cold | high_vdd | xdut.xcore.x3.xminvp | Vgd | 1.9802 | 1.98 | 0.23 | 0.02 |
-| ff_cold | high_vdd | xdut.xcore.x3.xmtbp | Vgs | 1.9973 | 1.98 | 17.31 | 0.38 |
-| ff_cold | high_vdd | xdut.xcore.x3.xmtan | Vgd | 1.9946 | 1.98 | 14.59 | 0.31 |
-| ff_cold | high_vdd | xdut.xcore.x3.xmtap | Vds | 1.9944 | 1.98 | 14.43 | 0.29 |
-| ff_cold | high_vdd | xdut.xcore.x3.xmpda | Vgd | 1.9802 | 1.98 | 0.20 | 0.01 |
-| ff_cold | high_vdd | xdut.xcore.x3.xmpdb | Vds | 1.9976 | 1.98 | 17.65 | 0.38 |
+| ff_cold | high_vdd | xdut.xcore.x3.xminvn | Vgd | 1.9802 | 1.98 | 0.25 | 0.02 |
+| ff_cold | high_vdd | xdut.xcore.x3.xminvp | Vgd | 1.9802 | 1.98 | 0.25 | 0.02 |
+| ff_cold | high_vdd | xdut.xcore.x3.xmtbp | Vgs | 1.9996 | 1.98 | 19.65 | 0.40 |
+| ff_cold | high_vdd | xdut.xcore.x3.xmtan | Vgd | 1.9964 | 1.98 | 16.43 | 0.33 |
+| ff_cold | high_vdd | xdut.xcore.x3.xmtap | Vds | 1.9962 | 1.98 | 16.23 | 0.32 |
+| ff_cold | high_vdd | xdut.xcore.x3.xmpda | Vgd | 1.9802 | 1.98 | 0.22 | 0.01 |
+| ff_cold | high_vdd | xdut.xcore.x3.xmpdb | Vds | 2.0000 | 1.98 | 19.97 | 0.41 |
 | ff_cold | high_vdd | xdut.xcore.x4.xmip | Vgd | 1.9803 | 1.98 | 0.34 | 0.01 |
 | ff_cold | high_vdd | xdut.xcore.x4.xmin | Vgd | 1.9803 | 1.98 | 0.34 | 0.01 |
 | ff_cold | high_vdd | xdut.xcore.x4.xmsr | Vgs | 1.9801 | 1.98 | 0.09 | 0.00 |
 | ff_cold | high_vdd | xdut.xcore.x4.xmsn | Vgs | 1.9801 | 1.98 | 0.09 | 0.00 |
 | ff_cold | high_0 | xdut.xcore.x3.xminvn | Vgs | 1.9802 | 1.98 | 0.19 | 0.00 |
 | ff_cold | high_0 | xdut.xcore.x3.xminvp | Vgd | 1.9801 | 1.98 | 0.06 | 0.00 |
-| ff_cold | high_0 | xdut.xcore.x3.xmtbn | Vgs | 1.9820 | 1.98 | 2.02 | 0.06 |
-| ff_cold | high_0 | xdut.xcore.x3.xmtap | Vgd | 1.9819 | 1.98 | 1.90 | 0.06 |
-| ff_cold | high_0 | xdut.xcore.x3.xmpda | Vgd | 1.9806 | 1.98 | 0.60 | 0.02 |
-| ff_cold | high_0 | xdut.xcore.x4.xmip | Vgd | 1.9803 | 1.98 | 0.30 | 0.01 |
-| ff_cold | high_0 | xdut.xcore.x4.xmin | Vgd | 1.9803 | 1.98 | 0.30 | 0.01 |
-| ff_cold | high_0 | xdut.xcore.x4.xmsr | Vgs | 1.9801 | 1.98 | 0.10 | 0.00 |
-| ff_cold | high_0 | xdut.xcore.x4.xmsn | Vgs | 1.9801 | 1.98 | 0.10 | 0.00 |
-| ff_cold | low_vdd | xdut.xcore.x3.xmtbn | Vgd | 1.9810 | 1.98 | 1.04 | 0.02 |
-| ff_cold | low_vdd | xdut.xcore.x3.xmtbp | Vds | 1.9803 | 1.98 | 0.32 | 0.01 |
-| ff_cold | low_vdd | xdut.xcore.x3.xmtap | Vgs | 1.9812 | 1.98 | 1.20 | 0.03 |
-| ff_cold | low_vdd | xdut.xcore.x3.xmpda | Vds | 1.9813 | 1.98 | 1.32 | 0.03 |
+| ff_cold | high_0 | xdut.xcore.x3.xmtbn | Vgs | 1.9821 | 1.98 | 2.08 | 0.06 |
+| ff_cold | high_0 | xdut.xcore.x3.xmtap | Vgd | 1.9820 | 1.98 | 1.96 | 0.06 |
+| ff_cold | high_0 | xdut.xcore.x3.xmpda | Vgd | 1.9806 | 1.98 | 0.58 | 0.02 |
+| ff_cold | high_0 | xdut.xcore.x4.xmip | Vgd | 1.9803 | 1.98 | 0.31 | 0.01 |
+| ff_cold | high_0 | xdut.xcore.x4.xmin | Vgd | 1.9803 | 1.98 | 0.31 | 0.01 |
+| ff_cold | high_0 | xdut.xcore.x4.xmsr | Vgs | 1.9801 | 1.98 | 0.09 | 0.00 |
+| ff_cold | high_0 | xdut.xcore.x4.xmsn | Vgs | 1.9801 | 1.98 | 0.09 | 0.00 |
+| ff_cold | low_vdd | xdut.xcore.x3.xmtbn | Vgd | 1.9811 | 1.98 | 1.08 | 0.03 |
+| ff_cold | low_vdd | xdut.xcore.x3.xmtbp | Vds | 1.9803 | 1.98 | 0.33 | 0.01 |
+| ff_cold | low_vdd | xdut.xcore.x3.xmtap | Vgs | 1.9813 | 1.98 | 1.27 | 0.03 |
+| ff_cold | low_vdd | xdut.xcore.x3.xmpda | Vds | 1.9814 | 1.98 | 1.39 | 0.03 |
 | ff_cold | low_vdd | xdut.xcore.x4.xmip | Vgd | 1.9803 | 1.98 | 0.32 | 0.01 |
 | ff_cold | low_vdd | xdut.xcore.x4.xmin | Vgd | 1.9803 | 1.98 | 0.32 | 0.01 |
 | ff_cold | low_vdd | xdut.xcore.x4.xmsr | Vgs | 1.9801 | 1.98 | 0.09 | 0.00 |
 | ff_cold | low_vdd | xdut.xcore.x4.xmsn | Vgs | 1.9801 | 1.98 | 0.09 | 0.00 |
-| ff_cold | low_0 | xdut.xcore.x4.xmip | Vgd | 1.9803 | 1.98 | 0.30 | 0.01 |
-| ff_cold | low_0 | xdut.xcore.x4.xmin | Vgd | 1.9803 | 1.98 | 0.30 | 0.01 |
-| ff_cold | low_0 | xdut.xcore.x4.xmsr | Vgs | 1.9801 | 1.98 | 0.10 | 0.00 |
-| ff_cold | low_0 | xdut.xcore.x4.xmsn | Vgs | 1.9801 | 1.98 | 0.10 | 0.00 |
+| ff_cold | low_0 | xdut.xcore.x4.xmip | Vgd | 1.9803 | 1.98 | 0.31 | 0.01 |
+| ff_cold | low_0 | xdut.xcore.x4.xmin | Vgd | 1.9803 | 1.98 | 0.31 | 0.01 |
+| ff_cold | low_0 | xdut.xcore.x4.xmsr | Vgs | 1.9801 | 1.98 | 0.09 | 0.00 |
+| ff_cold | low_0 | xdut.xcore.x4.xmsn | Vgs | 1.9801 | 1.98 | 0.09 | 0.00 |
+
+## Two-tone IIP3 at minimum gain
+
+We drive the whole amplifier at minimum gain, low range with vctrl = 0, with two tones of equal
+available power at 2.42 and 2.46 GHz from the 50 ohm source (tb/twotone.sp). Each tone steps
+from -45 to -35 dBm in 5 dB levels of 300 ns, with en high and the operating point first.
+The blocks stage2, gainctl and bias are extracted from their layouts, and stage1 is schematic.
+One run a corner:
+
+```
+signoff sim tools/stress.toml twotone --corner CORNER --samples 0
+```
+
+A level is read over its last 100 ns, whole periods of both tones and of the IM3 products at
+2.38 and 2.50 GHz, through a Hann window (measure/twotone.py). The IIP3 is input-referred, in
+dBm of available power a tone: Pin + (Pfund - PIM3) / 2, with the mean of both tones and of both
+products at out. Over every run, no level's IIP3 moved more than 0.003 dB from the 100 ns
+before, and the IM3 products stood at least 47 dB above the numerical floor.
+
+The model's figure is its own two-tone run at the same corner and setting, from the model bench,
+which sets the model's cubic from the transistors' single-tone input 1 dB point plus 9.6 dB
+(model/bench.py); both are shown beside the two-tone figures:
+
+```
+signoff sim signoff/barloop.toml model --corner CORNER --samples 0
+```
+
+This section is typed out by tools/twotone_table.py from `make twotone`,
+run at commit 13ca5c3.
+
+| corner | process, supply, temperature, passives |
+|---|---|
+| tt | tt, 1.8 V, 27 C, res typical, cap typical |
+| ss_cold | ss, 1.62 V, -20 C, res high, cap high |
+
+| corner | tone gain (dB) | IIP3 at -45 dBm (dBm) | IIP3 at -40 dBm (dBm) | IIP3 at -35 dBm (dBm) | IM3 slope, -45 to -35 dBm (dB/dB) | model IIP3 (dBm) | single-tone P1dB + 9.6 dB (dBm) | transistors at -45 dBm less model (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 11.71 | -7.75 | -7.39 | -8.82 | 3.21 | -8.49 | -8.40 | +0.75 |
+| ss_cold | 12.36 | -9.24 | -9.25 | -9.69 | 3.08 | -9.48 | -9.37 | +0.25 |
