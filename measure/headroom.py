@@ -57,14 +57,16 @@ def local_fingers(cell, model, gate, ends):
 def fingers(deck):
     """{name: [ngspice device names]} of every device of DEVICES in the deck; each must be there."""
     cells, _, _ = terminals.parse(deck)
-    found = {}
+    found, placed_in = {}, {}
     for name, (block, model, gate, ends) in DEVICES.items():
         if block not in cells:
             raise MeasureError(f"{deck}: no subcircuit {block}")
         local = local_fingers(cells[block], model, gate, ends)
         if not local:
             raise MeasureError(f"{deck}: {block} has no {model} with its gate on {gate} between {' and '.join(sorted(ends))}")
-        placed = [device.name for device in terminals.devices(deck, block)
+        if block not in placed_in:
+            placed_in[block] = terminals.devices(deck, block)
+        placed = [device.name for device in placed_in[block]
                   if device.model == model and device.name.rpartition(".")[2] in local]
         found[name] = [f"m.{device}.m{model}" for device in placed]
     return found

@@ -15,6 +15,24 @@ def corner_words(corner):
     return f"{corner['process']}, {corner['vdd']} V, {corner['temp']} C, res {corner.get('res', 'typical')}, cap {corner.get('cap', 'typical')}"
 
 
+def finished(log, target):
+    """The lines of a run's log, which must end in exit 0; target names the make target that writes it."""
+    if not log.is_file():
+        sys.exit(f"{log}: no such file; run make {target}")
+    lines = log.read_text().splitlines()
+    if not lines or lines[-1].strip() != "exit 0":
+        sys.exit(f"{log}: the run did not exit 0:\n" + "\n".join(lines[-5:]))
+    return lines
+
+
+def point_folder(out, bench):
+    """The one run folder of a bench in a `signoff sim --out OUT` folder."""
+    points = sorted(path for path in (out / "spec" / bench).glob("*") if path.is_dir())
+    if len(points) != 1:
+        sys.exit(f"{out}/spec/{bench} holds {len(points)} run folders, not one")
+    return points[0]
+
+
 def table(path):
     """[csv rows] of a run's csv file; a missing or empty file stops the script."""
     if not path.is_file():

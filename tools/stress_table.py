@@ -11,7 +11,7 @@ The page's two-tone section (tools/twotone_table.py) is kept as it stands.
 import sys
 import tomllib
 
-from rows import ROOT, corner_words, printed, source_state, table
+from rows import ROOT, corner_words, finished, point_folder, printed, source_state, table
 from stress_doc import joined, parts
 
 sys.path.insert(0, str(ROOT))
@@ -47,16 +47,8 @@ def corners():
 
 
 def run_folder(run):
-    log = ROOT / "build/stress" / f"{run}.log"
-    if not log.is_file():
-        sys.exit(f"{log}: no such file; run make stress")
-    lines = log.read_text().splitlines()
-    if not lines or lines[-1].strip() != "exit 0":
-        sys.exit(f"{log}: the run did not exit 0:\n" + "\n".join(lines[-5:]))
-    points = sorted(path for path in (ROOT / "build/stress" / run / "spec/stress").glob("*") if path.is_dir())
-    if len(points) != 1:
-        sys.exit(f"build/stress/{run}/spec/stress holds {len(points)} run folders, not one")
-    return points[0]
+    finished(ROOT / "build/stress" / f"{run}.log", "stress")
+    return point_folder(ROOT / "build/stress" / run, "stress")
 
 
 def figures(folder):

@@ -12,7 +12,7 @@ a drawn block from its schematic, or lacks a figure or a file stops the script.
 import re
 import sys
 
-from rows import ROOT, blocks, corner_words, printed, source_state, table
+from rows import ROOT, blocks, corner_words, finished, point_folder, printed, source_state, table
 from stress_doc import TWOTONE_HEADING, joined, parts
 from stress_table import corners
 
@@ -22,16 +22,6 @@ from measure.twotone import F1, F2, PRODUCTS, WINDOW
 SCHEMATIC = re.compile(r"^Not a sign-off\. (?:Schematic of (.+)|Extracted netlists); runs in ")
 TWOTONE_FIGURES = ["iip3_dbm", "im3_slope", "gain_db", "floor_margin_db", "settle_db", "first_dbm", "last_dbm", "held_ns"]
 MODEL_FIGURES = ["iip3_dbm", "iip3_lo_bottom_dbm"]
-
-
-def finished(log):
-    """The lines of a run's log, which must end in exit 0."""
-    if not log.is_file():
-        sys.exit(f"{log}: no such file; run make twotone")
-    lines = log.read_text().splitlines()
-    if not lines or lines[-1].strip() != "exit 0":
-        sys.exit(f"{log}: the run did not exit 0:\n" + "\n".join(lines[-5:]))
-    return lines
 
 
 def on_layouts(log, lines):
@@ -45,13 +35,6 @@ def on_layouts(log, lines):
         sys.exit(f"{log}: {sorted(plain & drawn)} ran from the schematic, not from the layout")
 
 
-def point_folder(out, bench):
-    points = sorted(path for path in (out / "spec" / bench).glob("*") if path.is_dir())
-    if len(points) != 1:
-        sys.exit(f"{out}/spec/{bench} holds {len(points)} run folders, not one")
-    return points[0]
-
-
 def levels(folder):
     """{level in dBm: IIP3 in dBm} of the run's twotone.csv."""
     return {float(row["level_dbm"]): float(row["iip3_dbm"]) for row in table(folder / "twotone.csv")}
@@ -61,9 +44,9 @@ def case(corner):
     build = ROOT / "build/twotone"
     out = build / f"twotone.{corner}"
     log = build / f"twotone.{corner}.log"
-    on_layouts(log, finished(log))
+    on_layouts(log, finished(log, "twotone"))
     folder = point_folder(out, "twotone")
-    finished(build / f"model.{corner}.log")
+    finished(build / f"model.{corner}.log", "twotone")
     model = printed(point_folder(build / f"model.{corner}", "model") / "command.log", MODEL_FIGURES)
     return printed(folder / "post.log", TWOTONE_FIGURES), levels(folder), model
 
