@@ -3,7 +3,9 @@ Design review: findings and what answers them
 
 Each finding of the reviews of the plan (D1 to D10), of the second review of the plan (R1 to R3), of
 the review of the first cut (E1 to E6), of the model step (M1 to M4) and of the review of the drawn
-core (F1, F2, F4, F5 and F6; F3 and F7 to F9 are not answered yet and are not listed) is listed with its failing case, its severity, the fix or the
+core (F1, F2, F4, F5 and F6; F3 and F7 to F9 are not answered yet and are not listed) and of the
+review of the gain-control interface (G1, G2, G4, G6 and G7; G3 and G5 are not answered yet and are not
+listed) is listed with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. "The signoff run" is ``signoff run
 signoff/barloop.toml`` at the commit named in README.md, with stage 2, the gain control and the bias
 extracted and stage 1 schematic; "crossings" is ``make crossings`` (doc/crossings.md, on the same
@@ -221,3 +223,53 @@ extracted blocks, at the five corners and 19 crossings, the skewed processes sf 
        factor on the cubic, a missing tone, an empty record, and the rectangular window's error on the
        drift). ``make twotone`` at 13ca5c3 (doc/stress.md): -7.75 dBm at tt and -9.24 dBm at ss_cold
        at -45 dBm a tone, beside the model's -8.49 and -9.48 dBm.
+   * - G1
+     - A range change at equal gain (1 dB under the low range's top, vctrl stepped at the same
+       instant) dipped by the overlap less 1 dB: -7.0 dB at tt, -5.5 ss_cold, -4.1 ss_hot, -9.8
+       ff_cold (steps bench at f16c9fe, extracted), because the leaving gate was pulled down before
+       the arriving one reached its segment's onset through the DAC.
+     - serious
+     - A crossfade in the decode: the arriving gate discharges the leaving one through a stack that
+       turns on near the arriving segment's onset, and a delayed pull-down finishes it. The
+       excursion is now -0.43 to +1.64 dB and settles to 0.5 dB within 111 ns; the 1.0 dB target
+       is still missed at ss_cold, ss_hot and ff_cold after three recorded attempts (doc/failures.md
+       35) and stands in signoff/pending (range_change_excursion).
+     - Rows range_change_excursion and range_change_settle of the steps bench (tb/steps.sp,
+       measure/steps.py, tests/test_steps.py: a known exponential within 5 %, a dip of known depth
+       and width, the slowest of unequal steps in both orders, missing and truncated records) at
+       every corner in the signoff run at CIRUN.
+   * - G2
+     - A vctrl step of 0.95 to 1.05 V took 294 ns at tt and 570 ns at ss_cold to settle to 0.5 dB;
+       the 1 um and 2 um transmission gates are nearly off near 0.95 V at ss_cold.
+     - serious
+     - lvt transmission gates (nfet 8 um, pfet 24 um at L 0.35) and MB's gate MIM halved to 3.65 pF
+       (doc/failures.md 34).
+     - Row step_settle (slowest of three 3 dB steps about the middle of the high range) in the
+       signoff run at CIRUN: 163 ns at worst, ss_hot.
+   * - G4
+     - Cutting MB's gate bypass for speed could break the locked monotonic row, which fails any dip
+       above the deck's floor (1.8 pF gave -1.9e-5 dB at the cold corners).
+     - serious
+     - 3.65 pF of MIM beside MB's and MBL's own 1.2 pF, checked on the gain bench at ss_cold and
+       ff_cold first.
+     - Gain bench on the extracted blocks at ss_cold and ff_cold before the steps bench: smallest
+       step 4.7e-7 and 1.1e-6 dB; row gain_monotonic at every corner in the signoff run at CIRUN.
+   * - G6
+     - model_match allows 0.5 dB a point, so vctrl values taken from the model for a range change
+       could leave a settled step of up to 1 dB.
+     - serious
+     - The model's testbench finds the two vctrl values of equal gain (1 dB under the low range's
+       top) by bisection, and the model bench runs the transistors' .ac at both (tb/model_handover.sp).
+     - Row handover_step (at most 0.3 dB) at every corner in the signoff run at CIRUN: 0.146 dB at
+       worst, ff_hot; tests/test_model.py (the step's arithmetic in both orders, a garbled .ac output,
+       the testbench's bisection against a Python bisection of the same law).
+   * - G7
+     - The wake bench's second run sat at vctrl = 0, where the branch is off, so a slow gate node
+       could not show.
+     - moderate
+     - That run (row wake_min_gain) sits in the middle of the high range's law, found from the
+       corner's own .ac inside tb/wake.sp; measure/envelope.py's tolerance between the settled
+       envelope and the .ac is 0.6 dB, since the tran sits up to 0.53 dB under the .ac there
+       (doc/failures.md 36).
+     - Row wake_min_gain in the signoff run at CIRUN: 0.240 us at worst, ss_cold; tests/test_envelope.py
+       (a settled level 0.5 dB and 0.7 dB under the .ac).

@@ -43,22 +43,50 @@ XRbl12 bleed11 vss vss sky130_fd_pr__res_high_po W=0.35 L=8.3
 * RANGE DECODE
 XMinvn rangeb range vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 XMinvp rangeb range vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452
-* transmission gate to MB, on in the high range
-XMtbn vctrl range gb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-XMtbp vctrl rangeb gb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-* transmission gate to MA, on in the low range
-XMtan vctrl rangeb ga vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-XMtap vctrl range ga vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-* pull-downs on the unselected gate
-XMpda ga range vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-XMpdb gb rangeb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+* transmission gates, lvt and wide: at ss_cold and 1.62 V a standard pair is nearly off near 0.95 V,
+* where the high range's law sits, and the gate then settled through tens of kohm
+XMtbn vctrl range gb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=4 ad=0.87 as=1.16 pd=9.74 ps=12.98 nrd=0.0725 nrs=0.0725
+XMtbp vctrl rangeb gb vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=6 ad=2.61 as=3.48 pd=26.61 ps=34.8 nrd=0.0242 nrs=0.0242
+XMtan vctrl rangeb ga vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=4 ad=0.87 as=1.16 pd=9.74 ps=12.98 nrd=0.0725 nrs=0.0725
+XMtap vctrl range ga vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=6 ad=2.61 as=3.48 pd=26.61 ps=34.8 nrd=0.0242 nrs=0.0242
+
+* CROSSFADE
+* The leaving gate keeps its charge until the arriving gate, charged through the DAC, passes about
+* the onset of its own segment; then the arriving gate discharges it. The diode lifts the
+* discharging device's source so that it turns on near V(src) + Vth, as the segment does.
+* xa: releases MB as MA arrives (low range)
+XMxa gb ga xa1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
+XMsa xa1 rangeb xa vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
+XMda xa xa vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=25 nf=5 ad=4.35 as=4.35 pd=25.98 ps=25.98 nrd=0.0116 nrs=0.0116
+* xb: releases MA as MB arrives (high range)
+XMxb ga gb xb1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
+XMsb xb1 range xb vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
+XMdb xb xb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=25 nf=5 ad=4.35 as=4.35 pd=25.98 ps=25.98 nrd=0.0116 nrs=0.0116
+
+* TAIL
+* Each pull-down turns on through an 88 kohm, 1.25 pF delay and off at once through its series
+* switch, so that it only finishes what the crossfade began and never holds the arriving gate.
+* 4 units of 20 um each
+XRda1 range da1 vss sky130_fd_pr__res_high_po W=0.35 L=20
+XRda2 da1 da2 vss sky130_fd_pr__res_high_po W=0.35 L=20
+XRda3 da2 da3 vss sky130_fd_pr__res_high_po W=0.35 L=20
+XRda4 da3 da vss sky130_fd_pr__res_high_po W=0.35 L=20
+XCda da vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XMpda ga da pa vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMqa pa range vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XRdb1 rangeb db1 vss sky130_fd_pr__res_high_po W=0.35 L=20
+XRdb2 db1 db2 vss sky130_fd_pr__res_high_po W=0.35 L=20
+XRdb3 db2 db3 vss sky130_fd_pr__res_high_po W=0.35 L=20
+XRdb4 db3 db vss sky130_fd_pr__res_high_po W=0.35 L=20
+XCdb db vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XMpdb gb db pb vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMqb pb rangeb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
 * GATE BYPASS
-* MB's gate needs 7.3 pF. Its gate-to-bulk capacitance falls as vctrl rises through the dead zone,
-* and with 1.8 pF the gate moved enough at RF to make the gain fall by 2e-5 dB at the cold corners
+* 3.7 pF beside MB's and MBL's own 1.2 pF: 7.3 pF held a 3 dB step 150-200 ns through the DAC.
+* MB's gate-to-bulk capacitance falls as vctrl rises through the dead zone, and with 1.8 pF the gate
+* moved enough at RF to make the gain fall by 2e-5 dB at the cold corners
 XCbb1 gb vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCbb2 gb vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XCbb3 gb vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XCbb4 gb vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCba ga vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 .ends gainctl

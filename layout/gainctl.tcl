@@ -17,6 +17,17 @@ proc via1 {x y {h 0.26}} {
     sky130::via1_draw
 }
 
+# a via on a transistor's stripe, both metals grown along the stripe so that the next stripe keeps
+# its spacing
+proc stripe_via {x y h} {
+    box [um [expr {$x - 0.13}]] [um [expr {$y - $h / 2}]] [um [expr {$x + 0.13}]] [um [expr {$y + $h / 2}]]
+    paint via1
+    box grow n 0.05um
+    box grow s 0.05um
+    paint metal1
+    paint metal2
+}
+
 proc via2 {x y} {
     box [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
     sky130::via2_draw
@@ -25,16 +36,6 @@ proc via2 {x y} {
 proc via3 {x y} {
     box [um [expr {$x - 0.16}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.16}]] [um [expr {$y + 0.16}]]
     sky130::via3_draw
-}
-
-# metal 1 up to metal 4 at one point
-proc stack {x y} {
-    rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    via1 $x $y
-    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    via2 $x $y
-    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    via3 $x $y
 }
 
 # a tap ring's local interconnect up to metal 3
@@ -90,12 +91,20 @@ device ma sky130_fd_pr__nfet_01v8 w 6 l 0.15 nf 2 guard 0 viasrc -15 viadrn +15
 device n42 sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 topc 0 viagl 100
 device n1 sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 topc 0 viagl 100
 device p84 sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 topc 0 viagl 100
-device p2 sky130_fd_pr__pfet_01v8 w 2 l 0.15 nf 1 topc 0 viagl 100
+device tgn sky130_fd_pr__nfet_01v8_lvt w 2 l 0.15 nf 4 viagl 100
+device tgp sky130_fd_pr__pfet_01v8_lvt w 4 l 0.35 nf 6 topc 0 viagl 100
+device nl10 sky130_fd_pr__nfet_01v8_lvt w 5 l 0.15 nf 2 viagl 100
+device n10 sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 2 viagl 100
+device n25 sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 5 viagl 100
+device nl25 sky130_fd_pr__nfet_01v8_lvt w 5 l 0.15 nf 5 viagl 100
+device pd sky130_fd_pr__nfet_01v8 w 1 l 0.5 nf 1 topc 0 viagl 100
 device rtie sky130_fd_pr__res_high_po_0p35 l 9.1 guard 0
 device rbl sky130_fd_pr__res_high_po_0p35 l 8.3 nx 12
+device rd sky130_fd_pr__res_high_po_0p35 l 20 nx 4
 device cgc sky130_fd_pr__cap_mim_m3_1 w 30 l 25 nx 2 ny 2
-device cbb sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 2 ny 2
+device cbb sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 2
 device cba sky130_fd_pr__cap_mim_m3_1 w 30 l 30
+device cd sky130_fd_pr__cap_mim_m3_1 w 25 l 25
 
 # CHANNEL ROW
 # MA | MBL | MB from west to east; MBL and MB share their end stripe on mid. Stripe centres:
@@ -215,121 +224,248 @@ rect metal4 -32.0 -10.9 -3.0 -6.0
 rect metal4 1.3 -10.9 6.7 -6.0
 
 # GATE BYPASS
-# Cbb (gb) and Cba (ga) west of Cgc, their bottom plates joined to Cgc's
-place cbb -66.12 -41.0
+# Cbb (gb) and Cba (ga) in one row west of Cgc, their bottom plates joined to Cgc's and, along the
+# top, to a vss plane under the decode
+place cbb -66.12 -25.2
 place cba -115.71 -25.2
-rect metal3 -33.66 -71.8 -32.46 -10.0
-rect metal3 -99.78 -40.2 -98.58 -10.0
-rect metal3 -66.72 -71.8 -65.52 -10.0
+rect metal3 -33.66 -67.9 -32.46 -10.0
+rect metal3 -99.78 -40.4 -98.58 -10.0
+rect metal3 -131.64 -10.0 -33.66 -9.0
 
-# LOGIC
-# one row of small devices, gates taken south and stripes north to the horizontal tracks
-set track(vctrl) 0.8
-set track(gb) 1.5
-set track(ga) 2.2
-set track(rangeb) 2.9
-set track(vss) 3.6
-set track(vdd) 4.3
-set track(range) -4.8
-set track(rangeb_gate) -5.5
-# generated geometry from each small device's centre: stripe top, gate pad, ring top
-set stripe_top(n42) 0.365
-set stripe_top(n1) 0.655
-set stripe_top(p84) 0.6
-set stripe_top(p2) 1.18
-set pad(n42) -0.33
-set pad(n1) -0.62
-set pad(p84) -0.56
-set pad(p2) -1.14
-set ring(n42) 0.815
-set ring(n1) 1.105
-set ring(p84) 1.05
-set ring(p2) 1.63
+# RANGE DECODE
+# One row east to west, each device in its generated ring. Stripes, gates and rings rise on metal 2
+# to metal 3 tracks: the pins and their signals above the row, the gates' nets and vss below it.
+set row_y -2.8
+set track(vctrl) 4.4
+set track(vdd) 3.6
+set track(range) 2.8
+set track(rangeb) 2.0
+foreach net {pb xa1 xb1 pa} {set track($net) 1.2}
+foreach net {xa xb} {set track($net) -6.8}
+set track(gb) -7.6
+set track(ga) -8.4
+set track(vss) -9.35
+# the tail's gate nets leave the row downwards, to their resistors below Cbb
+set jog_high -41.1
+set jog_low -41.9
+set track(da) $jog_high
+set track(db) $jog_low
 
-# Mtbn Mtbp Mpdb Mtan Mtap Mpda Minvn Minvp from east to west: size, gate, drain, source, bulk
-set yc -2.0
-set logic {
-    n1 range gb vctrl vss
-    p2 rangeb_gate gb vctrl vdd
-    n42 rangeb_gate gb vss vss
-    n1 rangeb_gate ga vctrl vss
-    p2 range ga vctrl vdd
-    n42 range ga vss vss
-    n42 range rangeb vss vss
-    p84 range rangeb vdd vdd
-}
-set xc -44.0
-foreach {key gate drain source bulk} $logic {
-    place $key $xc $yc
-    set xd [expr {$xc - 0.22}]
-    set xs [expr {$xc + 0.22}]
-    set xr [expr {$xc - 0.79}]
-    set top [expr {$yc + $stripe_top($key)}]
-    rect metal1 [expr {$xd - 0.115}] $top [expr {$xd + 0.115}] $track($drain)
-    via1 $xd $track($drain)
-    rect metal1 [expr {$xs - 0.115}] $top [expr {$xs + 0.115}] $track($source)
-    via1 $xs $track($source)
-    rect metal1 [expr {$xr - 0.115}] [expr {$yc + $ring($key)}] [expr {$xr + 0.115}] $track($bulk)
-    via1 $xr $track($bulk)
-    rect metal1 [expr {$xc - 0.145}] $track($gate) [expr {$xc + 0.145}] [expr {$yc + $pad($key)}]
-    via1 $xc $track($gate)
-    set xc [expr {$xc - 3.6}]
-}
-foreach {net x1 x2} {
-    vctrl -74.4 -43.6
-    gb -51.6 -40.3
-    ga -100.7 -39.5
-    rangeb -72.8 -65.5
-    vss -66.7 -41.3
-    vdd -76.6 -47.2
-    range -75.6 -43.6
-    rangeb_gate -72.8 -47.3
-} {
-    rect metal2 $x1 [expr {$track($net) - 0.15}] $x2 [expr {$track($net) + 0.15}]
+# generated geometry from each device's centre: fingers, stripe pitch, stripe bottom and top, gate pad
+# rows at the top and bottom (- where there are none), ring metal 1 half height, half width. The
+# ring's sides lie 0.57 um beyond the outer stripes
+set geom(n42) {1 0.44 -0.055 0.365 - -0.33 0.815 1.0}
+set geom(n1) {1 0.44 -0.345 0.655 - -0.62 1.105 1.0}
+set geom(p84) {1 0.44 -0.24 0.6 - -0.56 1.05 1.055}
+set geom(pd) {1 0.79 -0.345 0.655 - -0.62 1.105 1.175}
+set geom(tgn) {4 0.48 -1.0 1.0 1.275 -1.275 1.76 1.74}
+set geom(tgp) {6 0.64 -1.82 2.18 - -2.14 2.63 2.755}
+set geom(nl10) {2 0.48 -2.5 2.5 2.775 -2.775 3.26 1.26}
+set geom(n10) $geom(nl10)
+set geom(n25) {5 0.48 -2.5 2.5 2.775 -2.775 3.26 1.98}
+set geom(nl25) $geom(n25)
+
+set terminals {}
+proc terminal {net x y} {
+    global terminals
+    lappend terminals [list $net $x $y]
 }
 
-# rangeb from the inverter's drains to the gates' track
-rect metal1 -72.65 $track(rangeb_gate) -72.35 $track(rangeb)
-via1 -72.5 $track(rangeb)
-via1 -72.5 $track(rangeb_gate)
+# a device with its stripes, gate and ring each given a net; returns the x of its gate's riser
+proc fet {key x y gate even odd bulk} {
+    global geom track
+    lassign $geom($key) nf pitch bottom top pad_top pad_bottom ring
+    place $key $x $y
+    set east [expr {$nf * $pitch / 2.0 + 0.57}]
 
-# vss track down to Cbb's bottom plate
-via2 -41.5 $track(vss)
-rect metal3 -41.8 -10.0 -41.2 [expr {$track(vss) + 0.3}]
+    # stripes: a via at the end facing the net's track
+    set length [expr {$top - $bottom}]
+    set h [expr {min(0.4, $length - 0.1)}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set net [expr {$k % 2 ? $odd : $even}]
+        set xs [expr {$x + ($k - $nf / 2.0) * $pitch}]
+        if {$length < 0.5} {
+            set ys [expr {$y + ($top + $bottom) / 2.0}]
+        } elseif {$track($net) > $y} {
+            set ys [expr {$y + $top - 0.05 - $h / 2.0}]
+        } else {
+            set ys [expr {$y + $bottom + 0.05 + $h / 2.0}]
+        }
+        stripe_via $xs $ys $h
+        terminal $net $xs $ys
+    }
 
-# gb: from the row along the north side, into the logic, and down to Cbb's top plates
+    # gate: straps over the pad rows, joined over the ring's east side
+    set xg [expr {$x + $east}]
+    set first [expr {$x - ($nf - 1) * $pitch / 2.0 - 0.145}]
+    if {$track($gate) > $y} {
+        set yg [expr {$pad_top eq "-" ? $top + 0.3 : $pad_top}]
+    } else {
+        set yg [expr {$pad_bottom eq "-" ? $bottom - 0.3 : $pad_bottom}]
+    }
+    set ends [list $yg]
+    foreach pad [list $pad_top $pad_bottom] {
+        if {$pad eq "-"} continue
+        rect metal1 $first [expr {$y + $pad - 0.115}] [expr {$xg + 0.115}] [expr {$y + $pad + 0.115}]
+        lappend ends $pad
+    }
+    set ends [lsort -real $ends]
+    rect metal1 [expr {$xg - 0.115}] [expr {$y + [lindex $ends 0] - 0.115}] [expr {$xg + 0.115}] [expr {$y + [lindex $ends end] + 0.115}]
+    via1 $xg [expr {$y + $yg}]
+    terminal $gate $xg [expr {$y + $yg}]
+
+    # ring: its west side
+    set yb [expr {$track($bulk) > $y ? $ring - 0.15 : 0.15 - $ring}]
+    via1 [expr {$x - $east}] [expr {$y + $yb}]
+    terminal $bulk [expr {$x - $east}] [expr {$y + $yb}]
+    return $xg
+}
+
+# Mtbn Mtbp Mpdb Mqb Mxa Msa Mda Mdb Msb Mxb Mqa Mpda Mtan Mtap Minvn Minvp from east to west: size,
+# gate, even stripes, odd stripes, ring, gap to the next and the net that comes down through it
+set decode {
+    tgn range vctrl gb vss 1.2 -
+    tgp rangeb vctrl gb vdd 1.2 -
+    pd db gb pb vss 1.6 rangeb
+    n1 rangeb pb vss vss 1.2 -
+    nl10 ga gb xa1 vss 1.2 -
+    n10 rangeb xa1 xa vss 1.2 -
+    n25 xa vss xa vss 1.2 -
+    nl25 xb vss xb vss 1.2 -
+    n10 range xb1 xb vss 1.2 -
+    nl10 gb ga xb1 vss 1.2 -
+    n1 range pa vss vss 1.2 -
+    pd da ga pa vss 1.6 range
+    tgn rangeb vctrl ga vss 1.2 -
+    tgp range vctrl ga vdd 1.2 -
+    n42 range rangeb vss vss 1.2 -
+    p84 range rangeb vdd vdd 0 -
+}
+set edge -42.0
+foreach {key gate even odd bulk gap line} $decode {
+    set half [lindex $geom($key) end]
+    set gate_x($gate) [fet $key [expr {$edge - $half}] $row_y $gate $even $odd $bulk]
+    set edge [expr {$edge - 2.0 * $half - $gap}]
+    if {$line ne "-"} {set line_x($line) [expr {$edge + $gap / 2.0}]}
+}
+foreach net {range rangeb} {terminal $net $line_x($net) $track($net)}
+
+# gb from the channel row, ga from MA
 rect metal1 -40.65 6.1 -32.96 6.4
-rect metal1 -40.65 -8.1 -40.35 6.4
+rect metal1 -40.65 $track(gb) -40.35 6.4
 via1 -40.5 $track(gb)
-stack -40.5 -8.1
-rect metal4 -97.9 -8.6 -40.2 -7.6
-rect metal4 -97.9 -10.9 -69.0 -7.6
-rect metal4 -64.7 -10.9 -35.9 -7.6
+terminal gb -40.5 $track(gb)
+rect metal2 -39.65 $track(ga) -39.35 0.15
+terminal ga -39.5 $track(ga)
 
-# ga: from MA into the logic's track, and down to Cba's top plate
-rect metal2 -39.65 -0.15 -39.35 2.35
-rect metal1 -100.85 -8.1 -100.55 $track(ga)
-via1 -100.7 $track(ga)
-stack -100.7 -8.1
-rect metal4 -130.9 -8.6 -100.4 -7.6
-rect metal4 -130.9 -10.9 -102.0 -7.6
-
-# pins from the west end of the tracks to the north edge on metal 3
-foreach {net x} {vctrl -74.1 range -75.3 vdd -76.3} {
-    via2 $x $track($net)
-    rect metal3 [expr {$x - 0.3}] [expr {$track($net) - 0.3}] [expr {$x + 0.3}] 7.5
+# risers, and each track over its risers; gb and ga run on to their capacitors
+set span(gb) {-97.6}
+set span(ga) {-130.6}
+foreach terminal $terminals {
+    lassign $terminal net x y
+    set y_track $track($net)
+    if {$y != $y_track} {
+        rect metal2 [expr {$x - 0.13}] [expr {min($y, $y_track)}] [expr {$x + 0.13}] [expr {max($y, $y_track)}]
+    }
+    if {$net eq "da" || $net eq "db"} continue
+    via2 $x $y_track
+    lappend span($net) $x
 }
+foreach net [array names span] {
+    if {$net eq "vss"} continue
+    set xs [lsort -real $span($net)]
+    rect metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$track($net) - 0.2}] [expr {[lindex $xs end] + 0.3}] [expr {$track($net) + 0.2}]
+}
+
+# gb down to Cbb's top plates, ga down to Cba's
+foreach {x1 x2} {-97.9 -69.0 -64.7 -35.9} {
+    rect metal4 $x1 -10.9 $x2 -7.3
+    for {set x [expr {$x1 + 0.5}]} {$x < min($x2, -41.0)} {set x [expr {$x + 2.0}]} {via3 $x $track(gb)}
+}
+rect metal4 -130.9 -10.9 -102.0 -8.1
+for {set x -130.4} {$x < -102.0} {set x [expr {$x + 2.0}]} {via3 $x $track(ga)}
+
+# pins from the west ends of their tracks to the north edge on metal 3; range's track runs on past vdd's
+set pin(vctrl) [lindex [lsort -real $span(vctrl)] 0]
+set pin(vdd) [lindex [lsort -real $span(vdd)] 0]
+set pin(range) [expr {$pin(vdd) - 1.2}]
+rect metal3 [expr {$pin(range) - 0.3}] [expr {$track(range) - 0.2}] [expr {[lindex [lsort -real $span(range)] 0] - 0.3}] [expr {$track(range) + 0.2}]
+foreach net {vctrl vdd range} {
+    rect metal3 [expr {$pin($net) - 0.3}] [expr {$track($net) - 0.2}] [expr {$pin($net) + 0.3}] 7.5
+}
+
+# TAIL
+# Cda and Cdb below Cbb, the resistor chains between them; bottom plates joined to the row above
+set x_cda -85.73
+set x_cdb -47.09
+set x_rda -69.105
+set x_rdb -63.715
+set y_tail -55.2
+place cd $x_cda $y_tail
+place cd $x_cdb $y_tail
+place rd $x_rda $y_tail
+place rd $x_rdb $y_tail
+rect metal3 -99.16 -42.5 -72.3 -40.4
+rect metal3 -60.52 -42.5 -33.66 -40.4
+
+# four units in series, alternating ends, so that both ends of a chain are at its top
+proc chain {x y} {
+    set top [expr {$y + 11.85}]
+    set bottom [expr {$y - 11.85}]
+    foreach {u yj} [list 0 $bottom 1 $top 2 $bottom] {
+        set x1 [expr {$x + ($u - 1.5) * 0.83 - 0.125}]
+        rect metal1 $x1 [expr {$yj - 0.2}] [expr {$x1 + 0.83 + 0.25}] [expr {$yj + 0.2}]
+    }
+    foreach u {0 3} {via1 [expr {$x + ($u - 1.5) * 0.83}] [expr {$y + 11.0}] 0.7}
+}
+chain $x_rda $y_tail
+chain $x_rdb $y_tail
+
+# rings tied to the neighbouring bottom plates
+foreach y {-60.0 -55.0 -50.0} {
+    tap [expr {$x_rda - 1.985}] $y
+    rect metal3 -72.3 [expr {$y - 0.3}] [expr {$x_rda - 1.985 + 0.3}] [expr {$y + 0.3}]
+    tap [expr {$x_rdb + 1.985}] $y
+    rect metal3 [expr {$x_rdb + 1.985 - 0.3}] [expr {$y - 0.3}] -60.52 [expr {$y + 0.3}]
+}
+
+# chain ends: each line comes down, turns along its level and drops onto its unit; the outer line
+# of each pair takes the lower level and the unit on its own side, so that none crosses another
+set head [expr {$y_tail + 11.0}]
+foreach {net x_from y_from level x_to} [list \
+    range $line_x(range) $track(range) $jog_low [expr {$x_rda - 1.245}] \
+    da $gate_x(da) $jog_high $jog_high [expr {$x_rda + 1.245}] \
+    rangeb $line_x(rangeb) $track(rangeb) $jog_high [expr {$x_rdb - 1.245}] \
+    db $gate_x(db) $jog_low $jog_low [expr {$x_rdb + 1.245}]] {
+    rect metal2 [expr {$x_from - 0.13}] $level [expr {$x_from + 0.13}] $y_from
+    rect metal2 [expr {min($x_from, $x_to) - 0.13}] [expr {$level - 0.13}] [expr {max($x_from, $x_to) + 0.13}] [expr {$level + 0.13}]
+    rect metal2 [expr {$x_to - 0.13}] $head [expr {$x_to + 0.13}] $level
+}
+
+# da and db up to metal 4 beside their units, where metal 3 keeps 1.34 um from the capacitors, and
+# onto the top plates; da passes north of Cda's bottom-plate strip
+set y_stack [expr {$y_tail + 12.2}]
+foreach x [list [expr {$x_rda + 1.245}] [expr {$x_rdb + 1.245}]] {
+    via2 $x $y_stack
+    rect metal3 [expr {$x - 0.3}] [expr {$y_stack - 0.3}] [expr {$x + 0.3}] [expr {$y_stack + 0.3}]
+    via3 $x $y_stack
+}
+set x [expr {$x_rda + 1.245}]
+rect metal4 [expr {$x - 0.3}] [expr {$y_stack - 0.3}] [expr {$x + 0.3}] -41.0
+rect metal4 -77.0 -41.6 [expr {$x + 0.3}] -41.0
+rect metal4 -77.0 -43.3 -76.0 -41.0
+set x [expr {$x_rdb + 1.245}]
+rect metal4 [expr {$x - 0.3}] [expr {$y_stack - 0.3}] -59.0 [expr {$y_stack + 0.3}]
 
 # LABELS
 # ports in the order of the subcircuit
 set index 0
-foreach {net layer x1 y1 x2 y2} {
-    src metal2 -1.5 6.9 1.5 7.5
-    vctrl metal3 -74.4 6.9 -73.8 7.5
-    range metal3 -75.6 6.9 -75.0 7.5
-    vdd metal3 -76.6 6.9 -76.0 7.5
-    vss metal3 10.5 6.9 32.46 7.5
-} {
+foreach {net layer x1 y1 x2 y2} [list \
+    src metal2 -1.5 6.9 1.5 7.5 \
+    vctrl metal3 [expr {$pin(vctrl) - 0.3}] 6.9 [expr {$pin(vctrl) + 0.3}] 7.5 \
+    range metal3 [expr {$pin(range) - 0.3}] 6.9 [expr {$pin(range) + 0.3}] 7.5 \
+    vdd metal3 [expr {$pin(vdd) - 0.3}] 6.9 [expr {$pin(vdd) + 0.3}] 7.5 \
+    vss metal3 10.5 6.9 32.46 7.5] {
     box [um $x1] [um $y1] [um $x2] [um $y2]
     label $net c $layer
     port make [incr index]

@@ -26,6 +26,7 @@ RATINGS = {
     "sky130_fd_pr__nfet_01v8": {"vgs": 1.98, "vgd": 1.98, "vds": 1.98},
     "sky130_fd_pr__nfet_01v8_lvt": {"vgs": 1.98, "vgd": 1.98, "vds": 1.98},
     "sky130_fd_pr__pfet_01v8": {"vgs": 1.98, "vgd": 1.98, "vds": 1.98},
+    "sky130_fd_pr__pfet_01v8_lvt": {"vgs": 1.98, "vgd": 1.98, "vds": 1.98},
     "sky130_fd_pr__nfet_g5v0d10v5": {"vgs": 5.0, "vgd": 5.0, "vds": 10.5},
 }
 KIT_FILE = re.compile(r"libs\.tech|libs\.ref|sky130_fd_pr")

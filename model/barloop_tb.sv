@@ -1,4 +1,4 @@
-// Self-checking testbench of the Barloop model: reset, gain table, wake-up and a two-tone run at minimum gain.
+// Self-checking testbench of the Barloop model: reset, gain table, wake-up, range handover and a two-tone run at minimum gain.
 `timescale 1ns / 1ps
 
 module barloop_tb;
@@ -8,6 +8,8 @@ module barloop_tb;
   localparam real MARGIN_DB = 0.5;        // the fit table's range is widened by the matching limit
   localparam integer TONES_N = 64;        // samples of one beat period in the two-tone run
   localparam real TONE_DBM = -30.0;       // available power of each tone
+  localparam real HANDOVER_BELOW_DB = 1.0;
+  localparam real HANDOVER_TOLERANCE = 1.0e-4;
 
   real rf_re, rf_im, vctrl;
   logic en, range_high;
@@ -25,6 +27,7 @@ module barloop_tb;
   integer points, entries, result, table_in, table_out, step;
   real table_rng, table_vctl, table_db, table_min, table_max, level_db, settled_db;
   real t_start, wake_us, emf, y1_re, y1_im, y3_re, y3_im, phase, iip3_two_tone, i_off;
+  real handover_db, handover_lo_v, handover_hi_v;
 
   function automatic logic unknown(input real value);
     unknown = (value != value) || (value > 1.0e30) || (value < -1.0e30);
@@ -34,6 +37,34 @@ module barloop_tb;
     if (!ok) begin
       failures = failures + 1;
       $display("FAIL %s", what);
+    end
+  endtask
+
+  // vctrl in one range whose settled gain is target_db, by bisection on the range's monotonic law
+  task automatic bisect(input logic high, input real target_db, input string name, output real found);
+    real lower, upper, gain_bottom, gain_top;
+    logic rising;
+    range_high = high;
+    vctrl = 0.0;
+    #1;
+    gain_bottom = gain_db;
+    vctrl = dut.VDD;
+    #1;
+    gain_top = gain_db;
+    rising = gain_top > gain_bottom;
+    found = -1.0;
+    if ((target_db - gain_bottom) * (target_db - gain_top) > 0.0) begin
+      check(1'b0, {"the handover gain is outside the ", name, " range's gain"});
+    end else begin
+      lower = 0.0;
+      upper = dut.VDD;
+      while (upper - lower > HANDOVER_TOLERANCE) begin
+        vctrl = 0.5 * (lower + upper);
+        #1;
+        if ((gain_db < target_db) == rising) lower = vctrl;
+        else upper = vctrl;
+      end
+      found = 0.5 * (lower + upper);
     end
   endtask
 
@@ -117,6 +148,14 @@ module barloop_tb;
     $fclose(table_out);
     check(points > 0, "no points");
 
+    // HANDOVER: equal gain in both ranges, 1 dB under the low range's top
+    range_high = 1'b0;
+    vctrl = dut.VDD;
+    #1;
+    handover_db = gain_db - HANDOVER_BELOW_DB;
+    bisect(1'b0, handover_db, "low", handover_lo_v);
+    bisect(1'b1, handover_db, "high", handover_hi_v);
+
     // TWO TONES at minimum gain: a beat envelope 2 A cos(theta), IM3 from the third harmonic
     range_high = 1'b0;
     vctrl = 0.0;
@@ -143,6 +182,9 @@ module barloop_tb;
     $display("model_iip3_setting_dbm = %.4f", iip3_dbm);
     $display("model_i_on_ma = %.6f", i_supply * 1.0e3);
     $display("model_i_off_ua = %.6f", i_off * 1.0e6);
+    $display("model_handover_lo_v = %.6f", handover_lo_v);
+    $display("model_handover_hi_v = %.6f", handover_hi_v);
+    $display("model_handover_db = %.6f", handover_db);
     if (failures == 0) $display("testbench passed, %0d table points", points);
     else $display("testbench failed, %0d checks", failures);
     $finish;

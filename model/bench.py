@@ -6,8 +6,10 @@ SIGNOFF_VDD set). It prints, as "name = value":
   gain_err_table_db    the same at the table's points (every second point of the fit runs)
   gain_err_between_db  the same at the points between them
   iip3_dbm             IIP3 at minimum gain from the model's two-tone run
+  handover_step_db     |high - low| of the transistors' gain at the model's handover vctrl in each range
 and the model's own figures. The transistors' gain is the gain bench's deck (tb/gain.sp), run here
-at the same corner. IIP3 comes from single-tone compression runs (tb/compress.sp) at the top of each
+at the same corner. The handover is where the model's gain in each range is 1 dB under the low
+range's top; the transistors' gain there comes from tb/model_handover.sp on the same netlist. IIP3 comes from single-tone compression runs (tb/compress.sp) at the top of each
 range and at the bottom, which both ranges share, as the input 1 dB compression point plus 9.6 dB,
 which holds for a memoryless cubic.
 """
@@ -154,6 +156,33 @@ def simulate(folder):
     return figures
 
 
+def handover_settings(figures, vdd):
+    """(low, high) vctrl of the model's handover from its testbench's figures."""
+    settings = []
+    for end in ("lo", "hi"):
+        value = figures.get(f"model_handover_{end}_v")
+        if value is None or not 0 <= value <= vdd:
+            raise RunError(f"the model's handover vctrl in the {end} range is {value}, not within 0 .. {vdd} V")
+        settings.append(value)
+    return tuple(settings)
+
+
+def handover(path, lo_v, hi_v):
+    """The transistors' gain at the two handover settings and the step between them.
+
+    path is the handover deck's handover.txt: one .ac point in the low range, then one in the high.
+    """
+    rows = read(path, ["rng", "vctl", "vre", "vim"])
+    if [rng for rng, *_ in rows] != [0, 1]:
+        raise MeasureError(f"{path}: ranges {[rng for rng, *_ in rows]}, not one low point then one high")
+    for (rng, vctl, _, _), want in zip(rows, (lo_v, hi_v)):
+        if abs(vctl - want) > 1e-6:
+            raise MeasureError(f"{path}: range {int(rng)} ran at {vctl} V, not the model's {want} V")
+    lo_db, hi_db = (gain_db(re, im) for _, _, re, im in rows)
+    return {"handover_lo_v": lo_v, "handover_hi_v": hi_v, "handover_lo_db": lo_db, "handover_hi_db": hi_db,
+            "handover_step_db": abs(hi_db - lo_db)}
+
+
 def compare(table, model_path):
     """(largest error at the table's points, largest between them) in dB."""
     model = read_model(model_path)
@@ -211,6 +240,11 @@ def main():
     figures = simulate(folder)
     table_error, between_error = compare(table, folder / "model_gain.txt")
 
+    lo_v, hi_v = handover_settings(figures, vdd)
+    step = spice.run("model_handover.sp", folder, header, netlist,
+                     replace=[(".param lo_v=0 hi_v=0", f".param lo_v={lo_v:.6f} hi_v={hi_v:.6f}")])
+    transistors = handover(step / "handover.txt", lo_v, hi_v)
+
     print(f"gain_err_db = {max(table_error, between_error):.4f}")
     print(f"gain_err_table_db = {table_error:.4f}")
     print(f"gain_err_between_db = {between_error:.4f}")
@@ -225,6 +259,11 @@ def main():
     top = [row for row in read_model(folder / "model_gain.txt") if row[0] == 1 and abs(row[1] - vdd) < 1e-6]
     print(f"model_gain_max_db = {top[0][2]:.4f}")
     print(f"model_nf_max_gain_db = {top[0][3]:.4f}")
+    print(f"model_handover_db = {figures['model_handover_db']:.4f}")
+    for name in ("handover_lo_v", "handover_hi_v"):
+        print(f"{name} = {transistors[name]:.6f}")
+    for name in ("handover_lo_db", "handover_hi_db", "handover_step_db"):
+        print(f"{name} = {transistors[name]:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,10 @@
 * Barloop wake bench: enable to within 1 dB of the small-signal gain, at one setting of the high range
 .include fixture.sp
 .param vdd=1.8
-* setting: ctl 1 vctrl at vdd (maximum gain), 0 vctrl at 0; signoff/barloop.toml runs each in its own run
+* setting: ctl 1 vctrl at vdd (maximum gain), 0.5 the middle of the high range's law, found from this
+* corner's own .ac; signoff/barloop.toml runs each in its own run
 .param ctl=1
+.csparam ctlc={ctl}
 * -50 dBm available: at -40 dBm the tone itself compressed the settled gain by 0.17 dB at ss_cold
 .csparam emfpk=2m
 .csparam vddc={vdd}
@@ -11,12 +13,46 @@ Rsrc emf rfin 50
 Cmix out 0 150f
 Ven en_s 0 dc {vdd} pwl(0 0 20n 0 21n {vdd})
 Vrng rng_s 0 {vdd}
-Vctl vctl_s 0 {ctl * vdd}
+Vctl vctl_s 0 {vdd}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out en
+
+* MIDDLE OF THE HIGH RANGE
+* vctrl where the .ac gain is halfway in dB between the range's ends, by 12 halvings
+setplot const
+let g_mid = 0
+let a = 0
+let b = vddc
+let m = 0
+let n = 0
+if ctlc lt 1
+  alter vctl dc = 0
+  ac lin 1 2.44g 2.44g
+  let const.g_mid = db(v(out) / 0.5) / 2
+  destroy
+  alter vctl dc = vddc
+  ac lin 1 2.44g 2.44g
+  let const.g_mid = const.g_mid + db(v(out) / 0.5) / 2
+  destroy
+  while n lt 12
+    let m = (a + b) / 2
+    alter vctl dc = m
+    ac lin 1 2.44g 2.44g
+    if db(v(out) / 0.5) gt const.g_mid
+      let const.b = const.m
+    else
+      let const.a = const.m
+    end
+    destroy
+    let n = n + 1
+  end
+  let m = (a + b) / 2
+  alter vctl dc = m
+  print g_mid m
+end
 * The record ends 2.01 us after en's 50 % crossing, so a wake slower than the row's 2 us fails.
 * The step sets how far the settled envelope sits under the .ac gain, growing about as h^2: at
 * maximum gain 0.075 / 0.14 / 0.19 dB at ss_cold and 0.081 / 0.15 / 0.20 dB at ss_hot for 10 / 20 /

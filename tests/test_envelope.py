@@ -63,6 +63,18 @@ def test_slow_tail_fails_with_the_whole_record():
     assert fig["t_us"] == pytest.approx(3.0, abs=1e-6)
 
 
+@pytest.mark.parametrize("under_db, woke", [(0.5, True), (0.7, False)])
+def test_a_settled_level_under_the_ac_gain_is_judged_against_the_tolerance(under_db, woke):
+    tau = 40e-9
+    t, v, en = record(step_amplitude(tau))
+    fig = envelope.wake(t, v, en, EMF, F0, VDD, ac_db=25.0 + under_db)
+    assert fig["final_db"] == pytest.approx(25.0, abs=0.02)
+    if woke:
+        assert fig["t_us"] < 1.0
+    else:
+        assert fig["t_us"] == pytest.approx(3.0, abs=1e-6)
+
+
 def test_a_dead_output_fails_with_the_whole_record():
     t, v, en = record(lambda t: 1e-9 + 0 * t)
     fig = envelope.wake(t, v, en, EMF, F0, VDD, ac_db=25.0)

@@ -4,6 +4,8 @@ import shutil
 import numpy as np
 import pytest
 
+from conftest import write_table as write_blocks
+
 from measure.table import MeasureError
 from model import bench, fit
 
@@ -171,11 +173,11 @@ def test_src_path_resistance_is_read_from_the_netlist(tmp_path):
 
 # THE MODEL IN ICARUS
 
-def known_model(folder):
+def known_model(folder, law=LAW):
     """Parameters of the circuit above, IIP3 -4 dBm at minimum gain, wake 30 ns + 50 ns."""
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not on PATH")
-    values = bench.parameters(CONSTANTS, LAW, 1.5, 0.02,
+    values = bench.parameters(CONSTANTS, law, 1.5, 0.02,
                               {"hi_top": -20.0, "hi_bottom": -6.0, "lo_top": -12.0, "lo_bottom": -4.0},
                               (30e-9, 50e-9, 4e-3, 1e-9), 1.8)
     bench.write_parameters(folder / "fit_params.svh", values)
@@ -209,3 +211,84 @@ def test_model_testbench_fails_without_its_table(tmp_path):
     (tmp_path / "table.txt").write_text("1 0.0 twelve\n")
     with pytest.raises(bench.RunError):
         bench.simulate(tmp_path)
+
+
+# RANGE HANDOVER
+
+def law_table(law=LAW):
+    return [(rng, k * 1.8 / 32, float(fit.gain_db(np.array([k * 1.8 / 32]), rng, CONSTANTS, law)[0]))
+            for rng in (1, 0) for k in range(33)]
+
+
+def known_vctrl(rng, target_db):
+    lower, upper = 0.0, 1.8
+    for _ in range(40):
+        middle = 0.5 * (lower + upper)
+        if fit.gain_db(np.array([middle]), rng, CONSTANTS, LAW)[0] < target_db:
+            lower = middle
+        else:
+            upper = middle
+    return 0.5 * (lower + upper)
+
+
+def test_model_handover_finds_equal_gain_in_both_ranges(tmp_path):
+    known_model(tmp_path)
+    table = law_table()
+    bench.write_points(tmp_path, table[::2], table)
+    figures = bench.simulate(tmp_path)
+    target = float(fit.gain_db(np.array([1.8]), 0, CONSTANTS, LAW)[0]) - 1.0
+    assert figures["model_handover_db"] == pytest.approx(target, abs=0.001)
+    assert figures["model_handover_lo_v"] == pytest.approx(known_vctrl(0, target), abs=1e-3)
+    assert figures["model_handover_hi_v"] == pytest.approx(known_vctrl(1, target), abs=1e-3)
+    assert bench.handover_settings(figures, 1.8) == (figures["model_handover_lo_v"], figures["model_handover_hi_v"])
+
+
+def test_model_handover_fails_when_the_high_range_misses_the_gain(tmp_path):
+    # both high-range segments nearly off: the high range stays near the shared bottom gain
+    weak = dict(LAW, mb=[math.log(1e-9)] + LAW["mb"][1:], mbl=[math.log(1e-9)] + LAW["mbl"][1:])
+    known_model(tmp_path, weak)
+    table = law_table(weak)
+    bench.write_points(tmp_path, table[::2], table)
+    with pytest.raises(bench.RunError, match="outside the high range"):
+        bench.simulate(tmp_path)
+
+
+def write_handover(path, rows):
+    """handover.txt as the deck writes it, from rows (range, vctrl, gain dB) at a phase of 2 rad."""
+    table = [[2.44e9, rng, vctl, 0.5 * 10 ** (db / 20) * math.cos(2.0), 0.5 * 10 ** (db / 20) * math.sin(2.0)]
+             for rng, vctl, db in rows]
+    write_blocks(path, ["frequency", "rng", "vctl", "vre", "vim"], table, blocks=len(table))
+
+
+@pytest.mark.parametrize("lo_db, hi_db", [(19.0, 19.25), (19.25, 19.0)])
+def test_handover_step_of_known_gains(tmp_path, lo_db, hi_db):
+    write_handover(tmp_path / "handover.txt", [(0, 1.649240, lo_db), (1, 0.994180, hi_db)])
+    figures = bench.handover(tmp_path / "handover.txt", 1.649240, 0.994180)
+    assert figures["handover_lo_db"] == pytest.approx(lo_db, abs=1e-6)
+    assert figures["handover_hi_db"] == pytest.approx(hi_db, abs=1e-6)
+    assert figures["handover_step_db"] == pytest.approx(0.25, abs=1e-6)
+    assert figures["handover_lo_v"] == 1.649240 and figures["handover_hi_v"] == 0.994180
+
+
+def test_handover_fails_on_a_missing_or_garbled_run(tmp_path):
+    path = tmp_path / "handover.txt"
+    with pytest.raises(MeasureError):
+        bench.handover(path, 1.6, 1.0)
+    for rows in ([(0, 1.6, 19.0)], [(1, 1.0, 19.0), (0, 1.6, 19.0)], [(0, 1.6, 19.0), (1, 1.1, 19.0)],
+                 [(0, 1.6, 19.0), (0, 1.0, 19.0)]):
+        write_handover(path, rows)
+        with pytest.raises(MeasureError):
+            bench.handover(path, 1.6, 1.0)
+    write_handover(path, [(0, 1.6, 19.0), (1, 1.0, 19.0)])
+    lines = path.read_text().splitlines()
+    lines[-1] = lines[-1].rsplit(" ", 1)[0] + " 4.05e+0x"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        bench.handover(path, 1.6, 1.0)
+
+
+def test_handover_needs_both_model_settings():
+    with pytest.raises(bench.RunError):
+        bench.handover_settings({"model_handover_lo_v": 1.6, "model_handover_db": 19.0}, 1.8)
+    with pytest.raises(bench.RunError):
+        bench.handover_settings({"model_handover_lo_v": 1.6, "model_handover_hi_v": -1.0}, 1.8)

@@ -67,7 +67,7 @@ def test_the_source_file_lists_every_net(tmp_path):
 
 @pytest.mark.parametrize("change, words", [
     (("XP1 out", "XP1 out vglob vdd vdd nowhere\nXP2 out"), "defined nowhere"),
-    (("XP1 out vglob vdd vdd sky130_fd_pr__pfet_01v8", "XP1 out vglob vdd vdd sky130_fd_pr__pfet_01v8_lvt"), "no rating"),
+    (("XP1 out vglob vdd vdd sky130_fd_pr__pfet_01v8", "XP1 out vglob vdd vdd sky130_fd_pr__pfet_01v8_hvt"), "no rating"),
     (("XP1 out vglob vdd vdd sky130_fd_pr__pfet_01v8", "MP1 out vglob vdd vdd pmos"), "no rating"),
     (("Xs2 n1 out vdd vss stage", "Xs2 n1 out vdd stage"), "ports"),
     ((".ends barloop", ""), "never closed"),

@@ -320,13 +320,14 @@ def dc_table(run, names):
 
 
 def wake_folder(run, corner, setting):
-    """The wake bench's run at a corner: setting 1 (vctrl = vdd) is the deck's own, 0 the run at ctl = 0."""
+    """The wake bench's run at a corner: setting 1 (vctrl = vdd) is the deck's own, 0.5 the run in the
+    middle of the high range's law (ctl = 0.5)."""
     if setting == 1:
         return bench_folder(run, "wake", corner)
     found = [path for path in (Path(run) / "spec" / "wake").glob(f"{corner}_ctl_*")
-             if path.is_dir() and float(path.name.removeprefix(f"{corner}_ctl_")) == 0]
+             if path.is_dir() and float(path.name.removeprefix(f"{corner}_ctl_")) == setting]
     if len(found) != 1:
-        raise DatasheetError(f"{run}/spec/wake: {len(found)} runs at {corner} with ctl = 0, not one")
+        raise DatasheetError(f"{run}/spec/wake: {len(found)} runs at {corner} with ctl = {setting:g}, not one")
     return found[0]
 
 
@@ -340,14 +341,35 @@ def wake_figures(run, corner, setting, keys):
 
 
 def wake_table(run, names):
-    out = ["| corner | maximum gain (us) | minimum gain (us) | settled gain at maximum, .ac (dB) | settled envelope under .ac (dB) |",
+    out = ["| corner | maximum gain (us) | middle of the high range (us) | settled gain at maximum, .ac (dB) | settled envelope under .ac (dB) |",
            "|---|---|---|---|---|"]
     for corner in names:
         _, top = wake_figures(run, corner, 1, ("t_us", "ac_db", "gap_db"))
-        _, bottom = wake_figures(run, corner, 0, ("t_us",))
+        _, bottom = wake_figures(run, corner, 0.5, ("t_us",))
         out.append(f"| {corner} | {number(top['t_us'])} | {number(bottom['t_us'])} | {number(top['ac_db'])} | "
                    f"{number(top['gap_db'])} |")
     return out
+
+
+def steps_table(run, names):
+    out = ["| corner | 3 dB steps (ns) | slowest (ns) | return (ns) | range change, worst excursion (dB) | "
+           "range change, to 0.5 dB (ns) | settled step, tran (dB) | vctrl load, high / low range (pF) |",
+           "|---|---|---|---|---|---|---|---|"]
+    for corner in names:
+        folder = bench_folder(run, "steps", corner)
+        figures = figure_lines(folder / "post.log")
+        cin = [printed(folder / "run.log", f"vctrl_cin_{side}_pf") for side in ("hi", "lo")]
+        steps = " / ".join(number(figures[f"step{index}_ns"]) for index in (1, 2, 3))
+        out.append(f"| {corner} | {steps} | {number(figures['step_max_ns'])} | {number(figures.get('return_ns'))} | "
+                   f"{figures['range_dip_db']:+.3f} | {number(figures['range_settle_ns'])} | "
+                   f"{figures['range_step_db']:+.3f} | {number(cin[0])} / {number(cin[1])} |")
+    return out
+
+
+HANDOVER = [("model_handover_db", "the model's gain, 1 dB under the low range's top (dB)"),
+            ("handover_lo_v", "the model's vctrl, low range (V)"), ("handover_hi_v", "the model's vctrl, high range (V)"),
+            ("handover_lo_db", "transistors' gain there, low range (dB)"),
+            ("handover_hi_db", "transistors' gain there, high range (dB)"), ("handover_step_db", "settled step (dB)")]
 
 
 MODEL = [("gain_err_db", "largest gain error (dB)"), ("gain_err_between_db", "between table points (dB)"),
@@ -356,10 +378,11 @@ MODEL = [("gain_err_db", "largest gain error (dB)"), ("gain_err_between_db", "be
          ("model_nf_max_gain_db", "NF at maximum gain (dB)"), ("model_wake_us", "wake (us)")]
 
 
-def model_table(run, names):
+def model_table(run, names, figures=MODEL):
+    """Figures of the model bench's command.log, a row each, a column a corner."""
     out = ["| figure | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
     logs = {corner: bench_folder(run, "model", corner) / "command.log" for corner in names}
-    for key, words in MODEL:
+    for key, words in figures:
         out.append(f"| {words} | " + " | ".join(number(printed(logs[corner], key)) for corner in names) + " |")
     return out
 
@@ -474,7 +497,7 @@ def draw_gain_law(run, names, path, caption):
 def draw_freq(curves_by_setting, path, caption):
     plt = pyplot()
     figure, (s11_axes, gain_axes, nf_axes) = plt.subplots(3, 1, figsize=(6, 4), sharex=True, layout="constrained")
-    for setting, colour in ((1, "tab:blue"), (0, "tab:orange")):
+    for setting, colour in ((1, "tab:blue"), (0.5, "tab:orange")):
         hz, gain, s11, nf = curves_by_setting[setting]
         ghz = hz / 1e9
         label = "maximum gain" if setting else "minimum gain"
@@ -497,7 +520,7 @@ def draw_wake(run, corner, vdd, path, caption):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(6, 3.5), layout="constrained")
     low, high = math.inf, -math.inf
-    for setting, colour in ((1, "tab:blue"), (0, "tab:orange")):
+    for setting, colour in ((1, "tab:blue"), (0.5, "tab:orange")):
         folder, figures = wake_figures(run, corner, setting, ("ac_db", "t_us"))
         rows = read(folder / "wake.txt", ["time", "vout", "ven", "emf"])
         time, vout, ven, emf = (np.array(column) for column in zip(*rows))
@@ -508,7 +531,7 @@ def draw_wake(run, corner, vdd, path, caption):
         level = envelope.gain_db(amplitude, emf[0])
         ac_db = figures["ac_db"]
         low, high = min(low, ac_db), max(high, ac_db)
-        label = f"{'maximum' if setting else 'minimum'} gain, within 1 dB after {figures['t_us']:.3f} us"
+        label = f"{'maximum gain' if setting == 1 else 'middle of the high range'}, within 1 dB after {figures['t_us']:.3f} us"
         axes.plot((centres - t_en) * 1e6, level, color=colour, label=label)
         axes.axhspan(ac_db - 1, ac_db + 1, color=colour, alpha=0.15, linewidth=0)
         axes.axvline(figures["t_us"], color=colour, linestyle=":")
@@ -518,6 +541,34 @@ def draw_wake(run, corner, vdd, path, caption):
     axes.set_ylabel("envelope gain at 2.44 GHz (dB)")
     axes.set_title(f"Wake from power-down at {corner}; bands are the .ac gain +-1 dB")
     axes.legend(loc="lower right", fontsize=7)
+    save(figure, path, caption)
+    plt.close(figure)
+
+
+def draw_range_change(run, names, path, caption):
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(6, 3.5), layout="constrained")
+    for corner in names:
+        folder = bench_folder(run, "steps", corner)
+        events = read(folder / "events.txt", ["kind", "start", "stop", "ac_db"])
+        change = [row for row in events if row[0] == 1]
+        if len(change) != 1:
+            raise DatasheetError(f"{folder}/events.txt: {len(change)} range changes, not one")
+        _, start, stop, _ = change[0]
+        rows = read(folder / "steps.txt", ["time", "vout", "emf"])
+        time, vout, emf = (np.array(column) for column in zip(*rows))
+        if np.ptp(emf) != 0:
+            raise DatasheetError(f"{folder}/steps.txt: the EMF column is not constant")
+        centres, amplitude = envelope.cycles(time, vout, F0)
+        level = envelope.gain_db(amplitude, emf[0])
+        final = level[(centres > stop - 50e-9) & (centres <= stop)].mean()
+        keep = (centres > start - 50e-9) & (centres <= stop)
+        axes.plot((centres[keep] - start) * 1e9, level[keep] - final, label=corner)
+    axes.axhspan(-1, 1, color="grey", alpha=0.12, linewidth=0)
+    axes.axvline(200, color="grey", linestyle=":")
+    axes.set_xlabel("time from the range change (ns)")
+    axes.set_ylabel("envelope gain - final (dB)")
+    axes.legend(fontsize=8)
     save(figure, path, caption)
     plt.close(figure)
 
@@ -631,6 +682,22 @@ def main(argv):
         "",
         *wake_table(run, names),
         "",
+        "## Gain control",
+        "",
+        "From the steps bench (a 1.5 us record at 20 ps, -50 dBm tone, vctrl through 10 kohm with 2 ns edges,",
+        "range through 1 kohm with a 1 ns edge): three 3 dB steps down the high range's law about its middle,",
+        "a return to equal gain, then the range change from high to low at equal gain, 1 dB under the low",
+        "range's top, with vctrl stepped at the same instant. Times are to within 0.5 dB of the final gain.",
+        "The settled step is the tran's, which sits up to 0.5 dB off the .ac; the .ac step is the handover",
+        "table's. vctrl draws no DC; its load is the selected gate's capacitance, at 1 MHz and vdd / 2.",
+        "",
+        *steps_table(run, names),
+        "",
+        "The handover an AGC takes from the model: at each corner the model's two vctrl values of equal",
+        "gain, and the transistors' .ac gain there (model bench).",
+        "",
+        *model_table(run, names, HANDOVER),
+        "",
         "## Supply",
         "",
         *supply_table(run, found),
@@ -656,6 +723,7 @@ def main(argv):
               f"freq bench at tt; {freq_run_words}")
     draw_wake(run, slowest["where"], corners()[slowest["where"]]["vdd"], out / "datasheet_wake.png",
               f"wake bench at {slowest['where']}, the slowest corner; {run_words}")
+    draw_range_change(run, names, out / "datasheet_range_change.png", f"steps bench, every corner; {run_words}")
     draw_mismatch(pairs, found, out / "datasheet_mismatch.png", f"gain and power benches, tt samples; {run_words}")
     draw_model(model_curves(run, "tt"), out / "datasheet_model.png", f"model bench at tt; {run_words}")
 

@@ -24,8 +24,9 @@ transistors in CI, and the datasheet is doc/datasheet.md.
                                                |  gainctl (drawn): src -+- MB  (120 um, L 0.15) -+
                                                |                        +- MBL (40 um, L 3)      +- mid -|Cgc 6.1p|- vss
                                                |                        +- MA  (12 um, L 0.15)   +
-                                               |    range -> inverter + 2 TGs: vctrl to MB/MBL or MA,
-                                               |    the other gate held at vss; gates bypassed
+                                               |    range -> inverter + 2 lvt TGs: vctrl to MB/MBL or MA;
+                                               |    crossfade: the arriving gate discharges the leaving
+                                               |    one at its onset, a delayed pull-down finishes it
                                                |  bias (drawn): iref (50 uA) -> cascoded replicas of M1
                                                |    (vb1), M2 (vcas), M3 over 10 Rs units (vb2); en low
                                                |    opens the reference and pulls vb1, vcas, vb2 to vss
@@ -133,6 +134,12 @@ model's gain with the gain bench's deck at the same corner: 33 points a range, o
 are the fit's table and the odd ones lie between. IIP3 is the input 1 dB compression point plus
 9.6 dB, which holds for a memoryless cubic. To run it alone: `signoff sim signoff/barloop.toml model
 --corner tt`.
+
+The receiver's AGC changes range where the model's gain is equal in both ranges. The testbench takes
+the low range's top gain less 1 dB, finds by bisection the vctrl in each range whose model gain equals
+it, and the bench runs the transistors' .ac at those two settings (tb/model_handover.sp, on the gain
+bench's netlist). The row handover_step bounds the settled gain step between them to 0.3 dB at every
+corner.
 
 In the sign-off run of 53bf829 the model is within 0.20 dB of the transistors at tt (model_match,
 0.17 dB between table points), and within 0.36 dB at every corner (ff_cold, between table points,

@@ -57,6 +57,16 @@ at the top of the range is vdd less V(src); the on resistance meets the block's 
 to spare at ss_hot, and the off capacitance its 150 fF with 10 fF. MB's width stays at 120 um
 (doc/failures.md 19).
 
+The range decode passes vctrl to the selected gate through lvt transmission gates (nfet 8 um, pfet 24
+um at L 0.35), which add about 1 kohm at ss_cold near the law's middle, where the standard 1 um and 2
+um pair added tens of kohm. MB's gate carries 3.65 pF of MIM besides MB's and MBL's own 1.2 pF (7.3 pF
+before), so that a 3 dB step settles through the DAC's 10 kohm within about 150 ns (doc/failures.md
+34). On a range change the leaving gate keeps its charge: the arriving gate, once past about its own
+segment's onset, discharges it through a three-device stack (the arriving gate's device over a switch
+enabled by the new range and a diode), and a pull-down turned on through an 88 kohm, 1.25 pF delay and
+off at once by a series switch finishes the discharge. The stack turns on at two thresholds where the
+segment turns on at V(src) plus one, so the crossfade is late at ss and early at ff (doc/failures.md 35).
+
 ## Bias
 
 | corner | vb1 (V) | vcas (V) | vb2 (V) | iref pin (uA) | settling (us) |
