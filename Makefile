@@ -105,7 +105,9 @@ datasheet: layout
 	mv doc/datasheet_tables.md.part doc/datasheet_tables.md
 
 # CI: the measurement code's tests, the layouts, then the sign-off, whole, on every configuration in signoff/
-test: unit layout signoff
+# the unit tests run beside the sign-off, which leaves a core to spare while its longest runs finish
+test: layout
+	@$(MAKE) --no-print-directory -j2 unit signoff
 
 unit:
 	python3 -m pytest -q tests

@@ -1,6 +1,6 @@
 """Settling figures of the gain-control step bench (tb/steps.sp), one corner a run.
 
-The deck writes steps.txt (time, vout, emf: a -50 dBm tone at 2.44 GHz, 1.5 us at 20 ps while vctrl and
+The deck writes steps.txt (time, vout, emf: a -50 dBm tone at 2.44 GHz, 1.6 us at 20 ps while vctrl and
 the range input move) and events.txt (kind, start, stop, ac_db, one row an event in time order: kind 0
 a vctrl step in the high range, three of them; kind 2 a return step, at most one; kind 1 the range
 change at equal gain, one; start is where the sources' edges begin, stop the end of the event's window,

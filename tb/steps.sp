@@ -10,9 +10,9 @@ Rsrc emf rfin 50
 Cmix out 0 150f
 Ven en_s 0 {vdd}
 * the DAC's and the range logic's edges: 2 ns and 1 ns
-Vctl vctl_s 0 dc {v0} ac 0 pwl(0 {v0} 50n {v0} 52n {v1} 350n {v1} 352n {v2} 650n {v2} 652n {v3}
-+ 950n {v3} 952n {vhi} 1200n {vhi} 1202n {vlo})
-Vrng rng_s 0 dc {vdd} pwl(0 {vdd} 1200n {vdd} 1201n 0)
+Vctl vctl_s 0 dc {v0} ac 0 pwl(0 {v0} 50n {v0} 52n {v1} 400n {v1} 402n {v2} 750n {v2} 752n {v3}
++ 1100n {v3} 1102n {vhi} 1300n {vhi} 1302n {vlo})
+Vrng rng_s 0 dc {vdd} pwl(0 {vdd} 1300n {vdd} 1301n 0)
 .control
 set num_threads=1
 set wr_singlescale
@@ -123,7 +123,7 @@ alterparam vlo = $&vlo
 reset
 
 * THE RECORD
-tran 20p 1.5u 0 20p
+tran 20p 1.6u 0 20p
 let vout = v(out)
 let emf = const.emfpk + 0 * time
 wrdata steps.txt vout emf
@@ -134,10 +134,10 @@ let e2 = ac_db[2]
 let e3 = ac_db[3]
 let e4 = ac_db[4]
 let e5 = ac_db[5]
-echo 0 50e-9 350e-9 $&e1 >> events.txt
-echo 0 350e-9 650e-9 $&e2 >> events.txt
-echo 0 650e-9 950e-9 $&e3 >> events.txt
-echo 2 950e-9 1200e-9 $&e4 >> events.txt
-echo 1 1200e-9 1500e-9 $&e5 >> events.txt
+echo 0 50e-9 400e-9 $&e1 >> events.txt
+echo 0 400e-9 750e-9 $&e2 >> events.txt
+echo 0 750e-9 1100e-9 $&e3 >> events.txt
+echo 2 1100e-9 1300e-9 $&e4 >> events.txt
+echo 1 1300e-9 1600e-9 $&e5 >> events.txt
 .endc
 .end

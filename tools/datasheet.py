@@ -684,7 +684,7 @@ def main(argv):
         "",
         "## Gain control",
         "",
-        "From the steps bench (a 1.5 us record at 20 ps, -50 dBm tone, vctrl through 10 kohm with 2 ns edges,",
+        "From the steps bench (a 1.6 us record at 20 ps, -50 dBm tone, vctrl through 10 kohm with 2 ns edges,",
         "range through 1 kohm with a 1 ns edge): three 3 dB steps down the high range's law about its middle,",
         "a return to equal gain, then the range change from high to low at equal gain, 1 dB under the low",
         "range's top, with vctrl stepped at the same instant. Times are to within 0.5 dB of the final gain.",
