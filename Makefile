@@ -112,15 +112,20 @@ test: layout
 unit:
 	python3 -m pytest -q tests
 
-# every configuration runs, whatever the one before it gave; then each verdict with its time, and
-# the exit status fails if any configuration failed
+# every configuration runs, side by side, whatever the others give; then each one's log and verdict
+# with its time in turn, and the exit status fails if any configuration failed
 signoff:
-	@mkdir -p build/ci; rm -f build/ci/verdicts; status=0; \
+	@mkdir -p build/ci; rm -f build/ci/verdicts build/ci/*.rc build/ci/*.verdict; \
 	for c in $(CONFIGS); do \
-	  start=$$(date +%s); echo "== signoff run $$c"; \
-	  $(SIGNOFF) run $$c 2>&1 | tee build/ci/$$(basename $$c .toml).log; rc=$${PIPESTATUS[0]}; \
-	  [ $$rc -eq 0 ] || status=1; \
-	  echo "$$c: $$(tail -n 1 build/ci/$$(basename $$c .toml).log) (exit $$rc, $$(( $$(date +%s) - start )) s)" >> build/ci/verdicts; \
+	  n=$$(basename $$c .toml); \
+	  ( start=$$(date +%s); $(SIGNOFF) run $$c > build/ci/$$n.log 2>&1; rc=$$?; \
+	    echo "$$c: $$(tail -n 1 build/ci/$$n.log) (exit $$rc, $$(( $$(date +%s) - start )) s)" > build/ci/$$n.verdict; \
+	    echo $$rc > build/ci/$$n.rc ) & \
+	done; wait; status=0; \
+	for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/ci/$$n.log; \
+	  cat build/ci/$$n.verdict >> build/ci/verdicts || status=1; \
+	  [ "$$(cat build/ci/$$n.rc)" = 0 ] || status=1; \
 	done; \
 	echo "== verdicts"; cat build/ci/verdicts; exit $$status
 

@@ -231,13 +231,13 @@ extracted blocks, at the five corners and 19 crossings, the skewed processes sf 
      - serious
      - A crossfade in the decode: the arriving gate discharges the leaving one through a stack that
        turns on near the arriving segment's onset, and a delayed pull-down finishes it. The
-       excursion is now -0.43 to +1.64 dB and settles to 0.5 dB within 111 ns; the 1.0 dB target
+       excursion is now -1.31 to +1.62 dB and settles to 0.5 dB within 111 ns; the 1.0 dB target
        is still missed at ss_cold, ss_hot and ff_cold after three recorded attempts (doc/failures.md
        35) and stands in signoff/pending (range_change_excursion).
      - Rows range_change_excursion and range_change_settle of the steps bench (tb/steps.sp,
        measure/steps.py, tests/test_steps.py: a known exponential within 5 %, a dip of known depth
        and width, the slowest of unequal steps in both orders, missing and truncated records) at
-       every corner in the signoff run at CIRUN.
+       every corner in the signoff run at 956201b.
    * - G2
      - A vctrl step of 0.95 to 1.05 V took 294 ns at tt and 570 ns at ss_cold to settle to 0.5 dB;
        the 1 um and 2 um transmission gates are nearly off near 0.95 V at ss_cold.
@@ -245,7 +245,7 @@ extracted blocks, at the five corners and 19 crossings, the skewed processes sf 
      - lvt transmission gates (nfet 8 um, pfet 24 um at L 0.35) and MB's gate MIM halved to 3.65 pF
        (doc/failures.md 34).
      - Row step_settle (slowest of three 3 dB steps about the middle of the high range) in the
-       signoff run at CIRUN: 163 ns at worst, ss_hot.
+       signoff run at 956201b: 163 ns at worst, ss_hot.
    * - G4
      - Cutting MB's gate bypass for speed could break the locked monotonic row, which fails any dip
        above the deck's floor (1.8 pF gave -1.9e-5 dB at the cold corners).
@@ -253,14 +253,14 @@ extracted blocks, at the five corners and 19 crossings, the skewed processes sf 
      - 3.65 pF of MIM beside MB's and MBL's own 1.2 pF, checked on the gain bench at ss_cold and
        ff_cold first.
      - Gain bench on the extracted blocks at ss_cold and ff_cold before the steps bench: smallest
-       step 4.7e-7 and 1.1e-6 dB; row gain_monotonic at every corner in the signoff run at CIRUN.
+       step 4.7e-7 and 1.1e-6 dB; row gain_monotonic at every corner in the signoff run at 956201b.
    * - G6
      - model_match allows 0.5 dB a point, so vctrl values taken from the model for a range change
        could leave a settled step of up to 1 dB.
      - serious
      - The model's testbench finds the two vctrl values of equal gain (1 dB under the low range's
        top) by bisection, and the model bench runs the transistors' .ac at both (tb/model_handover.sp).
-     - Row handover_step (at most 0.3 dB) at every corner in the signoff run at CIRUN: 0.146 dB at
+     - Row handover_step (at most 0.3 dB) at every corner in the signoff run at 956201b: 0.146 dB at
        worst, ff_hot; tests/test_model.py (the step's arithmetic in both orders, a garbled .ac output,
        the testbench's bisection against a Python bisection of the same law).
    * - G7
@@ -271,5 +271,5 @@ extracted blocks, at the five corners and 19 crossings, the skewed processes sf 
        corner's own .ac inside tb/wake.sp; measure/envelope.py's tolerance between the settled
        envelope and the .ac is 0.6 dB, since the tran sits up to 0.53 dB under the .ac there
        (doc/failures.md 36).
-     - Row wake_min_gain in the signoff run at CIRUN: 0.240 us at worst, ss_cold; tests/test_envelope.py
+     - Row wake_min_gain in the signoff run at 956201b: 0.240 us at worst, ss_cold; tests/test_envelope.py
        (a settled level 0.5 dB and 0.7 dB under the .ac).

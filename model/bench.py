@@ -31,7 +31,7 @@ from model.spice import RunError
 
 ROOT = Path(__file__).resolve().parent.parent
 IIP3_OVER_P1DB_DB = 9.6
-WORKERS = 2
+WORKERS = 4
 # Both ranges' bottoms are one state (every segment off), so one run serves both.
 SETTINGS = {"hi_top": (1, 1), "lo_top": (0, 1), "bottom": (0, 0)}
 # The compression deck's sweep in 2 dB steps, without the device-stress nets of the largest-input sweep
@@ -220,8 +220,7 @@ def main():
     header, netlist, folder = spice.environment()
     temp, vdd = corner()
 
-    # the three compression runs take about 40 s each and the rest 17 s together; two side by side, as
-    # the sign-off runs five corners of this bench beside its other benches on eight cores
+    # the three compression runs take about 40 s each and the rest 17 s together, so four side by side
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         compressions = {name: pool.submit(iip3_at, folder, header, netlist, name, rng, top)
                         for name, (rng, top) in SETTINGS.items()}

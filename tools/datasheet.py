@@ -497,7 +497,7 @@ def draw_gain_law(run, names, path, caption):
 def draw_freq(curves_by_setting, path, caption):
     plt = pyplot()
     figure, (s11_axes, gain_axes, nf_axes) = plt.subplots(3, 1, figsize=(6, 4), sharex=True, layout="constrained")
-    for setting, colour in ((1, "tab:blue"), (0.5, "tab:orange")):
+    for setting, colour in ((1, "tab:blue"), (0, "tab:orange")):
         hz, gain, s11, nf = curves_by_setting[setting]
         ghz = hz / 1e9
         label = "maximum gain" if setting else "minimum gain"

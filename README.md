@@ -55,35 +55,43 @@ and curves; design notes in doc/ (failures.md, design_review.rst, crossings.md, 
 ## Results
 
 Every row of the specification and the project's own stretch rows, from `signoff run
-signoff/barloop.toml` in CI's fresh clone of commit 13ca5c3 (`bash .ci/run` with HOME empty): the value
+signoff/barloop.toml` in CI's fresh clone of commit 956201b (`bash .ci/run` with HOME empty): the value
 at typical (tt, 1.80 V, 27 C) and the worst over the five corners (tt, ss_cold, ss_hot, ff_cold,
-ff_hot) or the 30 mismatch samples at tt. The run ended SIGNOFF PASS. The table is typed out by
+ff_hot) or the 30 mismatch samples at tt. The run ended SIGNOFF OPEN: every row is met but
+range_change_excursion, which stands in signoff/pending. The table is typed out by
 tools/results_table.py from that run's spec/values.csv. wake_min_gain is the project's own row: the
-wake bench's second setting (vctrl = 0), which runs beside the first.
+wake bench's second setting (vctrl in the middle of the high range's law), which runs beside the
+first. step_settle, range_change_excursion, range_change_settle and handover_step are the project's rows
+for the receiver's AGC: the steps bench's three 3 dB vctrl steps and range change at equal gain, and
+the settled step at the two vctrl values of equal gain that the model gives.
 
 | row | limit | at tt | worst | where | status |
 |---|---|---|---|---|---|
-| gain_max | >= 14 dB | 26.5 | 24.39 | ss_hot | met |
-| gain_span | >= 12 dB | 14.79 | 13.53 | ss_hot | met |
-| gain_monotonic | >= 0 dB | 2.406e-06 | 2.81e-07 | ss_cold | met |
-| range_overlap | >= 1 dB | 8.277 | 5.381 | ss_hot | met |
-| nf_max_gain | <= 4.5 dB | 3.147 | 4.124 | ss_hot | met |
+| gain_max | >= 14 dB | 26.49 | 24.37 | ss_hot | met |
+| gain_span | >= 12 dB | 14.78 | 13.52 | ss_hot | met |
+| gain_monotonic | >= 0 dB | 3.509e-06 | 4.685e-07 | ss_cold | met |
+| range_overlap | >= 1 dB | 8.279 | 5.375 | ss_hot | met |
+| nf_max_gain | <= 4.5 dB | 3.147 | 4.125 | ss_hot | met |
 | s11 | <= -10 dB | -25.23 | -15.44 | ss_hot | met |
-| wake | <= 2 us | 0.2487 | 0.2934 | ss_cold | met |
+| wake | <= 2 us | 0.2487 | 0.2938 | ss_cold | met |
 | power | <= 10 mW | 6.957 | 6.957 | tt | met |
 | pd_current | <= 2 uA | - | 0.05171 | ff_hot | met |
-| stability_k | >= 1 | 852.6 | 652.7 | ff_cold | met |
+| stability_k | >= 1 | 852.8 | 652.5 | ff_cold | met |
 | stability_delta | <= 1 | 0.7602 | 0.7909 | ss_hot | met |
-| function_typical | >= 14 dB | 26.4 | 26.4 | tt | met |
-| function | >= 12 dB | 14.7 | 13.4 | ss_hot | met |
-| gain_max_mismatch | >= 14 dB | - | 26 | tt sample 13 | met |
-| power_mismatch | <= 10 mW | - | 7.561 | tt sample 3 | met |
-| model_match | <= 0.5 dB | 0.1653 | 0.1653 | tt | met |
-| iip3_min_gain | >= -10 dBm | -8.492 | -9.706 | ss_hot | met (stretch) |
+| function_typical | >= 14 dB | 26.39 | 26.39 | tt | met |
+| function | >= 12 dB | 14.7 | 13.41 | ss_hot | met |
+| gain_max_mismatch | >= 14 dB | - | 25.73 | tt sample 5 | met |
+| power_mismatch | <= 10 mW | - | 7.679 | tt sample 16 | met |
+| model_match | <= 0.5 dB | 0.1712 | 0.1712 | tt | met |
+| iip3_min_gain | >= -10 dBm | -8.49 | -9.703 | ss_hot | met (stretch) |
 | nf_typical | <= 3.5 dB | 3.147 | 3.147 | tt | met (stretch) |
-| wake_min_gain | <= 2 us | 0.2094 | 0.2553 | ss_cold ctl=0 | met |
-| law_slope_high | <= 40 dB/V | 28.54 | 36.77 | ff_cold | met (stretch) |
-| law_window_high | >= 0.5 V | 0.6716 | 0.5854 | ff_cold | met (stretch) |
+| wake_min_gain | <= 2 us | 0.1557 | 0.2401 | ss_cold ctl=0.5 | met |
+| law_slope_high | <= 40 dB/V | 29.22 | 38.11 | ff_cold | met (stretch) |
+| law_window_high | >= 0.5 V | 0.6718 | 0.5848 | ff_cold | met (stretch) |
+| step_settle | <= 200 ns | 118.9 | 163.1 | ss_hot | met |
+| range_change_excursion | <= 1.0 dB | 0.4345 | 1.619 | ss_hot | pending |
+| range_change_settle | <= 200 ns | 0 | 111.1 | ss_cold | met |
+| handover_step | <= 0.3 dB | 0.0082 | 0.1455 | ff_hot | met |
 
 Every row is simulated on the whole amplifier with stage2, gainctl, bias extracted from their layouts and stage1 as schematic; signoff's own table labels these figures schematic.
 
@@ -92,13 +100,18 @@ ended SIGNOFF PASS in the same run. Stage 2 is split at 1.62 V so that M3 keeps 
 at every corner: the input 1 dB compression point at minimum gain is -18.1 dBm at ss_cold and
 -17.3 dBm at ff_cold (`make stress`), and the two-tone IIP3 at minimum gain -7.75 dBm at tt and
 -9.24 dBm at ss_cold (`make twotone`), beside the model's -8.49 and -9.48 dBm (doc/stress.md,
-doc/failures.md 28 to 32). The gain law at every corner, the crossings of the specification's
+doc/failures.md 28 to 32). Those runs and `make crossings` were made at 13ca5c3, before the gain
+control's new decode (doc/failures.md 34 and 35), and were not run again on it; the decode leaves the
+channel segments and the RF wiring as drawn, and the branch's on resistance rose by 1 to 3.5 % (gain
+control block run). The gain law at every corner, the crossings of the specification's
 ranges, the skewed processes included, the largest-input and two-tone runs and the blocks' operating
 points are in doc/datasheet.md, doc/crossings.md, doc/stress.md and doc/blocks.md;
 pictures of the drawn blocks are doc/layout_stage2.png, doc/layout_gainctl.png and
 doc/layout_bias.png (`make plots`).
 
-Pending (signoff/pending, printed by CI): at ff_cold and -10 dBm the range decode's switches stand up
+Pending (signoff/pending, printed by CI): the range change at equal gain leaves the envelope up to
+1.6 dB from its final value at ss_hot against 1.0 dB, though it settles to 0.5 dB within 111 ns
+(doc/failures.md 35); at ff_cold and -10 dBm the range decode's switches stand up
 to 20 mV over the thin oxide's 1.98 V (doc/stress.md); the counted src - branch - vss path, 2.19 ohm
 against its 2.0 ohm budget; the gain span at one crossing of the specification's ranges, 12.28 dB at
 fs, 1.62 V, 85 C, res low, against the 12.5 dB design target (doc/crossings.md).
@@ -110,6 +123,7 @@ CI time, whole `.ci/run` on a fresh clone with HOME empty, 8 cores:
 | 709e38e (before) | 1349 s here; elsewhere 1704 s, and 2380 s | 172 CPU-minutes (the 1704 s run) | wake, about 19 minutes (both settings in one run) | SIGNOFF PASS; the 2380 s run SIGNOFF FAIL, wake over signoff's 30 minutes |
 | 53bf829 | 551 s (barloop 488 s, bias 10 s, gainctl 9 s, stage2 6 s) | 54 CPU-minutes | wake at tt, vctrl = 0, 187 s | SIGNOFF PASS, all four |
 | 13ca5c3 | 702 s (barloop 627 s, bias 13 s, gainctl 9 s, stage2 9 s), beside `make crossings` at three simulations | 58 CPU-minutes | wake at tt, vctrl = 0, 240 s | SIGNOFF PASS, all four |
+| 956201b | 882 s (barloop 844 s, bias 14 s, gainctl 11 s, stage2 8 s; the configurations one after the other, the unit tests beside them) | 91 CPU-minutes | wake at tt, vctrl in the middle of the high range, 279 s | SIGNOFF OPEN barloop (range_change_excursion pending), PASS the other three |
 
 
 ## Model

@@ -42,19 +42,21 @@ the high sheet puts the most across RL.
 ## Gain control
 
 The branch is seen from stage 2's source through the 0.5 ohm wire estimate. On is range high at vctrl
-= vdd, off is vctrl = 0.
+= vdd, off is vctrl = 0. The figures are the gain control's block run (`signoff run
+signoff/gainctl.toml`) in CI's fresh clone of 956201b; the other blocks' are still those of 13ca5c3.
 
 | corner | on, Re(Z) (ohm) | on, Im(Z) (ohm) | off capacitance (fF) | off, parallel resistance (kohm) |
 |---|---|---|---|---|
-| tt | 6.78 | -8.96 | 134.2 | 9.93 |
-| ss_cold | 9.17 | -8.55 | 138.7 | 10.68 |
-| ss_hot | 13.18 | -9.42 | 140.0 | 11.22 |
-| ff_cold | 4.27 | -9.59 | 127.9 | 8.63 |
-| ff_hot | 5.90 | -9.75 | 129.8 | 9.07 |
+| tt | 6.87 | -9.07 | 134.0 | 9.93 |
+| ss_cold | 9.26 | -8.62 | 138.5 | 10.68 |
+| ss_hot | 13.35 | -9.48 | 139.8 | 11.21 |
+| ff_cold | 4.33 | -9.74 | 127.6 | 8.63 |
+| ff_hot | 6.11 | -9.90 | 129.5 | 9.07 |
 
 The off resistance is mostly Rtie (10 kohm, src to mid). MB and MBL are lvt, because MB's gate drive
-at the top of the range is vdd less V(src); the on resistance meets the block's 20 ohm row with 6.8 ohm
-to spare at ss_hot, and the off capacitance its 150 fF with 10 fF. MB's width stays at 120 um
+at the top of the range is vdd less V(src); the on resistance meets the block's 20 ohm row with 6.7 ohm
+to spare at ss_hot, and the off capacitance its 150 fF with 10 fF. With MB's gate bypass halved the
+on resistance rose by 1 to 3.5 %. MB's width stays at 120 um
 (doc/failures.md 19).
 
 The range decode passes vctrl to the selected gate through lvt transmission gates (nfet 8 um, pfet 24

@@ -270,7 +270,8 @@ edits M3 kept 0.078 V over Vdsat at ss_hot and M4 0.178 V, V(Rs) 0.556 V and V(R
    widened eight times), and MB's gate held 7.3 pF of MIM besides MB's and MBL's own 1.2 pF through
    the DAC's 10 kohm. Fix: lvt gates (nfet 8 um, pfet 24 um at L 0.35), and the MIM halved to 3.65 pF;
    the gain bench on the extracted blocks keeps the monotonic row with it (4.7e-7 dB at ss_cold,
-   1.1e-6 dB at ff_cold, the corners where 1.8 pF failed). Slowest step 163 ns at ss_hot.
+   1.1e-6 dB at ff_cold, the corners where 1.8 pF failed). Slowest step 163 ns at ss_hot (signoff
+   run at 956201b).
 35. **The range change dipped by the overlap.** Steps bench at f16c9fe, extracted: -7.0 dB at tt,
    -5.5 ss_cold, -4.1 ss_hot, -9.8 ff_cold, -6.2 ff_hot. Cause: the leaving gate was pulled down at
    once while the arriving one charged through the DAC to its segment's onset. Attempts, on the
@@ -288,7 +289,8 @@ edits M3 kept 0.078 V over Vdsat at ss_hot and M4 0.178 V, V(Rs) 0.556 V and V(R
      settled to 0.5 dB within 111 ns (kept). Diode widths from 4 to 60 um, stack widths from 5 to 40
      um, lvt or standard for either device, and a switch four times wider trade ss against ff and
      leave the worst at 1.1 to 1.5 dB.
-   Extracted: +1.64 dB at ss_hot, +1.41 ss_cold, -1.28 ff_cold, -0.43 tt. What remains: the stack
+   Signoff run at 956201b, extracted: +1.62 dB at ss_hot, +1.40 ss_cold, -1.31 ff_cold, -0.94
+   ff_hot, -0.43 tt. What remains: the stack
    turns on at two thresholds, its diode's and its own, where the segment turns on at V(src) plus one,
    so the stack is late at ss and early at ff by 0.1 to 0.2 V of the arriving gate. Not mended: an
    onset reference that carries V(src) needs a net from the bias block's Rrep replica that can take
