@@ -4,13 +4,16 @@ The deck writes wake.txt (time, vout, ven, emf: a -50 dBm tone at 2.44 GHz, en r
 1 ns edge) and ac.txt (the same deck's .ac at 2.44 GHz and the same setting, en high: vre, vim for an
 EMF of 1 V); the corner's supply comes from SIGNOFF_VDD. Figures: t_us, final_db (the envelope's gain
 over the record's last 50 ns), ac_db, and gap_db = ac_db - final_db, which measure/envelope.py allows
-up to 0.6 dB.
+up to 0.6 dB. A run whose envelope has not settled by the end of a record that ends less than 2 us
+after en fails, since it can't tell whether the wake meets the rows.
 """
-from measure.envelope import wake
+from measure.envelope import rising_crossing, wake
 from measure.gain import gain_db
 from measure.table import MeasureError, main, read, supply
 
 F0 = 2.44e9
+# the rows' limit: a record that ends sooner after en can't show a wake that misses it
+ROW_US = 2.0
 
 
 def run(folder):
@@ -23,6 +26,10 @@ def run(folder):
         raise MeasureError("wake.txt: the EMF column is not constant")
     t, vout, ven = zip(*[(row[0], row[1], row[2]) for row in rows])
     figures = wake(t, vout, ven, emf.pop(), F0, supply(), gain_db(*ac[0]))
+    after_en_us = (t[-1] - rising_crossing(t, ven, supply() / 2)) * 1e6
+    if figures["t_us"] == (t[-1] - t[0]) * 1e6 and after_en_us < ROW_US:
+        raise MeasureError(f"the envelope has not settled {after_en_us:.3g} us after en, and the record ends "
+                           f"before the rows' {ROW_US:g} us")
     figures["gap_db"] = figures["ac_db"] - figures["final_db"]
     return figures
 

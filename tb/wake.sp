@@ -5,6 +5,8 @@
 * corner's own .ac; signoff/barloop.toml runs each in its own run
 .param ctl=1
 .csparam ctlc={ctl}
+.param tstop={ctl < 1 ? 1.03e-6 : 2.03e-6}
+.csparam tstopc={tstop}
 * -50 dBm available: at -40 dBm the tone itself compressed the settled gain by 0.17 dB at ss_cold
 .csparam emfpk=2m
 .csparam vddc={vdd}
@@ -53,11 +55,13 @@ if ctlc lt 1
   alter vctl dc = m
   print g_mid m
 end
-* The record ends 2.01 us after en's 50 % crossing, so a wake slower than the row's 2 us fails.
+* The record ends 2.01 us after en's 50 % crossing at maximum gain, so a wake slower than the row's
+* 2 us fails. In the middle of the law it ends 1.01 us after, to save CI's time, and measure/wake.py
+* fails that run outright if the envelope has not settled by then.
 * The step sets how far the settled envelope sits under the .ac gain, growing about as h^2: at
 * maximum gain 0.075 / 0.14 / 0.19 dB at ss_cold and 0.081 / 0.15 / 0.20 dB at ss_hot for 10 / 20 /
 * 25 ps, against measure/envelope.py's 0.3 dB; 20 ps keeps 0.15 dB of it and runs in about 2.5 min
-tran 20p 2.03u 0 20p
+tran 20p $&tstopc 0 20p
 let vout = v(out)
 let ven = v(en)
 let emf = const.emfpk + 0 * time

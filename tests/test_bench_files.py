@@ -18,8 +18,8 @@ def waveform(levels_db, stop, en_at=0.1e-6, tau=50e-9):
     return t, v, en
 
 
-def lay_wake(folder, db, tau, ac_db=None):
-    t, v, en = waveform([(0, db), (1, db)], 2.03e-6, en_at=20e-9, tau=tau)
+def lay_wake(folder, db, tau, ac_db=None, stop=2.03e-6):
+    t, v, en = waveform([(0, db), (1, db)], stop, en_at=20e-9, tau=tau)
     write_table(folder / "wake.txt", ["time", "vout", "ven", "emf"], [[a, b, c, EMF] for a, b, c in zip(t, v, en)])
     amp = 0.5 * 10 ** ((db if ac_db is None else ac_db) / 20)
     write_table(folder / "ac.txt", ["frequency", "vre", "vim"], [[F0, 0.0, amp]])
@@ -41,6 +41,21 @@ def test_wake_past_the_record_fails_the_row(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     lay_wake(tmp_path, 28.0, 1.5e-6)
     assert wake.run(tmp_path)["t_us"] >= 2.0
+
+
+def test_a_short_record_reads_a_settled_wake(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    lay_wake(tmp_path, 28.0, 40e-9, ac_db=28.2, stop=1.03e-6)
+    band = np.log(1 / (1 - 10 ** (-0.8 / 20)))
+    assert wake.run(tmp_path)["t_us"] == pytest.approx(0.04 * band, abs=0.003)
+
+
+def test_a_short_record_that_has_not_settled_fails_the_run(tmp_path, monkeypatch):
+    # at 1.03 us the record can't tell a wake of 1.5 us from one of 2.5 us
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    lay_wake(tmp_path, 28.0, 1.5e-6, stop=1.03e-6)
+    with pytest.raises(MeasureError, match="not settled"):
+        wake.run(tmp_path)
 
 
 def test_wake_fails_when_the_ac_reference_is_missing(tmp_path, monkeypatch):

@@ -157,8 +157,9 @@ From the operating point that the gain bench prints before its sweep (range high
 
 The curve is the wake bench of the sign-off run at ss_cold, its slowest corner. The envelope is the
 per-cycle fit of measure/envelope.py over a -50 dBm tone at 2.44 GHz, with en rising at 20 ns with
-a 1 ns edge; each setting is its own run, and the record ends 2.01 us after en. The second setting
-puts vctrl in the middle of the high range's law (halfway in dB between the range's ends, found from
+a 1 ns edge; each setting is its own run. The record ends 2.01 us after en at maximum gain and 1.01
+us after en in the second setting, where a run whose envelope has not settled by then fails. The
+second setting puts vctrl in the middle of the high range's law (halfway in dB between the range's ends, found from
 the corner's own .ac), where a slow gate node would show. The wake time runs from en's 50 % crossing
 to the envelope's last exit from the .ac gain +-1 dB. The last column is how far the settled
 envelope sits under the .ac gain at maximum gain, mostly the transient's 20 ps step (doc/failures.md
