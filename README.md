@@ -124,6 +124,7 @@ CI time, whole `.ci/run` on a fresh clone with HOME empty, 8 cores:
 | 53bf829 | 551 s (barloop 488 s, bias 10 s, gainctl 9 s, stage2 6 s) | 54 CPU-minutes | wake at tt, vctrl = 0, 187 s | SIGNOFF PASS, all four |
 | 13ca5c3 | 702 s (barloop 627 s, bias 13 s, gainctl 9 s, stage2 9 s), beside `make crossings` at three simulations | 58 CPU-minutes | wake at tt, vctrl = 0, 240 s | SIGNOFF PASS, all four |
 | 956201b | 882 s (barloop 844 s, bias 14 s, gainctl 11 s, stage2 8 s; the configurations one after the other, the unit tests beside them) | 91 CPU-minutes | wake at tt, vctrl in the middle of the high range, 279 s | SIGNOFF OPEN barloop (range_change_excursion pending), PASS the other three |
+| ecdd943 | 742 s (barloop 736 s, bias 17 s, gainctl 15 s, stage2 10 s, side by side, the unit tests beside them) | 81 CPU-minutes | func at ff_cold, 263 s | SIGNOFF OPEN barloop (range_change_excursion pending), PASS the other three; rows equal to 956201b's |
 
 
 ## Model
