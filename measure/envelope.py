@@ -68,7 +68,7 @@ def wake(t, vout, ven, emf_peak, f0, vdd, ac_db, band_db=1.0, final_tol_db=0.6, 
 
     final_db is the mean envelope gain over the last final_window. If it is more than final_tol_db from
     ac_db, or the envelope is outside the band at the end, the amplifier did not wake to its small-signal
-    gain and t_us is the whole record (which fails the row). The tolerance is 0.6 dB because in the middle
+    gain, t_us is the whole record (which fails the row) and settled is False. The tolerance is 0.6 dB because in the middle
     of the high range's law the tran settles up to 0.53 dB under the .ac, at 10 ps as at 20 ps.
     """
     if not math.isfinite(ac_db):
@@ -84,12 +84,12 @@ def wake(t, vout, ven, emf_peak, f0, vdd, ac_db, band_db=1.0, final_tol_db=0.6, 
     record_us = (end - np.asarray(t, float)[0]) * 1e6
     outside = np.nonzero((np.abs(gain - ac_db) > band_db) & (centres > t_en))[0]
     if abs(final - ac_db) > final_tol_db or (len(outside) and outside[-1] == len(gain) - 1):
-        return {"t_us": record_us, "final_db": final, "ac_db": ac_db}
+        return {"t_us": record_us, "final_db": final, "ac_db": ac_db, "settled": False}
     if len(outside) == 0:
         settled = t_en
     else:
         settled = centres[outside[-1]] + 0.5 / f0
-    return {"t_us": (settled - t_en) * 1e6, "final_db": final, "ac_db": ac_db}
+    return {"t_us": (settled - t_en) * 1e6, "final_db": final, "ac_db": ac_db, "settled": True}
 
 
 def window_gain(t, vout, emf_peak, f0, start, stop):

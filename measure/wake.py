@@ -25,9 +25,10 @@ def run(folder):
     if len(emf) != 1:
         raise MeasureError("wake.txt: the EMF column is not constant")
     t, vout, ven = zip(*[(row[0], row[1], row[2]) for row in rows])
-    figures = wake(t, vout, ven, emf.pop(), F0, supply(), gain_db(*ac[0]))
-    after_en_us = (t[-1] - rising_crossing(t, ven, supply() / 2)) * 1e6
-    if figures["t_us"] == (t[-1] - t[0]) * 1e6 and after_en_us < ROW_US:
+    vdd = supply()
+    figures = wake(t, vout, ven, emf.pop(), F0, vdd, gain_db(*ac[0]))
+    after_en_us = (t[-1] - rising_crossing(t, ven, vdd / 2)) * 1e6
+    if not figures.pop("settled") and after_en_us < ROW_US:
         raise MeasureError(f"the envelope has not settled {after_en_us:.3g} us after en, and the record ends "
                            f"before the rows' {ROW_US:g} us")
     figures["gap_db"] = figures["ac_db"] - figures["final_db"]

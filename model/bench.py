@@ -9,9 +9,10 @@ SIGNOFF_VDD set). It prints, as "name = value":
   handover_step_db     |high - low| of the transistors' gain at the model's handover vctrl in each range
 and the model's own figures. The transistors' gain is the gain bench's deck (tb/gain.sp), run here
 at the same corner. The handover is where the model's gain in each range is 1 dB under the low
-range's top; the transistors' gain there comes from tb/model_handover.sp on the same netlist. IIP3 comes from single-tone compression runs (tb/compress.sp) at the top of each
-range and at the bottom, which both ranges share, as the input 1 dB compression point plus 9.6 dB,
-which holds for a memoryless cubic.
+range's top; the transistors' gain there comes from tb/model_handover.sp on the same netlist. IIP3
+comes from single-tone compression runs (tb/compress.sp) at the top of each range and at the bottom,
+which both ranges share, as the input 1 dB compression point plus 9.6 dB, which holds for a
+memoryless cubic.
 """
 import math
 import os

@@ -26,7 +26,7 @@ from rows import ROOT, limit_text, meets, specs, worst
 
 sys.path.insert(0, str(ROOT))
 
-from measure import envelope, freq
+from measure import envelope, freq, steps
 from measure.gain import curves, gain_db
 from measure.table import MeasureError, read
 
@@ -359,8 +359,8 @@ def steps_table(run, names):
         folder = bench_folder(run, "steps", corner)
         figures = figure_lines(folder / "post.log")
         cin = [printed(folder / "run.log", f"vctrl_cin_{side}_pf") for side in ("hi", "lo")]
-        steps = " / ".join(number(figures[f"step{index}_ns"]) for index in (1, 2, 3))
-        out.append(f"| {corner} | {steps} | {number(figures['step_max_ns'])} | {number(figures.get('return_ns'))} | "
+        times = " / ".join(number(figures[f"step{index}_ns"]) for index in (1, 2, 3))
+        out.append(f"| {corner} | {times} | {number(figures['step_max_ns'])} | {number(figures.get('return_ns'))} | "
                    f"{figures['range_dip_db']:+.3f} | {number(figures['range_settle_ns'])} | "
                    f"{figures['range_step_db']:+.3f} | {number(cin[0])} / {number(cin[1])} |")
     return out
@@ -550,11 +550,7 @@ def draw_range_change(run, names, path, caption):
     figure, axes = plt.subplots(figsize=(6, 3.5), layout="constrained")
     for corner in names:
         folder = bench_folder(run, "steps", corner)
-        events = read(folder / "events.txt", ["kind", "start", "stop", "ac_db"])
-        change = [row for row in events if row[0] == 1]
-        if len(change) != 1:
-            raise DatasheetError(f"{folder}/events.txt: {len(change)} range changes, not one")
-        _, start, stop, _ = change[0]
+        [(_, start, stop, _)] = [row for row in steps.events(folder / "events.txt") if row[0] == steps.RANGE]
         rows = read(folder / "steps.txt", ["time", "vout", "emf"])
         time, vout, emf = (np.array(column) for column in zip(*rows))
         if np.ptp(emf) != 0:
