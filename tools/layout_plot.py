@@ -9,15 +9,18 @@ import sys
 
 import klayout.lay as lay
 
-LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+LAYERS = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 
 def main(gds, png, width=800):
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("PDK_ROOT is not set: the kit's layer properties can't be found")
+    layers = os.path.join(os.environ["PDK_ROOT"], LAYERS)
     view = lay.LayoutView()
     view.load_layout(gds, True)
-    if not os.path.isfile(LAYERS):
-        sys.exit(f"{LAYERS}: no such file")
-    view.load_layer_props(LAYERS)
+    if not os.path.isfile(layers):
+        sys.exit(f"{layers}: no such file")
+    view.load_layer_props(layers)
     view.max_hier()
     box = view.cellview(0).cell.dbbox()
     height = max(100, round(width * box.height() / box.width()))
