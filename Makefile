@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 TYPICAL := gain s11 noise stab wake power pd func model steps
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-LAYOUTS := bias stage2 gainctl
+LAYOUTS := bias stage2 gainctl stage1
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all typical crossings stress twotone layout plots datasheet test unit signoff clean FORCE

@@ -1,6 +1,7 @@
 .subckt barloop_core g1 s1 d1 out vctrl range en iref vdd vss
 * BLOCKS
-X1 g1 s1 d1 vb1 vcas vdd vss stage1
+Xm1 g1 g1_m1 s1 s1_m1 m1_paths
+X1 g1_m1 s1_m1 d1 vb1 vcas vdd vss stage1
 X2 d1 out src2 vb2 vdd vss2 stage2
 Xsrc src2 src4 vss src_path
 X3 src4 vctrl range vdd vss gainctl
@@ -37,3 +38,11 @@ Cw_src mid vss 20f
 * contacts are left to the device model's series resistance
 Rcount_src mid far 2.19
 .ends src_path
+
+.subckt m1_paths g1 g s1 s
+* Counted from stage 1's drawing, since the MOS models carry no gate resistance and the extraction
+* is capacitance only. Gate: COUNT_G
+Rcount_g g1 g 2.24
+* s1: COUNT_S
+Rcount_s s1 s 0.30
+.ends m1_paths

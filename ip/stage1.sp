@@ -5,19 +5,15 @@ XCdc1 g g1 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCdc2 g g1 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCdc3 g g1 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCdc4 g g1 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-* estimate of the four plates to substrate: goes when the block is drawn
-Cpar_dc g1 vss 65f
 * Rb1: 7.6 kohm, 55 ns with Cdc; its noise costs about 0.15 dB
 XRb1 vb1 g vss sky130_fd_pr__res_high_po W=0.69 L=15
 
 * INPUT DEVICE
 * M1: 48 fingers of the bias replica's 2.25 um finger, 2.5 mA; L 0.15 for the highest fT
 XM1 x g s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=108 nf=48 ad=15.66 as=16.3125 pd=121.92 ps=127 nrd=0.002685 nrs=0.002685
-* Cex: 0.30 pF, so Cgs1 + Cex = 0.38 pF. The plan's 0.7 pF left gm / (w Ct) too low for the gain and
-* noise budgets, so Lg is 8 nH instead of 5.3 nH
-XCex g s1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
-* estimate of Cex's plate to substrate: goes when the block is drawn
-Cpar_ex s1 vss 4f
+* Cex: 0.23 pF, beside 23 fF of drawn g-s1 wiring. Less Cex lowers NF and raises stage 1's gain,
+* which takes IIP3 at minimum gain under -10 dBm at ss_hot (10 um plates: -10.04 dBm)
+XCex g s1 sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5
 
 * CASCODE AND TANK
 * M2: 5 V cascode, since d1 swings to 2.8 V at -10 dBm in; 200 um keeps vcas within reach at ss_cold

@@ -1,23 +1,8 @@
-drc off
-load bias
-cellname delete (UNNAMED)
+source layout/common.tcl
+
+block_begin bias
 
 # HELPERS
-
-proc um {v} {return [format %.3fum $v]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc horizontal {layer y x1 x2 {w 0.4}} {rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]}
-proc vertical {layer x y1 y2 {w 0.3}} {rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2}
-
-proc via1 {x y} {
-    box [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
-    sky130::via1_draw
-}
 
 # stripe via: metal 1 grown along the stripe, metal 2 along the horizontal wire
 proc stripe_via {x y} {
@@ -27,32 +12,6 @@ proc stripe_via {x y} {
     paint metal2
     box [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
     paint via1
-}
-
-proc via2 {x y} {
-    box [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
-    sky130::via2_draw
-}
-
-# one generated cell per parameter set; its half size is kept for placing
-proc device {key gencell args} {
-    global half cell
-    box 0 0 0 0
-    magic::gencell sky130::$gencell draft_$key {*}$args
-    select cell draft_$key
-    set b [box values]
-    set half($key) [list [expr {([lindex $b 2] - [lindex $b 0]) / 400.0}] [expr {([lindex $b 3] - [lindex $b 1]) / 400.0}]]
-    set cell($key) [instance list celldef draft_$key]
-    delete
-}
-
-proc place {key x y {orient ""}} {
-    global cell
-    if {$orient eq ""} {
-        getcell $cell($key) child 0 0 parent [um $x] [um $y]
-    } else {
-        getcell $cell($key) $orient child 0 0 parent [um $x] [um $y]
-    }
 }
 
 # PFET MIRROR ROW
@@ -455,16 +414,8 @@ foreach net {vdd pg vss en enb iref vb1 vcas vb2} {
     foreach px $xs {via2 $px $track($net)}
 }
 foreach net {vdd vss en iref vb1 vcas vb2} {
-    box [um $port_x] [um [expr {$track($net) - 0.2}]] [um [expr {$port_x + 0.4}]] [um [expr {$track($net) + 0.2}]]
-    label $net e metal3
-    port make
+    pin $net metal3 $port_x [expr {$track($net) - 0.2}] [expr {$port_x + 0.4}] [expr {$track($net) + 0.2}] e
 }
 
 # WRITE
-select top cell
-file mkdir build/layout/bias
-cd build/layout/bias
-writeall force
-gds write bias.gds
-cd ../../..
-quit -noprompt
+block_end bias

@@ -1,21 +1,8 @@
-drc off
-snap internal
-cellname rename (UNNAMED) gainctl
-file delete -force build/layout/gainctl
+source layout/common.tcl
+
+block_begin gainctl
 
 # HELPERS
-
-proc um {v} {return [format %.3fum $v]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc via1 {x y {h 0.26}} {
-    box [um [expr {$x - 0.13}]] [um [expr {$y - $h / 2}]] [um [expr {$x + 0.13}]] [um [expr {$y + $h / 2}]]
-    sky130::via1_draw
-}
 
 # a via on a transistor's stripe, both metals grown along the stripe so that the next stripe keeps
 # its spacing
@@ -28,16 +15,6 @@ proc stripe_via {x y h} {
     paint metal2
 }
 
-proc via2 {x y} {
-    box [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
-    sky130::via2_draw
-}
-
-proc via3 {x y} {
-    box [um [expr {$x - 0.16}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.16}]] [um [expr {$y + 0.16}]]
-    sky130::via3_draw
-}
-
 # a tap ring's local interconnect up to metal 3
 proc tap {x y} {
     box [um [expr {$x - 0.085}]] [um [expr {$y - 0.3}]] [um [expr {$x + 0.085}]] [um [expr {$y + 0.3}]]
@@ -46,21 +23,6 @@ proc tap {x y} {
     via1 $x $y
     rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     via2 $x $y
-}
-
-# one generated cell per parameter set
-proc device {key gencell args} {
-    global cell
-    box 0 0 0 0
-    magic::gencell sky130::$gencell template_$key {*}$args
-    set cell($key) [instance list celldef template_$key]
-    select cell template_$key
-    delete
-}
-
-proc place {key x y} {
-    global cell
-    getcell $cell($key) child 0 0 parent [um $x] [um $y]
 }
 
 # a placed device's geometry copied into the top cell, to be edited there
@@ -343,9 +305,9 @@ set decode {
 }
 set edge -42.0
 foreach {key gate even odd bulk gap line} $decode {
-    set half [lindex $geom($key) end]
-    set gate_x($gate) [fet $key [expr {$edge - $half}] $row_y $gate $even $odd $bulk]
-    set edge [expr {$edge - 2.0 * $half - $gap}]
+    set half_width [lindex $geom($key) end]
+    set gate_x($gate) [fet $key [expr {$edge - $half_width}] $row_y $gate $even $odd $bulk]
+    set edge [expr {$edge - 2.0 * $half_width - $gap}]
     if {$line ne "-"} {set line_x($line) [expr {$edge + $gap / 2.0}]}
 }
 foreach net {range rangeb} {terminal $net $line_x($net) $track($net)}
@@ -459,22 +421,14 @@ rect metal4 [expr {$x - 0.3}] [expr {$y_stack - 0.3}] -59.0 [expr {$y_stack + 0.
 
 # LABELS
 # ports in the order of the subcircuit
-set index 0
 foreach {net layer x1 y1 x2 y2} [list \
     src metal2 -1.5 6.9 1.5 7.5 \
     vctrl metal3 [expr {$pin(vctrl) - 0.3}] 6.9 [expr {$pin(vctrl) + 0.3}] 7.5 \
     range metal3 [expr {$pin(range) - 0.3}] 6.9 [expr {$pin(range) + 0.3}] 7.5 \
     vdd metal3 [expr {$pin(vdd) - 0.3}] 6.9 [expr {$pin(vdd) + 0.3}] 7.5 \
     vss metal3 10.5 6.9 32.46 7.5] {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $net c $layer
-    port make [incr index]
+    pin $net $layer $x1 $y1 $x2 $y2
 }
 
 # OUTPUT
-select top cell
-file mkdir build/layout/gainctl
-cd build/layout/gainctl
-writeall force
-gds write gainctl.gds
-quit -noprompt
+block_end gainctl

@@ -1,47 +1,6 @@
-proc um {value} {
-    return [format %.3fum $value]
-}
+source layout/common.tcl
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# a contact area, cut into an array on output, with its metals around it
-proc via {layer x1 y1 x2 y2} {
-    set margin [dict get {via1 0.03 via2 0.05 via3 0.05} $layer]
-    set metals [dict get {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}} $layer]
-    foreach metal $metals {
-        rect $metal [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
-    }
-    rect $layer $x1 $y1 $x2 $y2
-}
-
-proc pin {name index layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make $index
-}
-
-# generate a kit device and put its origin at (x, y)
-proc device {name x y type args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$type $name {*}$args
-    set bbox [cellname property [instance list celldef $name] FIXED_BBOX]
-    set dx [expr {$x + [lindex $bbox 0] * 0.005}]
-    set dy [expr {$y + [lindex $bbox 1] * 0.005}]
-    select cell $name
-    if {$dx >= 0} {move e [um $dx]} else {move w [um [expr {-$dx}]]}
-    if {$dy >= 0} {move n [um $dy]} else {move s [um [expr {-$dy}]]}
-    select clear
-}
-
-file delete -force build/layout/stage2
-file mkdir build/layout/stage2
-load stage2 -silent
-cellname delete (UNNAMED)
-units internal
-snap internal
+block_begin stage2
 
 # PLACEMENT
 # the src and vss pins face the gain-control block, which abuts on the south edge
@@ -61,19 +20,27 @@ set top 31.0
 
 # source and drain contacts cover part of each stripe, so that no src or out metal runs beside
 # x3 metal; src gets 70 % of its stripe to keep its li run short, x3 the rest
-device m3 $column_x $m3_y sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 40 guard 1 viagr 80 viasrc +70 viadrn -20
-device m4 $column_x $m4_y sky130_fd_pr__nfet_01v8_lvt w 6 l 0.15 nf 40 guard 1 viagr 80 viasrc -45 viadrn +45
+device m3 sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 40 guard 1 viagr 80 viasrc +70 viadrn -20
+place m3 $column_x $m3_y
+device m4 sky130_fd_pr__nfet_01v8_lvt w 6 l 0.15 nf 40 guard 1 viagr 80 viasrc -45 viadrn +45
+place m4 $column_x $m4_y
 # Rs: units 1 to 4 of six, the end units are dummies tied to vss
-device rs $rs_x $rs_y sky130_fd_pr__res_high_po_1p41 l [expr {2 * $rs_half}] nx 6 guard 1 viagl 80 viagr 80 viagb 80 viagt 80
-device rl $column_x $rl_y sky130_fd_pr__res_high_po_5p73 l [expr {2 * $rl_half}] guard 1 viagl 80 viagr 80
-device rg4 $rg4_x $rl_y sky130_fd_pr__res_high_po_0p35 l 3 guard 1 viagr 80
-device rb2 $rb2_x $rb2_y sky130_fd_pr__res_high_po_0p35 l 14.1 guard 1 viagt 80
+device rs sky130_fd_pr__res_high_po_1p41 l [expr {2 * $rs_half}] nx 6 guard 1 viagl 80 viagr 80 viagb 80 viagt 80
+place rs $rs_x $rs_y
+device rl sky130_fd_pr__res_high_po_5p73 l [expr {2 * $rl_half}] guard 1 viagl 80 viagr 80
+place rl $column_x $rl_y
+device rg4 sky130_fd_pr__res_high_po_0p35 l 3 guard 1 viagr 80
+place rg4 $rg4_x $rl_y
+device rb2 sky130_fd_pr__res_high_po_0p35 l 14.1 guard 1 viagt 80
+place rb2 $rb2_x $rb2_y
 # both MIMs mirrored: bottom-plate contacts face west, top plates leave east. Cg4 keeps the
 # 1.34 um that its bottom plate needs from Cc's MIM edge
-device cc 15.93 15.5 sky130_fd_pr__cap_mim_m3_1 w 30 l 30
-device cg4 44.03 20.7 sky130_fd_pr__cap_mim_m3_1 w 20 l 20
+device cc sky130_fd_pr__cap_mim_m3_1 w 30 l 30
+set use(cc) [place cc 15.93 15.5]
+device cg4 sky130_fd_pr__cap_mim_m3_1 w 20 l 20
+set use(cg4) [place cg4 44.03 20.7]
 foreach name {cc cg4} {
-    select cell $name
+    select cell $use($name)
     sideways
 }
 select clear
@@ -83,12 +50,12 @@ select clear
 for {set k 0} {$k <= 40} {incr k} {
     set x [expr {$column_x - 9.6 + 0.48 * $k}]
     if {$k % 2 == 0} {
-        via via1 [expr {$x - 0.13}] [expr {$m3_y + 1.12}] [expr {$x + 0.13}] [expr {$m3_y + 1.82}]
-        via via1 [expr {$x - 0.13}] [expr {$m4_y - 2.82}] [expr {$x + 0.13}] [expr {$m4_y - 0.2}]
+        via_area via1 [expr {$x - 0.13}] [expr {$m3_y + 1.12}] [expr {$x + 0.13}] [expr {$m3_y + 1.82}]
+        via_area via1 [expr {$x - 0.13}] [expr {$m4_y - 2.82}] [expr {$x + 0.13}] [expr {$m4_y - 0.2}]
         rect m2 [expr {$x - 0.16}] [expr {$m3_y + 1.09}] [expr {$x + 0.16}] [expr {$m4_y - 0.17}]
     } else {
-        via via1 [expr {$x - 0.13}] [expr {$m3_y - 1.82}] [expr {$x + 0.13}] [expr {$m3_y + 0.8}]
-        via via1 [expr {$x - 0.13}] [expr {$m4_y + 0.2}] [expr {$x + 0.13}] [expr {$m4_y + 2.82}]
+        via_area via1 [expr {$x - 0.13}] [expr {$m3_y - 1.82}] [expr {$x + 0.13}] [expr {$m3_y + 0.8}]
+        via_area via1 [expr {$x - 0.13}] [expr {$m4_y + 0.2}] [expr {$x + 0.13}] [expr {$m4_y + 2.82}]
         rect m2 [expr {$x - 0.16}] 1.4 [expr {$x + 0.16}] [expr {$m3_y + 0.83}]
         rect m2 [expr {$x - 0.16}] [expr {$m4_y + 0.17}] [expr {$x + 0.16}] [expr {$m4_y + 4.1}]
     }
@@ -112,7 +79,7 @@ rect m2 [expr {$column_x - 9.5}] 0 [expr {$column_x + 9.5}] 1.5
 rect m2 [expr {$column_x + 9.5}] 0 [expr {$rs_x + 3.6}] 0.6
 foreach unit {1 2 3 4} {
     set x [expr {$rs_x - 4.725 + 1.89 * $unit}]
-    via via1 [expr {$x - 0.5}] [expr {$rs_y - $rs_half - 1.8}] [expr {$x + 0.5}] [expr {$rs_y - $rs_half - 0.2}]
+    via_area via1 [expr {$x - 0.5}] [expr {$rs_y - $rs_half - 1.8}] [expr {$x + 0.5}] [expr {$rs_y - $rs_half - 0.2}]
     rect m2 [expr {$x - 0.6}] 0 [expr {$x + 0.6}] [expr {$rs_y - $rs_half - 0.1}]
 }
 
@@ -121,7 +88,7 @@ set out_bottom [expr {$m4_y + 3.98}]
 set out_top [expr {$m4_y + 5.58}]
 rect m2 [expr {$column_x - 9.4}] $out_bottom [expr {$column_x + 9.4}] $out_top
 rect m2 [expr {$column_x + 9.4}] [expr {$out_top - 0.6}] $east $out_top
-via via1 [expr {$column_x - 1.2}] [expr {$rl_y - $rl_half - 1.75}] [expr {$column_x + 1.2}] [expr {$rl_y - $rl_half - 0.25}]
+via_area via1 [expr {$column_x - 1.2}] [expr {$rl_y - $rl_half - 1.75}] [expr {$column_x + 1.2}] [expr {$rl_y - $rl_half - 0.25}]
 rect m2 [expr {$column_x - 1.25}] [expr {$out_top - 0.1}] [expr {$column_x + 1.25}] [expr {$rl_y - $rl_half - 0.25}]
 
 # VDD
@@ -132,23 +99,23 @@ rect m1 [expr {$rg4_x - 0.2}] [expr {$rl_y + 2.0}] [expr {$rg4_x + 0.2}] [expr {
 # G3
 # Cc's top plate runs under Cg4 to M3's joiner; Rb2 lands on the joiner
 rect m4 31.0 2.0 [expr {$joiner_east + 0.3}] 4.0
-via via1 [expr {$joiner_west + 0.05}] 2.2 [expr {$joiner_east - 0.05}] 3.8
-via via2 [expr {$joiner_west + 0.05}] 2.2 [expr {$joiner_east - 0.05}] 3.8
-via via3 [expr {$joiner_west + 0.05}] 2.2 [expr {$joiner_east - 0.05}] 3.8
+via_area via1 [expr {$joiner_west + 0.05}] 2.2 [expr {$joiner_east - 0.05}] 3.8
+via_area via2 [expr {$joiner_west + 0.05}] 2.2 [expr {$joiner_east - 0.05}] 3.8
+via_area via3 [expr {$joiner_west + 0.05}] 2.2 [expr {$joiner_east - 0.05}] 3.8
 rect m1 [expr {$rb2_x - 0.125}] 3.0 $joiner_west 3.6
 
 # VG4
 # Cg4's top plate runs east to M4's joiner; Rg4 comes down to it on metal 2
 rect m4 54.0 11.0 [expr {$joiner_east + 0.3}] 12.6
-via via1 [expr {$joiner_west + 0.05}] [expr {$m4_y - 3.0}] [expr {$joiner_east - 0.05}] [expr {$m4_y + 3.2}]
-via via2 [expr {$joiner_west + 0.05}] 11.15 [expr {$joiner_east - 0.05}] 12.45
-via via3 [expr {$joiner_west + 0.05}] 11.15 [expr {$joiner_east - 0.05}] 12.45
+via_area via1 [expr {$joiner_west + 0.05}] [expr {$m4_y - 3.0}] [expr {$joiner_east - 0.05}] [expr {$m4_y + 3.2}]
+via_area via2 [expr {$joiner_west + 0.05}] 11.15 [expr {$joiner_east - 0.05}] 12.45
+via_area via3 [expr {$joiner_west + 0.05}] 11.15 [expr {$joiner_east - 0.05}] 12.45
 rect m2 $joiner_west [expr {$m4_y - 3.1}] $joiner_east [expr {$rl_y - 2.65}]
 rect m2 $joiner_west [expr {$rl_y - 3.35}] [expr {$rg4_x + 0.2}] [expr {$rl_y - 2.65}]
-via via1 [expr {$rg4_x - 0.13}] [expr {$rl_y - 3.35}] [expr {$rg4_x + 0.13}] [expr {$rl_y - 2.65}]
+via_area via1 [expr {$rg4_x - 0.13}] [expr {$rl_y - 3.35}] [expr {$rg4_x + 0.13}] [expr {$rl_y - 2.65}]
 
 # VB2
-via via1 [expr {$rb2_x - 0.13}] [expr {$rb2_y + 7.3}] [expr {$rb2_x + 0.13}] [expr {$rb2_y + 8.8}]
+via_area via1 [expr {$rb2_x - 0.13}] [expr {$rb2_y + 7.3}] [expr {$rb2_x + 0.13}] [expr {$rb2_y + 8.8}]
 rect m2 [expr {$rb2_x - 0.16}] [expr {$rb2_y + 7.27}] [expr {$rb2_x + 0.6}] [expr {$rb2_y + 8.83}]
 rect m2 [expr {$rb2_x + 0.2}] [expr {$rb2_y + 7.27}] [expr {$rb2_x + 0.6}] $top
 
@@ -164,28 +131,23 @@ rect m1 [expr {$rs_x - 5.4}] [expr {$rs_y + $rs_half + 1.25}] [expr {$rs_x + 5.4
 rect m1 [expr {$rs_x - 6.1}] [expr {$rs_y - $rs_half - 1.95}] [expr {$rs_x - 4.5}] [expr {$rs_y - $rs_half - 0.05}]
 rect m1 [expr {$rs_x + 4.5}] [expr {$rs_y - $rs_half - 1.95}] [expr {$rs_x + 6.1}] [expr {$rs_y - $rs_half - 0.05}]
 rect m1 [expr {$rs_x + 4.0}] 0.2 [expr {$rs_x + 4.6}] [expr {$rs_y - $rs_half - 2.55}]
-via via1 [expr {$rs_x + 4.05}] 0.3 [expr {$rs_x + 4.55}] 1.2
-via via2 [expr {$rs_x + 4.05}] 0.3 [expr {$rs_x + 4.55}] 1.2
+via_area via1 [expr {$rs_x + 4.05}] 0.3 [expr {$rs_x + 4.55}] 1.2
+via_area via2 [expr {$rs_x + 4.05}] 0.3 [expr {$rs_x + 4.55}] 1.2
 rect m3 [expr {$rs_x + 3.9}] 0 $east 1.4
 rect m3 33.1 [expr {$top - 1.4}] [expr {$ring_tie + 0.6}] $top
-via via1 [expr {$ring_tie + 0.05}] [expr {$top - 1.2}] [expr {$ring_tie + 0.55}] [expr {$top - 0.4}]
-via via2 [expr {$ring_tie + 0.05}] [expr {$top - 1.2}] [expr {$ring_tie + 0.55}] [expr {$top - 0.4}]
+via_area via1 [expr {$ring_tie + 0.05}] [expr {$top - 1.2}] [expr {$ring_tie + 0.55}] [expr {$top - 0.4}]
+via_area via2 [expr {$ring_tie + 0.05}] [expr {$top - 1.2}] [expr {$ring_tie + 0.55}] [expr {$top - 0.4}]
 rect m1 [expr {$rb2_x - 0.55}] [expr {$rb2_y + 9.6}] [expr {$rb2_x - 0.15}] [expr {$top - 0.2}]
-via via1 [expr {$rb2_x - 0.52}] [expr {$top - 1.2}] [expr {$rb2_x - 0.18}] [expr {$top - 0.4}]
-via via2 [expr {$rb2_x - 0.52}] [expr {$top - 1.2}] [expr {$rb2_x - 0.18}] [expr {$top - 0.4}]
+via_area via1 [expr {$rb2_x - 0.52}] [expr {$top - 1.2}] [expr {$rb2_x - 0.18}] [expr {$top - 0.4}]
+via_area via2 [expr {$rb2_x - 0.52}] [expr {$top - 1.2}] [expr {$rb2_x - 0.18}] [expr {$top - 0.4}]
 
 # PINS
-pin in 1 m3 0 14.5 0.4 16.5
-pin out 2 m2 [expr {$east - 0.5}] [expr {$out_top - 0.6}] $east $out_top
-pin src 3 m2 [expr {$column_x - 9.5}] 0 [expr {$column_x + 9.5}] 0.5
-pin vb2 4 m2 [expr {$rb2_x + 0.2}] [expr {$top - 0.5}] [expr {$rb2_x + 0.6}] $top
-pin vdd 5 m1 [expr {$rg4_x - 0.7}] [expr {$top - 0.5}] [expr {$column_x + 3.0}] $top
-pin vss 6 m3 [expr {$rs_x + 3.9}] 0 $east 0.5
+pin in m3 0 14.5 0.4 16.5
+pin out m2 [expr {$east - 0.5}] [expr {$out_top - 0.6}] $east $out_top
+pin src m2 [expr {$column_x - 9.5}] 0 [expr {$column_x + 9.5}] 0.5
+pin vb2 m2 [expr {$rb2_x + 0.2}] [expr {$top - 0.5}] [expr {$rb2_x + 0.6}] $top
+pin vdd m1 [expr {$rg4_x - 0.7}] [expr {$top - 0.5}] [expr {$column_x + 3.0}] $top
+pin vss m3 [expr {$rs_x + 3.9}] 0 $east 0.5
 
 # OUTPUT
-select top cell
-cd build/layout/stage2
-writeall force
-gds write stage2.gds
-cd ../../..
-quit -noprompt
+block_end stage2

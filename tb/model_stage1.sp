@@ -1,6 +1,7 @@
 * Barloop model fit: stage 1 with its coils, as a Norton source at d1, at 2.44 GHz
 .include ../ip/coil.sp
 .include ../ip/barloop.sp
+.include ../ip/barloop_core.sp
 .include supply.sp
 .param vdd=1.8
 Ven en_s 0 {vdd}
@@ -11,7 +12,8 @@ Rsrc emf rfin 50
 
 * BLOCKS
 Xcoils rfin g1 s1 d1 vdd 0 barloop_coils
-X1 g1 s1 d1 vb1 vcas vdd 0 stage1
+Xm1 g1 g1_m1 s1 s1_m1 m1_paths
+X1 g1_m1 s1_m1 d1 vb1 vcas vdd 0 stage1
 X4 iref en vb1 vcas vb2 vdd 0 bias
 Itest 0 d1 dc 0 ac 0
 
