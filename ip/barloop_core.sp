@@ -41,8 +41,15 @@ Rcount_src mid far 2.19
 
 .subckt m1_paths g1 g s1 s
 * Counted from stage 1's drawing, since the MOS models carry no gate resistance and the extraction
-* is capacitance only. Gate: COUNT_G
-Rcount_g g1 g 2.24
-* s1: COUNT_S
-Rcount_s s1 s 0.30
+* is capacitance only. Gate, 1.54 ohm: 96 fingers of 1.125 um, R_finger / 12 each, 0.31 ohm; the
+* poly from the channel to the first contact row (0.08 or 0.075 um of finger and 0.115 um of bar at
+* each end), 0.19 ohm; 536 poly contacts, 0.28 ohm; 254 mcons and the li, 0.05 ohm; the two metal-1
+* straps of 0.62 um, fed at both ends of the row, 0.44 ohm; the stacks at the ends (45 and 55
+* via1, 36 via2 and 36 via3 cuts each, half the current each), 0.14 ohm; the metal-4 tabs, the
+* Cdc sheets and 21904 mimcc cuts, 0.13 ohm
+Rcount_g g1 g 1.54
+* s1, 0.34 ohm: 49 source stripes, each 3 mcons, 2 via1 cuts and 10 squares of metal 2, 0.13 ohm;
+* 468 via2 cuts under the source bus, 0.01 ohm; the metal-3 plane, Cex's bottom plate and the pin
+* strip, about 4 squares fed along the bus, 0.20 ohm
+Rcount_s s1 s 0.34
 .ends m1_paths

@@ -30,9 +30,11 @@ XMP3 vb2 pg vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=46.15 nf=4 ad=6.69175 as=10.
 * M2R: M2's L and current density, gate at vcas, so that M1R's Vds equals M1's. At L 0.15 a plain
 * diode replica (Vds = Vgs) set M1 31 % low
 XM2R vb1 vcas x1 vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8.32 nf=2 ad=1.2064 as=2.4128 pd=8.9 ps=17.8 nrd=0.0348558 nrs=0.0348558
-* M1R: two of M1's 2.25 um fingers at 52 uA each, drawn as separate fingers between dummies
-XM1Ra x1 vb1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.25 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 nrd=0.128889 nrs=0.128889
-XM1Rb x1 vb1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.25 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 nrd=0.128889 nrs=0.128889
+* M1R: four of M1's 1.125 um fingers at 26 uA each, drawn as separate fingers between dummies
+XM1Ra x1 vb1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.125 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 nrd=0.257778 nrs=0.257778
+XM1Rb x1 vb1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.125 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 nrd=0.257778 nrs=0.257778
+XM1Rc x1 vb1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.125 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 nrd=0.257778 nrs=0.257778
+XM1Rd x1 vb1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.125 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 nrd=0.257778 nrs=0.257778
 
 * VCAS: M2-DENSITY DIODE OVER A POLY DROP
 XM2C vcas vcas xc vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4.16 nf=1 ad=1.2064 as=1.2064 pd=8.9 ps=8.9 nrd=0.0697115 nrs=0.0697115

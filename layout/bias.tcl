@@ -143,7 +143,7 @@ device copy_switch sky130_fd_pr__nfet_01v8 w 2.08 l 0.15 nf 1 {*}$rings
 device pulldown sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 {*}$rings
 device reference sky130_fd_pr__nfet_01v8 w 2 l 1 nf 4 {*}$rings
 device copy sky130_fd_pr__nfet_01v8 w 2.11 l 1 nf 2 {*}$rings
-device m1_replica sky130_fd_pr__nfet_01v8 w 2.25 l 0.15 nf 4 {*}$rings
+device m1_replica sky130_fd_pr__nfet_01v8 w 1.125 l 0.15 nf 6 {*}$rings
 device m2_replica sky130_fd_pr__nfet_g5v0d10v5 w 4.16 l 0.5 nf 2 {*}$rings
 device cascode_diode sky130_fd_pr__nfet_g5v0d10v5 w 4.16 l 0.5 nf 1 {*}$rings
 device m3_replica sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 1 {*}$rings
@@ -271,25 +271,32 @@ foreach net {vb1 vcas vb2} {
     patch $cx 1 0.275
 }
 
-# M1 replica: four fingers of M1's unit, the outer two dummies on vss
+# M1 replica: six fingers of M1's unit, the outer two dummies on vss
+# The gap to M2R gives back the two added fingers, so that the row to its right keeps its place.
+# The generator centres the 1.125 um finger on the 5 nm grid and draws it 1.13 um wide.
 set cx [place_next m1_replica]
 set at(m1_replica) $cx
 set p $pitch(0.15)
-stub [stripe $cx 4 $p 0] [ring_x m1_replica $cx -1] $yn
-stub [stripe $cx 4 $p 4] [ring_x m1_replica $cx 1] $yn
-foreach k {0 1 3 4} {stripe_via [stripe $cx 4 $p $k] [expr {$yn - 0.5}]}
-horizontal metal2 [expr {$yn - 0.5}] [stripe $cx 4 $p 0] [stripe $cx 4 $p 4] 0.3
-stripe_via [stripe $cx 4 $p 2] [expr {$yn + 0.5}]
-set x1_start [stripe $cx 4 $p 2]
-set top_pad [expr {$yn + 1.125 + 0.275}]
-set bottom_pad [expr {$yn - 1.125 - 0.275}]
-gate_up vb1 [gate $cx 4 $p 2] $top_pad
-vertical metal1 [gate $cx 4 $p 4] $top_pad [ring_y m1_replica 1] 0.29
-vertical metal1 [gate $cx 4 $p 1] [ring_y m1_replica -1] $bottom_pad 0.29
+set cursor [expr {$cursor - 2 * $p}]
+stub [stripe $cx 6 $p 0] [ring_x m1_replica $cx -1] $yn
+stub [stripe $cx 6 $p 6] [ring_x m1_replica $cx 1] $yn
+foreach k {0 1 3 5 6} {stripe_via [stripe $cx 6 $p $k] [expr {$yn - 0.3}]}
+horizontal metal2 [expr {$yn - 0.3}] [stripe $cx 6 $p 0] [stripe $cx 6 $p 6] 0.3
+foreach k {2 4} {stripe_via [stripe $cx 6 $p $k] [expr {$yn + 0.3}]}
+set x1_start [stripe $cx 6 $p 2]
+set top_pad [expr {$yn + 0.565 + 0.275}]
+set bottom_pad [expr {$yn - 0.565 - 0.275}]
+
+# gate bars: the top one climbs left of the x1 wire, the bottom one by the detour
+rect metal1 [expr {[gate $cx 6 $p 1] - 0.18}] [expr {$top_pad - 0.115}] [expr {[gate $cx 6 $p 4] + 0.145}] [expr {$top_pad + 0.115}]
+rect metal1 [expr {[gate $cx 6 $p 3] - 0.145}] [expr {$bottom_pad - 0.115}] [expr {[gate $cx 6 $p 5] + 0.145}] [expr {$bottom_pad + 0.115}]
+gate_up vb1 [gate $cx 6 $p 1] $top_pad
+vertical metal1 [gate $cx 6 $p 6] $top_pad [ring_y m1_replica 1] 0.29
+vertical metal1 [gate $cx 6 $p 1] [ring_y m1_replica -1] $bottom_pad 0.29
 set detour [expr {$yn - [lindex $half(m1_replica) 1] - 0.5}]
-via1 [gate $cx 4 $p 3] $bottom_pad
-vertical metal2 [gate $cx 4 $p 3] [expr {$detour - 0.15}] $bottom_pad
-horizontal metal2 $detour [exit_x m1_replica $cx -1] [gate $cx 4 $p 3] 0.3
+via1 [gate $cx 6 $p 3] $bottom_pad
+vertical metal2 [gate $cx 6 $p 3] [expr {$detour - 0.15}] $bottom_pad
+horizontal metal2 $detour [exit_x m1_replica $cx -1] [gate $cx 6 $p 3] 0.3
 up vb1 [exit_x m1_replica $cx -1] [expr {$detour - 0.15}]
 
 # M2 replica cascode (5 V)

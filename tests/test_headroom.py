@@ -38,8 +38,8 @@ def test_schematic_devices_are_found_by_their_nets(tmp_path):
     assert found["mp0"] == ["m.xdut.xcore.x4.xmp0.msky130_fd_pr__pfet_01v8"]
     assert found["m2r"] == ["m.xdut.xcore.x4.xm2r.msky130_fd_pr__nfet_g5v0d10v5"]
     assert found["m1"] == ["m.xdut.xcore.x1.xm1.msky130_fd_pr__nfet_01v8"]
-    # the replica's two fingers share their nets
-    assert found["m1r"] == ["m.xdut.xcore.x4.xm1ra.msky130_fd_pr__nfet_01v8", "m.xdut.xcore.x4.xm1rb.msky130_fd_pr__nfet_01v8"]
+    # the replica's four fingers share their nets
+    assert found["m1r"] == [f"m.xdut.xcore.x4.xm1r{finger}.msky130_fd_pr__nfet_01v8" for finger in "abcd"]
 
 
 def test_drawn_fingers_are_found_by_their_nets(tmp_path):
