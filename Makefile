@@ -7,9 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LAYOUTS := bias stage2 gainctl stage1
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typical crossings stress twotone layout plots datasheet test unit signoff clean FORCE
+.PHONY: all typical crossings stress twotone layout extracted plots datasheet test unit signoff clean FORCE
 
-all: layout
+all: extracted
 	@$(MAKE) --no-print-directory -j$(words $(TYPICAL)) typical
 
 # every bench at tt side by side without mismatch samples, each in its own run folder, on the drawn
@@ -29,7 +29,7 @@ FORCE:
 # three simulations at once, outside CI; a missed row is recorded in doc/crossings.md, not fatal
 CROSSING_BENCHES := gain s11 noise stab wake headroom
 
-crossings: layout
+crossings: extracted
 	@rm -rf build/crossings; mkdir -p build/crossings
 	@echo "== signoff sim tools/crossings.toml $(CROSSING_BENCHES) --samples 0 -j 3"
 	@start=$$(date +%s); \
@@ -64,7 +64,7 @@ build/stress/%.log: FORCE
 # two-tone section. The model bench runs four simulations of its own, so its runs go one at a time
 TWOTONE_CORNERS := tt ss_cold
 
-twotone: layout
+twotone: extracted
 	@$(MAKE) --no-print-directory -j$(words $(TWOTONE_CORNERS)) $(TWOTONE_CORNERS:%=build/twotone/twotone.%.log)
 	@$(MAKE) --no-print-directory -j1 $(TWOTONE_CORNERS:%=build/twotone/model.%.log)
 	python3 tools/twotone_table.py $(TWOTONE_CORNERS) > doc/stress.md.part
@@ -89,6 +89,16 @@ layout:
 	  test -s build/layout/$$b/$$b.mag -a -s build/layout/$$b/$$b.gds || { cat build/layout/$$b.log; echo "layout/$$b.tcl wrote no layout"; exit 1; }; \
 	done
 
+# each drawn block's extraction by signoff (Magic, capacitance only), with the parallel fingers of each
+# transistor merged into one instance by tools/merge_fingers.py: the netlists that signoff/barloop.toml
+# simulates, which ngspice then evaluates once a transistor instead of once a finger
+extracted: layout
+	@for b in $(LAYOUTS); do \
+	  echo "== signoff extract signoff/$$b.toml $$b"; rm -f build/extracted/$$b.spice build/layout/$$b/$$b.merged.spice; \
+	  $(SIGNOFF) extract signoff/$$b.toml $$b > build/layout/$$b.extract.log 2>&1 || { cat build/layout/$$b.extract.log; exit 1; }; \
+	  python3 tools/merge_fingers.py build/extracted/$$b.spice build/layout/$$b/$$b.merged.spice || exit 1; \
+	done
+
 # the datasheet's layout pictures (doc/layout_*.png), from the built GDS
 plots: layout
 	@for b in $(LAYOUTS); do $(PYTHON_EXE) tools/layout_plot.py build/layout/$$b/$$b.gds doc/layout_$$b.png || exit 1; done
@@ -97,16 +107,17 @@ plots: layout
 # RUN, with the freq bench at tt run here on the layouts built here; outside CI
 RUN ?= build/signoff/barloop
 
-datasheet: layout
+datasheet: extracted
 	@$(PYTHON_EXE) -c "import matplotlib" 2>/dev/null || $(PYTHON_EXE) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
 	@rm -rf build/signoff/barloop.sim.freq
 	$(SIGNOFF) sim tools/datasheet.toml freq --corner tt
 	$(PYTHON_EXE) tools/datasheet.py $(RUN) > doc/datasheet_tables.md.part || { rm -f doc/datasheet_tables.md.part; exit 1; }
 	mv doc/datasheet_tables.md.part doc/datasheet_tables.md
 
-# CI: the measurement code's tests, the layouts, then the sign-off, whole, on every configuration in signoff/
+# CI: the measurement code's tests, the layouts and their merged extractions, then the sign-off, whole,
+# on every configuration in signoff/
 # the unit tests run beside the sign-off, which leaves a core to spare while its longest runs finish
-test: layout
+test: extracted
 	@$(MAKE) --no-print-directory -j2 unit signoff
 
 unit:

@@ -3,12 +3,12 @@ Design review: findings and what answers them
 
 Each finding of the reviews of the plan (D1 to D10), of the second review of the plan (R1 to R3), of
 the review of the first cut (E1 to E6), of the model step (M1 to M4) and of the review of the drawn
-core (F1, F2, F4, F5 and F6; F3 and F7 to F9 are not answered yet and are not listed) and of the
+core (F1, F2 and F4 to F9; F3 is not answered yet and is not listed) and of the
 review of the gain-control interface (G1, G2, G4, G6 and G7; G3 and G5 are not answered yet and are not
 listed) is listed with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. "The signoff run" is ``signoff run
-signoff/barloop.toml`` at the commit named in README.md, with stage 2, the gain control and the bias
-extracted and stage 1 schematic; "crossings" is ``make crossings`` (doc/crossings.md, on the same
+signoff/barloop.toml`` at the commit named in README.md, with every block extracted (stage 1 from
+RUN_COMMIT on; before it stage 1 was schematic); "crossings" is ``make crossings`` (doc/crossings.md, on the same
 extracted blocks, at the five corners and 19 crossings, the skewed processes sf and fs included).
 
 .. list-table::
@@ -273,3 +273,38 @@ extracted blocks, at the five corners and 19 crossings, the skewed processes sf 
        (doc/failures.md 36).
      - Row wake_min_gain in the signoff run at 956201b: 0.240 us at worst, ss_cold; tests/test_envelope.py
        (a settled level 0.5 dB and 0.7 dB under the .ac).
+   * - F7
+     - Extraction hides the gate resistance that NF pays for: the MOS models have rgatemod = 0 and the
+       extraction is capacitance only, and M1's 48 fingers of 2.25 um with one contact at each end
+       counted about 2.8 ohm against 0.32 dB of NF margin at ss_hot.
+     - serious
+     - M1 drawn as 96 fingers of 1.125 um (the bias replica's fingers with them), both ends of every
+       finger joined by poly bars with two rows of poly contacts, strapped in metal 1 fed from both
+       ends of the row. Counted gate path 1.54 ohm (budget 2.0), s1 path 0.34 ohm (budget 0.5), with
+       the poly between the channel and the first contacts included; both are estimate resistors in
+       ip/barloop_core.sp (subcircuit m1_paths) with their counts. The first drawing, 48 fingers of
+       2.25 um, counted 2.24 ohm (doc/failures.md 38). Cex and Lg were retuned on the extraction
+       (doc/failures.md 37).
+     - Noise bench at tt and ss_hot with and without the counted resistors (RUN_F7); row
+       nf_max_gain at every corner and nf_typical in the signoff run at RUN_COMMIT.
+   * - F8
+     - layout/stage2.tcl, gainctl.tcl and bias.tcl each defined their own micron, rectangle, via, pin
+       and device procedures in different shapes.
+     - minor
+     - layout/common.tcl holds them (um, rect, horizontal, vertical, via1 to via3, via_area, device,
+       place, pin, block_begin, block_end); the four block scripts source it and keep only their own
+       procedures.
+     - A KLayout XOR of every layer and every label of the three blocks' GDS, built at 195ae0e and
+       with the scripts on layout/common.tcl: empty on all 22, 27 and 26 layers of bias, stage2 and
+       gainctl. The same XOR finds the bias fault's one-unit slip (two layers differ).
+   * - F9
+     - Drawing stage 1 would disarm the stage 1 circuit fault: tests/faults/stage1_cex_to_ground.patch
+       edited ip/stage1.sp, which the sign-off no longer simulates once stage 1's layout key is set;
+       the other two patches rested on line contexts that F7 and F8 change.
+     - serious for CI
+     - The stage 1 slip is now tests/faults/stage1_source_to_vss.patch: M1's source path lands on vss
+       instead of the s1 pin on the core's instance line of m1_paths, in ip/barloop_core.sp, which
+       the s11 row simulates. The bias and stage 2 patches are re-based on the new layout/bias.tcl
+       and ip/barloop_core.sp.
+     - Every [[fault]] caught in the fresh-clone run at RUN_COMMIT (faults check of
+       signoff/barloop.toml, two of two; signoff/bias.toml, one of one).

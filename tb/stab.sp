@@ -2,8 +2,9 @@
 .include fixture.sp
 .param vdd=1.8
 .csparam vddc={vdd}
-Vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
-Cb1 p1 rfin 1n
+* rfin sits at 0 V through port 1, as through the 50 ohm source of the other benches: behind a DC
+* block, rfin and g1 would float, and the operating point came only from ngspice's transient fallback
+Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 Cb2 out p2 1n
 Vp2 p2 0 dc 0 ac 0 portnum 2 z0 50
 Ven en_s 0 {vdd}

@@ -123,3 +123,10 @@ def test_model_curves_pair_the_table_and_the_model(tmp_path):
 def test_model_curves_at_other_points_fail(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.model_curves(model_run(tmp_path, shift=0.05), "tt")
+
+
+def test_area_table_sums_the_blocks():
+    rows = datasheet.area_table({"one": (10.0, 20.0), "two": (5.0, 4.0)})
+    assert rows[2] == "| one | 10.00 | 20.00 | 200 |"
+    assert rows[3] == "| two | 5.00 | 4.00 | 20 |"
+    assert rows[-1] == "| all blocks | - | - | 220 |"

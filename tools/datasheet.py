@@ -444,6 +444,7 @@ def area_table(found):
     out = ["| block | width (um) | height (um) | area (um2) |", "|---|---|---|---|"]
     for block, (width, height) in found.items():
         out.append(f"| {block} | {width:.2f} | {height:.2f} | {width * height:.0f} |")
+    out.append(f"| all blocks | - | - | {sum(width * height for width, height in found.values()):.0f} |")
     return out
 
 

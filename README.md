@@ -7,7 +7,8 @@ channel's gate is split into a narrow and a wide segment, and the `range` pin st
 them, which gives two overlapping ranges. It wakes from power-down in well under 2 us, because the
 radio keeps the receiver off for more than 99 % of the time. The supply is 1.62-1.98 V over -20 to
 85 C, and the output drives a mixer input of 150 fF. The circuits are hand-written SPICE on the kit's
-devices. Stage 2, the gain control and the bias are drawn in Magic from the kit's device generators.
+devices. All four blocks of the core are drawn in Magic from the kit's device generators, and the
+sign-off simulates every one of them from its extraction.
 A real-number SystemVerilog model, fitted at each corner to block runs, is compared with the
 transistors in CI, and the datasheet is doc/datasheet.md.
 
@@ -15,8 +16,8 @@ transistors in CI, and the datasheet is doc/datasheet.md.
 
 ```
              off-core coils (Q 10)                      core: ip/barloop_core.sp
- rfin --[Lg 8.0n]-- g1 -+                      +---------------------------------------------------+
-  50 ohm                |  stage1               |  stage2 (drawn)                                    |
+ rfin --[Lg 7.2n]-- g1 -+                      +---------------------------------------------------+
+  50 ohm                |  stage1 (drawn)       |  stage2 (drawn)                                    |
                         +-|Cdc|-+-- M1 (nfet)   |   d1 --|Cc|-- M3 -- M4 (cascode, gate at vdd) --+--> out
                      Rb1 <- vb1 |  +Cex g-s     |          Rb2 <- vb2 |    RL to vdd             | 150 fF
  s1 --[Ls 1.2n]-- vss           M2 (5 V cascode, gate vcas)       src -- Rs (4 poly units) -- vss
@@ -44,9 +45,10 @@ transistors in CI, and the datasheet is doc/datasheet.md.
 | vdd, vss | supply | 1.62-1.98 V |
 
 Files: ip/stage1.sp, ip/stage2.sp, ip/gainctl.sp, ip/bias.sp (the leaf blocks), ip/barloop_core.sp (the
-blocks with estimated wiring between them and to the pins, and the counted via and wire resistance of
-the gain path), ip/barloop.sp (core plus Lg, Ls, Ld), ip/coil.sp (lumped coil of Q 10); layout/*.tcl
-(Magic scripts of the drawn blocks); benches in tb/ (tb/fixture.sp is the common fixture, tb/supply.sp
+blocks with estimated wiring between them and to the pins, and the counted via, wire and gate poly
+resistance of the gain path and M1's gate and source), ip/barloop.sp (core plus Lg, Ls, Ld),
+ip/coil.sp (lumped coil of Q 10); layout/*.tcl (Magic scripts of the drawn blocks, on the shared
+procedures of layout/common.tcl); benches in tb/ (tb/fixture.sp is the common fixture, tb/supply.sp
 its supply and pins, tb/model_*.sp the model's block runs); the model in model/ (barloop.sv, its
 testbench barloop_tb.sv, the fit and the bench's driver); measurements in measure/ with their tests in
 tests/; sign-off configurations in signoff/; the datasheet doc/datasheet.md with its generated tables
@@ -165,7 +167,7 @@ figures are in doc/datasheet.md.
 
 - `make` builds the layouts, runs every bench at typical side by side without mismatch samples
   (`signoff sim signoff/barloop.toml BENCH --corner tt --samples 0`, one run folder each under
-  build/typical, on the extracted stage 2, gain control and bias), and prints the table of rows at tt
+  build/typical, on every block's extraction), and prints the table of rows at tt
   with their limits, the model's rows included (tools/typical_table.py). It took 103 s on a fresh
   clone of 9afe115.
 - `make test` is CI: the tests of the measurement code (pytest), the layouts from their Magic scripts
@@ -173,8 +175,8 @@ figures are in doc/datasheet.md.
   each verdict is printed with its time, and the target fails at the end if any failed. `bash .ci/run`
   checks the tools, installs what it uses, runs `make test`, and prints signoff/pending, each
   configuration's time, the whole run's time and the CPU time of its processes.
-- `make crossings` builds the layouts, runs the short benches on the extracted stage 2, gain control
-  and bias at the sign-off's corners and the crossings of the specification's ranges, the skewed
+- `make crossings` builds the layouts, runs the short benches on the extracted blocks at the
+  sign-off's corners and the crossings of the specification's ranges, the skewed
   processes included (tools/crossings.toml, three simulations at once), and types out doc/crossings.md
   with each case's figures and the gain span against its 12.5 dB design target. It is outside CI.
 - `make stress` runs the largest-input sweep on the schematic at ff_cold and ss_cold, both ends of each
@@ -182,8 +184,8 @@ figures are in doc/datasheet.md.
   of doc/stress.md, the compression points and the largest device voltages; the page's two-tone section
   is kept. It is outside CI.
 - `make twotone` builds the layouts and runs the two-tone bench at minimum gain (tools/stress.toml,
-  tb/twotone.sp, measure/twotone.py) at tt and ss_cold side by side, on the extracted stage 2, gain
-  control and bias, then the model bench at each corner, one run at a time. It types out the two-tone
+  tb/twotone.sp, measure/twotone.py) at tt and ss_cold side by side, on the extracted blocks, then
+  the model bench at each corner, one run at a time. It types out the two-tone
   section of doc/stress.md, the transistors' IIP3 and IM3 slope beside the model's IIP3, and keeps the
   sweep's sections. It is outside CI.
 - `make plots` draws doc/layout_*.png from the built layouts with KLayout's Python module
@@ -206,7 +208,8 @@ everything still failing stands in signoff/pending.
 There is no clocked or synthesised logic in Barloop: `en` and `range` are decoded by transistor
 inverters and transmission gates inside the bias and gain-control blocks. Hence there is no OpenROAD
 flow, no logic bench and no planted logic fault. The planted faults are patches applied to a copy:
-tests/faults/stage1_cex_to_ground.patch (a net slip in stage 1, caught by the s11 row),
+tests/faults/stage1_source_to_vss.patch (M1's source path on vss instead of the s1 pin, a net slip on
+the core's instance line of stage 1's counted paths, caught by the s11 row),
 tests/faults/stage2_ground_on_s1.patch (stage 2's ground pin on stage 1's source at the core's top
 level, so that the whole amplifier no longer equals its blocks, caught by model_match), both
 [[fault]] entries of signoff/barloop.toml, and tests/faults/bias_rrep_short.patch (a [[fault]] of

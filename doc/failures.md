@@ -303,3 +303,42 @@ edits M3 kept 0.078 V over Vdsat at ss_hot and M4 0.178 V, V(Rs) 0.556 V and V(R
    not found. Fix, in the measurements: the wake's tolerance is 0.6 dB, and the steps bench calls an
    event settled when the envelope moved less than 0.1 dB between its window's last two 50 ns and
    stays within 1 dB of the .ac.
+
+## Stage 1 drawn
+37. **The drawn input missed NF by 0.2 to 0.5 dB.** Signoff sim of noise and s11 with stage 1 first
+   extracted (layout/stage1.tcl at 6f1c5c9 before the retune, Cex 12 x 12 um, Lg 8.0 nH, Rcount_g
+   2.24 ohm): NF 3.73 dB at tt against nf_typical's 3.5 dB and 4.94 dB at ss_hot against 4.5 dB,
+   S11 -13.3 dB at tt. Cause: the drawn gate adds about 58 fF (g to s1 23 fF, g to x 16 fF, g to vss
+   19 fF; taken out of the noise deck one at a time they cost 0.14, 0.16 and 0.08 dB at tt), and the
+   counted gate path 2.24 ohm more; the match had been tuned around the schematic's Cex. Fix: Cex and
+   Lg retuned on the extraction by a sweep of the noise and .ac at tt and ss_hot (Cex 8 to 13 um,
+   Lg 5.5 to 9.1 nH). Smaller Cex lowers NF and raises stage 1's gain, which at minimum gain lowers
+   IIP3: 10 x 10 um with 7.5 nH gave 4.10 dB at ss_hot but -10.04 dBm at ss_hot against the -10 dBm
+   stretch row (model bench); 11 x 11 um with 7.0 nH gave 4.28 dB and -9.51 dBm. Kept: 10.5 x 10.5
+   um with Lg 7.2 nH (signoff run at 6f1c5c9: NF 3.24 dB at tt, 4.18 dB at ss_hot, IIP3 -9.78 dBm).
+38. **The gate path counted 2.24 ohm against 2.0 ohm with M1's 2.25 um fingers.** First drawing, 48
+   fingers of 2.25 um, both ends joined by poly bars with three rows of poly contacts: 1.87 ohm
+   counted as the plan's estimate counts (fingers at R/12, contacts, wiring), but the poly between
+   the channel and the first contact row, 0.075 um of finger and 0.115 um of bar at each end, adds
+   0.37 ohm, and the fingers alone are 1.26 ohm, so no number of contacts brings the path under 2.0
+   ohm. Fix: 96 fingers of 1.125 um, the bias replica's M1 fingers with them (four of 1.125 um
+   instead of two of 2.25 um); the gate path counts 1.54 ohm with two contact rows, which take less
+   gate capacitance than three, and straps fed from both ends of the row instead of a metal-4 plane
+   over it. The longer poly bars put g at 33.5 fF to vss against 18.9 fF; g to s1 and g to x fell to
+   19.6 and 14.4 fF. NF at ss_hot went from 4.19 to 4.23 dB (signoff sim, extracted).
+39. **A narrower replica finger alone ran M1 18 % hot.** Signoff sim of the power bench at tt with the
+   bias replica on 1.125 um fingers and stage 1 still on 2.25 um: stage 1 drew 2.88 mA against 2.45
+   mA: the 1.125 um finger carries less current at a given Vgs, so vb1 rose 21 mV. The replica and M1
+   keep one finger, so the two changed together: stage 1 then draws 2.43 mA (signoff run at 134f153,
+   power bench at tt).
+40. **CI took 1304 s with stage 1 extracted.** Fresh-clone `.ci/run` at 134f153: 138 CPU-minutes
+   against 81 at ecdd943, and func at ff_cold alone 500 s. Cause: Magic writes one instance per
+   finger, and stage 1's 96 + 40 fingers (with the dummies 138 transistors, against 2 instances of
+   the schematic) brought the core to 359 transistor instances; ngspice evaluates each every step.
+   Fix: the sign-off simulates each block's extraction with the parallel fingers of a transistor
+   merged into one instance with m and mult set to their number (tools/merge_fingers.py, `make
+   extracted`), which leaves 107 instances and every capacitor as extracted. The whole barloop
+   sign-off then took 149 s and 15 CPU-minutes on the working tree of 134f153; every corner figure
+   agrees with the unmerged run within 0.008 dB (S11 at ss_cold) and 0.07 of K, and the mismatch
+   samples, which draw once a transistor instead of once a finger, have the same spread (maximum
+   gain: standard deviation 0.356 against 0.352 dB; power 0.50 against 0.41 mW over 30 samples).
