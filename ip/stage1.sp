@@ -11,9 +11,9 @@ XRb1 vb1 g vss sky130_fd_pr__res_high_po W=0.69 L=15
 * INPUT DEVICE
 * M1: 96 fingers of the bias replica's 1.125 um finger, 2.5 mA; L 0.15 for the highest fT
 XM1 x g s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=108 nf=96 ad=15.66 as=15.98625 pd=135.84 ps=138.67 nrd=0.002685 nrs=0.002685
-* Cex: 0.23 pF, beside 20 fF of drawn g-s1 wiring. Less Cex lowers NF and raises stage 1's gain,
-* which takes IIP3 at minimum gain under -10 dBm at ss_hot (10 um plates: -10.04 dBm)
-XCex g s1 sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5
+* Cex: 0.17 pF, beside 20 fF of drawn g-s1 wiring. Less Cex lowers NF and raises stage 1's gain,
+* which costs IIP3 at minimum gain; Ld gives that gain back (ip/barloop.sp)
+XCex g s1 sky130_fd_pr__cap_mim_m3_1 W=9 L=9
 
 * CASCODE AND TANK
 * M2: 5 V cascode, since d1 swings to 2.8 V at -10 dBm in; 200 um keeps vcas within reach at ss_cold

@@ -61,7 +61,7 @@ device cdc sky130_fd_pr__cap_mim_m3_1 w 30 l 30
 device ccas sky130_fd_pr__cap_mim_m3_1 w 30 l 30
 # Magic counts metal 4 over a bottom plate as wiring capacitance to it, which under a full Cex
 # contact put 11 fF more from g to s1: Cex's top contact is a strip of 15 % of the plate
-set cex_w 10.5
+set cex_w 9.0
 device cex sky130_fd_pr__cap_mim_m3_1 w $cex_w l $cex_w ccov 15
 device m1 sky130_fd_pr__nfet_01v8 w 1.125 l 0.15 nf [expr {$fingers + 2}] guard 0
 device m2 sky130_fd_pr__nfet_g5v0d10v5 w 5 l 0.5 nf 40 guard 1

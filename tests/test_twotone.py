@@ -159,3 +159,18 @@ def test_a_window_of_no_whole_periods_fails():
     assert amplitudes["f1"] == pytest.approx(A1 * amplitude(-45), rel=1e-3)
     with pytest.raises(MeasureError, match="no whole number of periods"):
         twotone.spectrum(t, vout, 250e-9, window=75e-9)
+
+
+def test_the_table_takes_only_runs_on_the_layouts():
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+    import twotone_table
+
+    for said in ("Configured netlists", "Extracted netlists"):
+        twotone_table.on_layouts("run.log", [f"Not a sign-off. {said}; runs in build/x/spec"])
+    drawn = twotone_table.blocks()[0]
+    with pytest.raises(SystemExit):
+        twotone_table.on_layouts("run.log", [f"Not a sign-off. Schematic of {drawn[0]}; runs in build/x/spec"])
+    with pytest.raises(SystemExit):
+        twotone_table.on_layouts("run.log", ["twotone tt: iip3_dbm=-7.5"])

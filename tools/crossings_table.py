@@ -13,7 +13,7 @@ import re
 import sys
 import tomllib
 
-from rows import ROOT, blocks, corner_words, source_state, table
+from rows import ROOT, corner_words, extraction_text, source_state, table
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 SHOWN = {
@@ -208,7 +208,6 @@ def main(benches, spec_folder=ROOT / "build/crossings/run/spec", seconds_file=RO
     if not seconds_file.is_file() or not seconds_file.read_text().strip().isdigit():
         sys.exit(f"{seconds_file}: no run time")
     seconds = int(seconds_file.read_text())
-    extracted, schematic = blocks()
     own = sum(1 for _, _, mine in cases if mine)
     sentence, short = span_sentence(table, rows, words)
     target = rows[SPAN_TARGET]["min"]
@@ -218,7 +217,7 @@ def main(benches, spec_folder=ROOT / "build/crossings/run/spec", seconds_file=RO
         "",
         f"Barloop's short benches run at the {len(cases) - own} corners of the lock and at {own} crossings of the specification's",
         "ranges (supply 1.62 to 1.98 V, temperature -20 to 85 C, process and passives), on the whole amplifier",
-        f"with {', '.join(extracted) or 'no block'} extracted from their layouts and {', '.join(schematic) or 'no block'} as schematic.",
+        f"with {extraction_text()}.",
         "",
         sentence,
         under + (f": {', '.join(short)}." if short else "."),

@@ -8,7 +8,7 @@ named in signoff/pending say pending. A last line says which blocks were extract
 """
 import sys
 
-from rows import ROOT, at_tt, blocks, limit_text, meets, specs, values, worst
+from rows import ROOT, at_tt, blocks, extraction_text, limit_text, meets, specs, values, worst
 
 
 def main(path):
@@ -28,11 +28,9 @@ def main(path):
         status = ("met" if meets(spec, float(row["value"])) else ("pending" if name in pending else "missed")) + stretch
         tt_text = f"{float(typical[0]['value']):.4g}" if typical else "-"
         print(f"| {name} | {limit} | {tt_text} | {float(row['value']):.4g} | {row['where']} | {status} |")
-    drawn, plain = blocks()
     print()
-    print(f"Every row is simulated on the whole amplifier with {', '.join(drawn) or 'no block'} extracted from their"
-          f" layouts and {', '.join(plain) or 'no block'} as schematic; signoff's own table labels these figures"
-          " schematic.")
+    note = "; signoff's own table labels these figures schematic" if blocks()[1] else ""
+    print(f"Every row is simulated on the whole amplifier with {extraction_text()}{note}.")
 
 
 if __name__ == "__main__":

@@ -123,3 +123,12 @@ def blocks():
     config = tomllib.loads((ROOT / "signoff/barloop.toml").read_text())
     cells = config.get("cell", [])
     return [c["name"] for c in cells if c.get("layout")], [c["name"] for c in cells if not c.get("layout")]
+
+
+def extraction_text():
+    """Which blocks the sign-off simulates from their extraction and which as schematic, as words."""
+    drawn, plain = blocks()
+    if drawn and not plain:
+        return (f"every block ({', '.join(drawn)}) extracted from its layout, the parallel fingers of each transistor"
+                " merged into one instance (make extracted)")
+    return f"{', '.join(drawn) or 'no block'} extracted from their layouts and {', '.join(plain) or 'no block'} as schematic"

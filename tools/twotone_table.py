@@ -19,7 +19,8 @@ from stress_table import corners
 sys.path.insert(0, str(ROOT))
 from measure.twotone import F1, F2, PRODUCTS, WINDOW
 
-SCHEMATIC = re.compile(r"^Not a sign-off\. (?:Schematic of (.+)|Extracted netlists); runs in ")
+# signoff says "Configured netlists" where every block has its extracted key (make extracted)
+SCHEMATIC = re.compile(r"^Not a sign-off\. (?:Schematic of (.+)|Extracted netlists|Configured netlists); runs in ")
 TWOTONE_FIGURES = ["iip3_dbm", "im3_slope", "gain_db", "floor_margin_db", "settle_db", "first_dbm", "last_dbm", "held_ns"]
 MODEL_FIGURES = ["iip3_dbm", "iip3_lo_bottom_dbm"]
 
@@ -79,7 +80,8 @@ def main(names):
         "We drive the whole amplifier at minimum gain, low range with vctrl = 0, with two tones of equal",
         f"available power at {F1 / 1e9:.2f} and {F2 / 1e9:.2f} GHz from the 50 ohm source (tb/twotone.sp). Each tone steps",
         f"from {first:g} to {last:g} dBm in {step} levels of {held:.0f} ns, with en high and the operating point first.",
-        f"The blocks {words(extracted)} are extracted from their layouts, and {words(schematic)} {'is' if len(schematic) == 1 else 'are'} schematic.",
+        (f"The blocks {words(extracted)} are extracted from their layouts, and {words(schematic)} {'is' if len(schematic) == 1 else 'are'} schematic."
+         if schematic else f"Every block ({words(extracted)}) is extracted from its layout."),
         "One run a corner:",
         "",
         "```",

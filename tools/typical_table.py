@@ -11,7 +11,7 @@ then exits 1. `make` runs no mismatch sample, so a mismatch row says that CI run
 import sys
 from pathlib import Path
 
-from rows import at_tt, blocks, limit_text, meets, source_state, specs, values
+from rows import at_tt, blocks, extraction_text, limit_text, meets, source_state, specs, values
 
 
 def main(folders):
@@ -24,9 +24,8 @@ def main(folders):
         for name, rows in values(path).items():
             found.setdefault(name, []).extend(rows)
     extracted, schematic = blocks()
-    print(f"Rows at tt from {source_state()}; every row simulates the whole amplifier with "
-          f"{', '.join(extracted) or 'no block'} extracted from their layouts and {', '.join(schematic) or 'no block'} "
-          f"as schematic (signoff's netlist column says schematic while any block is).")
+    note = " (signoff's netlist column says schematic while any block is)" if schematic else ""
+    print(f"Rows at tt from {source_state()}; every row simulates the whole amplifier with {extraction_text()}{note}.")
     print()
     print("| row | limit | value at tt | unit | extracted | status |")
     print("|---|---|---|---|---|---|")
