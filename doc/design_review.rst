@@ -8,7 +8,7 @@ review of the gain-control interface (G1, G2, G4, G6 and G7; G3 and G5 are not a
 listed) is listed with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. "The signoff run" is ``signoff run
 signoff/barloop.toml`` at the commit named in README.md, with every block extracted (stage 1 from
-RUN_COMMIT on; before it stage 1 was schematic); "crossings" is ``make crossings`` (doc/crossings.md, on the same
+134f153 on; before it stage 1 was schematic); "crossings" is ``make crossings`` (doc/crossings.md, on the same
 extracted blocks, at the five corners and 19 crossings, the skewed processes sf and fs included).
 
 .. list-table::
@@ -284,9 +284,11 @@ extracted blocks, at the five corners and 19 crossings, the skewed processes sf 
        the poly between the channel and the first contacts included; both are estimate resistors in
        ip/barloop_core.sp (subcircuit m1_paths) with their counts. The first drawing, 48 fingers of
        2.25 um, counted 2.24 ohm (doc/failures.md 38). Cex and Lg were retuned on the extraction
-       (doc/failures.md 37).
-     - Noise bench at tt and ss_hot with and without the counted resistors (RUN_F7); row
-       nf_max_gain at every corner and nf_typical in the signoff run at RUN_COMMIT.
+       (doc/failures.md 37), and Ld with them for the drawn d1 (doc/failures.md 41).
+     - Noise bench at tt and ss_hot at eb42c12, with the counted resistors 3.15 and 4.07 dB, with
+       them set to 1 micro-ohm 3.02 and 3.92 dB; rows nf_max_gain (4.07 dB at worst, ss_hot) and
+       nf_typical (3.15 dB) in the signoff run at eb42c12, and 4.28 dB at worst in ``make crossings``
+       (fs, 1.62 V, 85 C, res low).
    * - F8
      - layout/stage2.tcl, gainctl.tcl and bias.tcl each defined their own micron, rectangle, via, pin
        and device procedures in different shapes.
@@ -306,5 +308,5 @@ extracted blocks, at the five corners and 19 crossings, the skewed processes sf 
        instead of the s1 pin on the core's instance line of m1_paths, in ip/barloop_core.sp, which
        the s11 row simulates. The bias and stage 2 patches are re-based on the new layout/bias.tcl
        and ip/barloop_core.sp.
-     - Every [[fault]] caught in the fresh-clone run at RUN_COMMIT (faults check of
+     - Every [[fault]] caught in the fresh-clone runs at 134f153, 9b07814 and eb42c12 (faults check of
        signoff/barloop.toml, two of two; signoff/bias.toml, one of one).

@@ -16,12 +16,12 @@ transistors in CI, and the datasheet is doc/datasheet.md.
 
 ```
              off-core coils (Q 10)                      core: ip/barloop_core.sp
- rfin --[Lg 7.2n]-- g1 -+                      +---------------------------------------------------+
+ rfin --[Lg 7.95n]- g1 -+                      +---------------------------------------------------+
   50 ohm                |  stage1 (drawn)       |  stage2 (drawn)                                    |
                         +-|Cdc|-+-- M1 (nfet)   |   d1 --|Cc|-- M3 -- M4 (cascode, gate at vdd) --+--> out
                      Rb1 <- vb1 |  +Cex g-s     |          Rb2 <- vb2 |    RL to vdd             | 150 fF
  s1 --[Ls 1.2n]-- vss           M2 (5 V cascode, gate vcas)       src -- Rs (4 poly units) -- vss
- vdd --[Ld 9.8n]-- d1 ----------+ Rd shunt (tank Q <= 1.5)         |
+ vdd --[Ld 8.4n]-- d1 ----------+ Rd shunt (tank Q <= 1.5)         |
                                                |  gainctl (drawn): src -+- MB  (120 um, L 0.15) -+
                                                |                        +- MBL (40 um, L 3)      +- mid -|Cgc 6.1p|- vss
                                                |                        +- MA  (12 um, L 0.15)   +
@@ -57,7 +57,7 @@ and curves; design notes in doc/ (failures.md, design_review.rst, crossings.md, 
 ## Results
 
 Every row of the specification and the project's own stretch rows, from `signoff run
-signoff/barloop.toml` in CI's fresh clone of commit 956201b (`bash .ci/run` with HOME empty): the value
+signoff/barloop.toml` in CI's fresh clone of commit eb42c12 (`bash .ci/run` with HOME empty): the value
 at typical (tt, 1.80 V, 27 C) and the worst over the five corners (tt, ss_cold, ss_hot, ff_cold,
 ff_hot) or the 30 mismatch samples at tt. The run ended SIGNOFF OPEN: every row is met but
 range_change_excursion, which stands in signoff/pending. The table is typed out by
@@ -69,54 +69,63 @@ the settled step at the two vctrl values of equal gain that the model gives.
 
 | row | limit | at tt | worst | where | status |
 |---|---|---|---|---|---|
-| gain_max | >= 14 dB | 26.49 | 24.37 | ss_hot | met |
-| gain_span | >= 12 dB | 14.78 | 13.52 | ss_hot | met |
-| gain_monotonic | >= 0 dB | 3.509e-06 | 4.685e-07 | ss_cold | met |
-| range_overlap | >= 1 dB | 8.279 | 5.375 | ss_hot | met |
-| nf_max_gain | <= 4.5 dB | 3.147 | 4.125 | ss_hot | met |
-| s11 | <= -10 dB | -25.23 | -15.44 | ss_hot | met |
-| wake | <= 2 us | 0.2487 | 0.2938 | ss_cold | met |
-| power | <= 10 mW | 6.957 | 6.957 | tt | met |
-| pd_current | <= 2 uA | - | 0.05171 | ff_hot | met |
-| stability_k | >= 1 | 852.8 | 652.5 | ff_cold | met |
-| stability_delta | <= 1 | 0.7602 | 0.7909 | ss_hot | met |
-| function_typical | >= 14 dB | 26.39 | 26.39 | tt | met |
-| function | >= 12 dB | 14.7 | 13.41 | ss_hot | met |
-| gain_max_mismatch | >= 14 dB | - | 25.73 | tt sample 5 | met |
-| power_mismatch | <= 10 mW | - | 7.679 | tt sample 16 | met |
-| model_match | <= 0.5 dB | 0.1712 | 0.1712 | tt | met |
-| iip3_min_gain | >= -10 dBm | -8.49 | -9.703 | ss_hot | met (stretch) |
-| nf_typical | <= 3.5 dB | 3.147 | 3.147 | tt | met (stretch) |
-| wake_min_gain | <= 2 us | 0.1557 | 0.2401 | ss_cold ctl=0.5 | met |
-| law_slope_high | <= 40 dB/V | 29.22 | 38.11 | ff_cold | met (stretch) |
-| law_window_high | >= 0.5 V | 0.6718 | 0.5848 | ff_cold | met (stretch) |
-| step_settle | <= 200 ns | 118.9 | 163.1 | ss_hot | met |
-| range_change_excursion | <= 1.0 dB | 0.4345 | 1.619 | ss_hot | pending |
-| range_change_settle | <= 200 ns | 0 | 111.1 | ss_cold | met |
-| handover_step | <= 0.3 dB | 0.0082 | 0.1455 | ff_hot | met |
+| gain_max | >= 14 dB | 26.31 | 24.09 | ss_hot | met |
+| gain_span | >= 12 dB | 14.97 | 13.72 | ss_hot | met |
+| gain_monotonic | >= 0 dB | 3.443e-06 | 4.231e-07 | ss_cold | met |
+| range_overlap | >= 1 dB | 8.352 | 5.43 | ss_hot | met |
+| nf_max_gain | <= 4.5 dB | 3.151 | 4.071 | ss_hot | met |
+| s11 | <= -10 dB | -15.8 | -13.01 | ff_cold | met |
+| wake | <= 2 us | 0.2545 | 0.3045 | ss_cold | met |
+| power | <= 10 mW | 6.969 | 6.969 | tt | met |
+| pd_current | <= 2 uA | - | 0.05173 | ff_hot | met |
+| stability_k | >= 1 | 487.6 | 378.7 | ff_cold | met |
+| stability_delta | <= 1 | 0.7713 | 0.7988 | ss_cold | met |
+| function_typical | >= 14 dB | 26.26 | 26.26 | tt | met |
+| function | >= 12 dB | 14.89 | 13.62 | ss_hot | met |
+| gain_max_mismatch | >= 14 dB | - | 25.51 | tt sample 9 | met |
+| power_mismatch | <= 10 mW | - | 7.971 | tt sample 13 | met |
+| model_match | <= 0.5 dB | 0.173 | 0.173 | tt | met |
+| iip3_min_gain | >= -10 dBm | -8.35 | -9.514 | ss_cold | met (stretch) |
+| nf_typical | <= 3.5 dB | 3.151 | 3.151 | tt | met (stretch) |
+| wake_min_gain | <= 2 us | 0.1598 | 0.2602 | ss_cold ctl=0.5 | met |
+| law_slope_high | <= 40 dB/V | 29.94 | 38.78 | ff_cold | met (stretch) |
+| law_window_high | >= 0.5 V | 0.6723 | 0.585 | ff_cold | met (stretch) |
+| step_settle | <= 200 ns | 114.3 | 161.9 | ss_hot | met |
+| range_change_excursion | <= 1.0 dB | 0.4279 | 1.603 | ss_hot | pending |
+| range_change_settle | <= 200 ns | 0 | 111.9 | ss_cold | met |
+| handover_step | <= 0.3 dB | 0.0478 | 0.1498 | ff_hot | met |
 
-Every row is simulated on the whole amplifier with stage2, gainctl, bias extracted from their layouts and stage1 as schematic; signoff's own table labels these figures schematic.
+Every row is simulated on the whole amplifier with every block (stage1, stage2, gainctl, bias) extracted from its layout, the parallel fingers of each transistor merged into one instance (make extracted).
 
-The drawn blocks' own configurations (signoff/stage2.toml, signoff/gainctl.toml, signoff/bias.toml)
-ended SIGNOFF PASS in the same run. Stage 2 is split at 1.62 V so that M3 keeps 0.25 V over Vdsat
-at every corner: the input 1 dB compression point at minimum gain is -18.1 dBm at ss_cold and
--17.3 dBm at ff_cold (`make stress`), and the two-tone IIP3 at minimum gain -7.75 dBm at tt and
--9.24 dBm at ss_cold (`make twotone`), beside the model's -8.49 and -9.48 dBm (doc/stress.md,
-doc/failures.md 28 to 32). Those runs and `make crossings` were made at 13ca5c3, before the gain
-control's new decode (doc/failures.md 34 and 35), and were not run again on it; the decode leaves the
-channel segments and the RF wiring as drawn, and the branch's on resistance rose by 1 to 3.5 % (gain
-control block run). The gain law at every corner, the crossings of the specification's
-ranges, the skewed processes included, the largest-input and two-tone runs and the blocks' operating
-points are in doc/datasheet.md, doc/crossings.md, doc/stress.md and doc/blocks.md;
-pictures of the drawn blocks are doc/layout_stage2.png, doc/layout_gainctl.png and
-doc/layout_bias.png (`make plots`).
+Each block is simulated from signoff's own extraction of its layout (Magic, capacitance only): `make
+extracted` takes it from `signoff extract` and merges the parallel fingers of each transistor into one
+instance with m and mult set to their number (tools/merge_fingers.py), which signoff/barloop.toml names
+as each block's extracted netlist. Every capacitor stays as extracted, and the kit's mismatch scales
+with mult, so the merged netlist simulates as the unmerged one did: at 134f153 every corner figure
+agreed within 0.008 dB and the sign-off took 15 CPU-minutes instead of 138 (doc/failures.md 40). M1's
+gate and source paths, which a capacitance-only extraction cannot show, are counted from the drawing
+(1.54 and 0.34 ohm, ip/barloop_core.sp); without them NF reads 3.02 dB at tt and 3.92 dB at ss_hot
+instead of 3.15 and 4.07 dB (noise bench at eb42c12).
+
+The drawn blocks' own configurations (signoff/stage1.toml, signoff/stage2.toml, signoff/gainctl.toml,
+signoff/bias.toml) ended SIGNOFF PASS in the same run. Stage 2 is split at 1.62 V so that M3 keeps
+0.25 V over Vdsat at every corner: the input 1 dB compression point at minimum gain is -18.3 dBm at
+ss_cold and -16.8 dBm at ff_cold (`make stress`, schematic), and the two-tone IIP3 at minimum gain
+-7.39 dBm at tt and -8.86 dBm at ss_cold (`make twotone`), beside the model's -8.35 and -9.51 dBm
+(doc/stress.md, doc/failures.md 28 to 32). `make stress`, `make twotone` and `make crossings` were
+run at eb42c12. The gain law at every corner, the crossings of the specification's ranges, the
+skewed processes included, the largest-input and two-tone runs and the blocks' operating points are
+in doc/datasheet.md, doc/crossings.md, doc/stress.md and doc/blocks.md; pictures of the drawn blocks
+are doc/layout_stage1.png, doc/layout_stage2.png, doc/layout_gainctl.png and doc/layout_bias.png
+(`make plots`); the four blocks take 25742 um2 (doc/datasheet.md, Layout).
 
 Pending (signoff/pending, printed by CI): the range change at equal gain leaves the envelope up to
-1.6 dB from its final value at ss_hot against 1.0 dB, though it settles to 0.5 dB within 111 ns
-(doc/failures.md 35); at ff_cold and -10 dBm the range decode's switches stand up
-to 20 mV over the thin oxide's 1.98 V (doc/stress.md); the counted src - branch - vss path, 2.19 ohm
-against its 2.0 ohm budget; the gain span at one crossing of the specification's ranges, 12.28 dB at
-fs, 1.62 V, 85 C, res low, against the 12.5 dB design target (doc/crossings.md).
+1.6 dB from its final value at ss_hot against 1.0 dB, though it settles to 0.5 dB within 112 ns
+(doc/failures.md 35); at ff_cold and -10 dBm the range decode's switches stand up to 23 mV over the
+thin oxide's 1.98 V (doc/stress.md); the counted src - branch - vss path, 2.19 ohm against its 2.0 ohm
+budget; the gain span at one crossing of the specification's ranges, 12.34 dB at fs, 1.62 V, 85 C,
+res low, against the 12.5 dB design target, and the high range's steepest slope, 40.45 dB/V at sf,
+1.62 V, -20 C, res high, against the project's 40 dB/V stretch row (doc/crossings.md).
 
 CI time, whole `.ci/run` on a fresh clone with HOME empty, 8 cores:
 
@@ -127,6 +136,9 @@ CI time, whole `.ci/run` on a fresh clone with HOME empty, 8 cores:
 | 13ca5c3 | 702 s (barloop 627 s, bias 13 s, gainctl 9 s, stage2 9 s), beside `make crossings` at three simulations | 58 CPU-minutes | wake at tt, vctrl = 0, 240 s | SIGNOFF PASS, all four |
 | 956201b | 882 s (barloop 844 s, bias 14 s, gainctl 11 s, stage2 8 s; the configurations one after the other, the unit tests beside them) | 91 CPU-minutes | wake at tt, vctrl in the middle of the high range, 279 s | SIGNOFF OPEN barloop (range_change_excursion pending), PASS the other three |
 | ecdd943 | 742 s (barloop 736 s, bias 17 s, gainctl 15 s, stage2 10 s, side by side, the unit tests beside them) | 81 CPU-minutes | func at ff_cold, 263 s | SIGNOFF OPEN barloop (range_change_excursion pending), PASS the other three; rows equal to 956201b's |
+| 134f153 | 1304 s (barloop 1297 s, bias 24 s, gainctl 17 s, stage1 16 s, stage2 12 s), stage 1 extracted one instance a finger | 141 CPU-minutes | func at ff_cold, 500 s | SIGNOFF OPEN barloop (range_change_excursion pending), PASS the other four |
+| 9b07814 | 206 s (barloop 191 s, bias 19 s, gainctl 16 s, stage1 13 s, stage2 11 s), every block's fingers merged | 21 CPU-minutes | func at ff_hot, 54 s | SIGNOFF OPEN barloop (range_change_excursion pending), PASS the other four |
+| eb42c12 | 179 s (barloop 163 s, bias 18 s, gainctl 14 s, stage1 13 s, stage2 9 s) | 18 CPU-minutes | wake at tt, 41 s | SIGNOFF OPEN barloop (range_change_excursion pending), PASS the other four |
 
 
 ## Model
@@ -158,9 +170,9 @@ it, and the bench runs the transistors' .ac at those two settings (tb/model_hand
 bench's netlist). The row handover_step bounds the settled gain step between them to 0.3 dB at every
 corner.
 
-In the sign-off run of 53bf829 the model is within 0.20 dB of the transistors at tt (model_match,
-0.17 dB between table points), and within 0.36 dB at every corner (ff_cold, between table points,
-where the high range's law is steepest). Its IIP3 at minimum gain is -8.6 dBm at tt. Every corner's
+In the sign-off run of eb42c12 the model is within 0.17 dB of the transistors at tt (model_match),
+and within 0.24 dB at every corner (ss_hot). Its IIP3 at minimum gain is -8.35 dBm at tt and at least
+-9.51 dBm at every corner (ss_cold). Every corner's
 figures are in doc/datasheet.md.
 
 ## Commands
@@ -170,8 +182,11 @@ figures are in doc/datasheet.md.
   build/typical, on every block's extraction), and prints the table of rows at tt
   with their limits, the model's rows included (tools/typical_table.py). It took 103 s on a fresh
   clone of 9afe115.
+- `make extracted` builds the layouts and takes each block's extraction from `signoff extract`, with
+  the parallel fingers of each transistor merged (tools/merge_fingers.py) into
+  build/layout/BLOCK/BLOCK.merged.spice, the netlists that signoff/barloop.toml simulates.
 - `make test` is CI: the tests of the measurement code (pytest), the layouts from their Magic scripts
-  (`make layout`), then `signoff run` on every configuration in signoff/: each runs whatever the one before gave,
+  and their merged extractions (`make extracted`), then `signoff run` on every configuration in signoff/: each runs whatever the one before gave,
   each verdict is printed with its time, and the target fails at the end if any failed. `bash .ci/run`
   checks the tools, installs what it uses, runs `make test`, and prints signoff/pending, each
   configuration's time, the whole run's time and the CPU time of its processes.

@@ -1,21 +1,40 @@
 # Blocks: operating points and block figures
 
 These are the operating points and figures that the block files used to carry in their headers. They
-come from the block benches of the drawn blocks (`signoff run signoff/bias.toml`, `signoff/gainctl.toml`
-and `signoff/stage2.toml`, extracted) at commit 13ca5c3, and from the headroom bench of `make crossings`
-(doc/crossings.md), whose operating point is that of the extraction. Stage 1 is not drawn, so its
-figures are schematic.
+come from the block benches of the drawn blocks (`signoff run` of signoff/stage1.toml, stage2.toml,
+gainctl.toml and bias.toml, extracted), and from the headroom bench of `make crossings`
+(doc/crossings.md), whose operating point is that of the extraction. Each section names its run.
 
 ## Stage 1
 
-M1 is 48 fingers of the bias replica's 2.25 um finger at L 0.15, about 2.5 mA, with Cex padding its
-gate-source capacitance to 0.38 pF. The off-core Lg (8.0 nH) and Ls (1.2 nH) match it to 50 ohm. M2 is
-a 5 V cascode, because d1 swings beyond a thin oxide at large inputs. Rd (265 ohm) sets the Q of the
-d1 tank, which Ld (9.8 nH) resonates with d1's own capacitance.
+M1 is 96 fingers of the bias replica's 1.125 um finger at L 0.15, about 2.4 mA, with Cex (0.17 pF)
+and about 20 fF of drawn g-s1 wiring beside its gate-source capacitance. The off-core Lg (7.95 nH) and
+Ls (1.2 nH) match it to 50 ohm, with g1's 67 fF of plate to substrate as the L-match's shunt. M2 is a
+5 V cascode, because d1 swings beyond a thin oxide at large inputs. Rd (265 ohm) sets the Q of the d1
+tank, which Ld (8.4 nH) resonates with d1's own capacitance.
 
-We keep M1 in saturation with vcas from the bias block. The least Vds - Vdsat of M1 over the five
-corners is 0.115 V (ff_hot), and 0.050 V at the crossing fs, 1.62 V, 85 C, res low. M2 keeps at
-least 1.06 V.
+Both ends of every finger are joined by poly bars with two rows of poly contacts, strapped in metal 1
+and fed from both ends of the row, so that the gate path counts 1.54 ohm and the s1 path 0.34 ohm;
+the extraction shows neither, so both are estimate resistors in ip/barloop_core.sp. On the gate the
+extraction puts 33.7 fF to vss, 18.6 fF to s1 and 14.4 fF to x; g1 has 67.7 fF to vss. The block is
+100.0 x 77.35 um, most of it the 7.3 pF of Cdc and Ccas's 1.8 pF.
+
+The gain is stage 1's block row (`signoff run signoff/stage1.toml` in CI's fresh clone of eb42c12):
+the available voltage gain from the 50 ohm source through Lg and Ls to d1 at maximum setting, with
+Ld, stage 2, the gain control and the bias as schematic beside the extracted stage 1. The current is
+the whole amplifier's at maximum gain.
+
+| corner | d1 (V) | s1 (mV) | vdd current, whole amplifier (mA) | gain to d1 (dB) |
+|---|---|---|---|---|
+| tt | 1.766 | 4.58 | 3.882 | 19.33 |
+| ss_cold | 1.587 | 4.41 | 3.708 | 20.12 |
+| ss_hot | 1.587 | 4.43 | 3.730 | 18.76 |
+| ff_cold | 1.945 | 4.75 | 4.055 | 19.36 |
+| ff_hot | 1.944 | 4.78 | 4.087 | 18.41 |
+
+We keep M1 in saturation with vcas from the bias block. In `make crossings` at eb42c12 the least
+Vds - Vdsat of M1 over the five corners is 0.110 V (ff_hot), and 0.062 V at the crossing fs, 1.62 V,
+85 C, res low; M2 keeps at least 1.06 V (doc/crossings.md).
 
 ## Stage 2
 
@@ -71,15 +90,19 @@ segment turns on at V(src) plus one, so the crossfade is late at ss and early at
 
 ## Bias
 
+The figures are the bias block's run (`signoff run signoff/bias.toml`) in CI's fresh clone of
+eb42c12, with the M1 replica on four of M1's 1.125 um fingers; vb1 sits 21 to 27 mV higher than on
+the two 2.25 um fingers before (doc/failures.md 39).
+
 | corner | vb1 (V) | vcas (V) | vb2 (V) | iref pin (uA) | settling (us) |
 |---|---|---|---|---|---|
-| tt | 0.879 | 1.370 | 1.278 | 49.67 | 0.307 |
-| ss_cold | 0.929 | 1.457 | 1.374 | 49.26 | 0.360 |
-| ss_hot | 0.890 | 1.427 | 1.353 | 49.20 | 0.375 |
-| ff_cold | 0.867 | 1.297 | 1.180 | 49.84 | 0.242 |
-| ff_hot | 0.836 | 1.265 | 1.163 | 49.96 | 0.251 |
+| tt | 0.901 | 1.370 | 1.278 | 49.45 | 0.304 |
+| ss_cold | 0.956 | 1.457 | 1.374 | 49.26 | 0.359 |
+| ss_hot | 0.916 | 1.427 | 1.353 | 49.20 | 0.372 |
+| ff_cold | 0.882 | 1.297 | 1.180 | 49.84 | 0.239 |
+| ff_hot | 0.855 | 1.265 | 1.163 | 49.96 | 0.249 |
 
 Settling runs from en's 50 % crossing to the last exit of vb1, vcas and vb2 from +-1 % of their final
 values. The mirror's tightest output is MP2 (vcas), 0.062 V over Vdsat at ss_cold and 0.024 V at the
-crossing fs, 1.62 V, -20 C, res high; the replica finger M1R has 0.035 V at the crossing fs, 1.62 V,
+crossing fs, 1.62 V, -20 C, res high; the replica finger M1R has 0.034 V at the crossing fs, 1.62 V,
 85 C, res low.

@@ -10,21 +10,21 @@ power-down within 2 us, because the radio keeps the receiver off for most of the
 
 All figures below come from simulation, and each names its run. The tables are copied from
 doc/datasheet_tables.md, which tools/datasheet.py generates (`make datasheet`) from the sign-off run
-that CI made in a fresh clone of commit 956201b (`bash .ci/run`, `signoff run signoff/barloop.toml`,
+that CI made in a fresh clone of commit eb42c12 (`bash .ci/run`, `signoff run signoff/barloop.toml`,
 whole amplifier, every corner, SIGNOFF OPEN: every row met but range_change_excursion, which stands in
-signoff/pending) and from the freq bench at tt. In both runs stage 2, the
-gain control and the bias are extracted from their layouts and stage 1 is schematic. signoff's own
-table labels every figure "schematic", because stage 1 is not drawn. The coils are lumped models of
-Q 10 at 2.44 GHz. The compression figures come from `make stress` at 13ca5c3 on the schematic, the
-two-tone figures from `make twotone` at 13ca5c3, and the model's from its bench in the sign-off run.
-`make stress` and `make twotone` were not run again on the gain control's new decode.
+signoff/pending) and from the freq bench at tt. In both runs every block of the core is simulated
+from signoff's extraction of its layout (capacitance only), with the parallel fingers of each
+transistor merged into one instance (`make extracted`), and M1's counted gate and source paths as
+estimate resistors in ip/barloop_core.sp (1.54 and 0.34 ohm). The coils are lumped models of
+Q 10 at 2.44 GHz. The compression figures come from `make stress` at eb42c12 on the schematic, the
+two-tone figures from `make twotone` at eb42c12, and the model's from its bench in the sign-off run.
 
 ## Pins
 
 | pin | direction | level | function |
 |---|---|---|---|
 | rfin | in | 50 ohm source, DC-blocked inside the core | RF input, through the off-core Lg |
-| out | out | DC 1.02 to 1.49 V over the corners | RF output into the mixer's 150 fF |
+| out | out | DC 1.12 to 1.57 V over the corners | RF output into the mixer's 150 fF |
 | vctrl | in | 0 to vdd, from the AGC DAC's 10 kohm, no DC drawn | gain control |
 | range | in | CMOS at vdd | 1: high range (vctrl drives the wide segment), 0: low range (the narrow one) |
 | en | in | CMOS at vdd | 1: on, 0: power-down |
@@ -35,6 +35,17 @@ two-tone figures from `make twotone` at 13ca5c3, and the model's from its bench 
 The benches drive `en` and `range` through 1 kohm and `vctrl` through 10 kohm, and they feed `iref`
 from a pfet mirror on its own supply that keeps driving in power-down. The output DC level at each
 corner is under Output level below.
+
+## External components
+
+The three coils are off the core, and the sign-off simulates them as lumped coils whose loss gives
+Q 10 at 2.44 GHz (ip/coil.sp, ip/barloop.sp).
+
+| part | value | between | role |
+|---|---|---|---|
+| Lg | 7.95 nH | rfin and g1 | series input match, with g1's plate capacitance |
+| Ls | 1.2 nH | s1 and vss | M1's degeneration, which sets the input's real part |
+| Ld | 8.4 nH | vdd and d1 | stage 1's drain tank, with Rd inside the core |
 
 ## Operating conditions
 
@@ -61,31 +72,31 @@ handover_step are the project's own, from signoff/barloop.toml.
 
 | row | limit | min | typ | max | unit | worst at | status |
 |---|---|---|---|---|---|---|---|
-| gain_max | >= 14 | 24.37 | 26.49 | 27.92 | dB | ss_hot | met |
-| gain_span | >= 12 | 13.52 | 14.78 | 15.72 | dB | ss_hot | met |
-| gain_monotonic | >= 0 | 4.685e-07 | 3.509e-06 | 1.902e-05 | dB | ss_cold | met |
-| range_overlap | >= 1 | 5.375 | 8.279 | 11.13 | dB | ss_hot | met |
-| nf_max_gain | <= 4.5 | 2.496 | 3.147 | 4.125 | dB | ss_hot | met |
-| s11 | <= -10 | -25.23 | -25.23 | -15.44 | dB | ss_hot | met |
-| wake | <= 2 | 0.1983 | 0.2487 | 0.2938 | us | ss_cold | met |
-| power | <= 10 | 6.957 | 6.957 | 6.957 | mW | tt | met |
-| pd_current | <= 2 | 0.05171 | - | 0.05171 | uA | ff_hot | met |
-| stability_k | >= 1 | 652.5 | 852.8 | 975.3 |  | ff_cold | met |
-| stability_delta | <= 1 | 0.7241 | 0.7602 | 0.7909 |  | ss_hot | met |
-| function_typical | >= 14 | 26.39 | 26.39 | 26.39 | dB | tt | met |
-| function | >= 12 | 13.41 | 14.7 | 15.65 | dB | ss_hot | met |
-| gain_max_mismatch | >= 14 | 25.73 | 26.45 | 26.96 | dB | tt sample 5 | met |
-| power_mismatch | <= 10 | 6.054 | 6.919 | 7.679 | mW | tt sample 16 | met |
-| model_match | <= 0.5 | 0.1712 | 0.1712 | 0.1712 | dB | tt | met |
-| iip3_min_gain | >= -10 | -9.703 | -8.49 | -8.352 | dBm | ss_hot | met (stretch) |
-| nf_typical | <= 3.5 | 3.147 | 3.147 | 3.147 | dB | tt | met (stretch) |
-| wake_min_gain | <= 2 | 0.127 | 0.1557 | 0.2401 | us | ss_cold | met |
-| law_slope_high | <= 40 | 21.93 | 29.22 | 38.11 | dB/V | ff_cold | met (stretch) |
-| law_window_high | >= 0.5 | 0.5848 | 0.6718 | 0.7575 | V | ff_cold | met (stretch) |
-| step_settle | <= 200 | 97.95 | 118.9 | 163.1 | ns | ss_hot | met |
-| range_change_excursion | <= 1.0 | 0.4345 | 0.4345 | 1.619 | dB | ss_hot | pending |
-| range_change_settle | <= 200 | 0 | 0 | 111.1 | ns | ss_cold | met |
-| handover_step | <= 0.3 | 0.0082 | 0.0082 | 0.1455 | dB | ff_hot | met |
+| gain_max | >= 14 | 24.09 | 26.31 | 27.88 | dB | ss_hot | met |
+| gain_span | >= 12 | 13.72 | 14.97 | 15.87 | dB | ss_hot | met |
+| gain_monotonic | >= 0 | 4.231e-07 | 3.443e-06 | 1.553e-05 | dB | ss_cold | met |
+| range_overlap | >= 1 | 5.43 | 8.352 | 11.22 | dB | ss_hot | met |
+| nf_max_gain | <= 4.5 | 2.514 | 3.151 | 4.071 | dB | ss_hot | met |
+| s11 | <= -10 | -19.17 | -15.8 | -13.01 | dB | ff_cold | met |
+| wake | <= 2 | 0.2012 | 0.2545 | 0.3045 | us | ss_cold | met |
+| power | <= 10 | 6.969 | 6.969 | 6.969 | mW | tt | met |
+| pd_current | <= 2 | 0.05173 | - | 0.05173 | uA | ff_hot | met |
+| stability_k | >= 1 | 378.7 | 487.6 | 571 |  | ff_cold | met |
+| stability_delta | <= 1 | 0.7325 | 0.7713 | 0.7988 |  | ss_cold | met |
+| function_typical | >= 14 | 26.26 | 26.26 | 26.26 | dB | tt | met |
+| function | >= 12 | 13.62 | 14.89 | 15.81 | dB | ss_hot | met |
+| gain_max_mismatch | >= 14 | 25.51 | 26.29 | 26.95 | dB | tt sample 9 | met |
+| power_mismatch | <= 10 | 6.063 | 7.032 | 7.971 | mW | tt sample 13 | met |
+| model_match | <= 0.5 | 0.173 | 0.173 | 0.173 | dB | tt | met |
+| iip3_min_gain | >= -10 | -9.514 | -8.35 | -8.318 | dBm | ss_cold | met (stretch) |
+| nf_typical | <= 3.5 | 3.151 | 3.151 | 3.151 | dB | tt | met (stretch) |
+| wake_min_gain | <= 2 | 0.1311 | 0.1598 | 0.2602 | us | ss_cold | met |
+| law_slope_high | <= 40 | 22.67 | 29.94 | 38.78 | dB/V | ff_cold | met (stretch) |
+| law_window_high | >= 0.5 | 0.585 | 0.6723 | 0.7563 | V | ff_cold | met (stretch) |
+| step_settle | <= 200 | 95.08 | 114.3 | 161.9 | ns | ss_hot | met |
+| range_change_excursion | <= 1.0 | 0.4279 | 0.4279 | 1.603 | dB | ss_hot | pending |
+| range_change_settle | <= 200 | 0 | 0 | 111.9 | ns | ss_cold | met |
+| handover_step | <= 0.3 | 0.0134 | 0.0478 | 0.1498 | dB | ff_hot | met |
 
 The row definitions (band, settings, time windows) are the `about` texts of
 signoff/barloop.limits.toml. Every locked row and every stretch row is met.
@@ -98,11 +109,11 @@ between adjacent points.
 
 | corner | high range window (V) | high range slope (dB/V) | low range window (V) | low range slope (dB/V) |
 |---|---|---|---|---|
-| tt | 0.6718 | 29.22 | 0.4586 | 19.71 |
-| ss_cold | 0.6037 | 34.01 | 0.2873 | 22.05 |
-| ss_hot | 0.7575 | 21.93 | 0.3347 | 15.61 |
-| ff_cold | 0.5848 | 38.11 | 0.5312 | 28.82 |
-| ff_hot | 0.7505 | 25.33 | 0.6019 | 15.84 |
+| tt | 0.6723 | 29.94 | 0.4586 | 19.86 |
+| ss_cold | 0.6032 | 34.99 | 0.2872 | 22.23 |
+| ss_hot | 0.7563 | 22.67 | 0.3343 | 15.78 |
+| ff_cold | 0.585 | 38.78 | 0.5316 | 28.99 |
+| ff_hot | 0.7503 | 25.87 | 0.602 | 15.95 |
 
 ![Gain against vctrl at the five corners](datasheet_gain_law.png)
 
@@ -116,27 +127,27 @@ source side of the branch (doc/failures.md 5). The two ranges overlap by at leas
 ![S11, gain and noise figure from 1 to 4 GHz at tt](datasheet_freq.png)
 
 The curves are the freq bench (tb/freq.sp, `signoff sim tools/datasheet.toml freq --corner tt`) at
-tt, run by `make datasheet` on the layouts built from layout/*.tcl at 956201b. S11 and gain come from
+tt, run by `make datasheet` on the layouts built from layout/*.tcl at eb42c12. S11 and gain come from
 one .ac, and NF from .noise with a noiseless source, as in the sign-off's s11, gain and noise benches.
 At 2.44 GHz the bench reads the same gain and NF at maximum gain as the sign-off's gain and noise
 benches at tt.
 
 | figure | maximum gain | minimum gain |
 |---|---|---|
-| gain at 2.44 GHz (dB) | 26.49 | 11.71 |
-| S11 at 2.44 GHz (dB) | -35.96 | -35.94 |
-| NF at 2.44 GHz (dB) | 3.147 | 5.233 |
-| peak gain (dB) | 26.86 | 11.73 |
-| frequency of peak gain (GHz) | 2.23 | 2.38 |
-| lower -3 dB frequency (GHz) | 1.539 | 1.638 |
-| upper -3 dB frequency (GHz) | 2.849 | 3.158 |
-| S11 under -10 dB from (GHz) | 2.132 | 2.134 |
-| S11 under -10 dB to (GHz) | 2.773 | 2.771 |
-| least NF (dB) | 3.046 | 5.222 |
-| frequency of least NF (GHz) | 2.26 | 2.39 |
+| gain at 2.44 GHz (dB) | 26.31 | 11.34 |
+| S11 at 2.44 GHz (dB) | -18.79 | -18.37 |
+| NF at 2.44 GHz (dB) | 3.151 | 5.37 |
+| peak gain (dB) | 26.35 | 11.42 |
+| frequency of peak gain (GHz) | 2.37 | 2.55 |
+| lower -3 dB frequency (GHz) | 1.674 | 1.796 |
+| upper -3 dB frequency (GHz) | 2.993 | 3.325 |
+| S11 under -10 dB from (GHz) | 2.245 | 2.25 |
+| S11 under -10 dB to (GHz) | 2.906 | 2.903 |
+| least NF (dB) | 3.148 | 5.315 |
+| frequency of least NF (GHz) | 2.41 | 2.55 |
 
 The input match does not move with the gain setting, because the gain is set in stage 2, behind
-stage 1's cascode. At maximum gain the peak lies at 2.23 GHz, and the gain at 2.44 GHz is 0.4 dB
+stage 1's cascode. At maximum gain the peak lies at 2.37 GHz, and the gain at 2.44 GHz is 0.04 dB
 under it.
 
 ## Output level
@@ -145,11 +156,11 @@ From the operating point that the gain bench prints before its sweep (range high
 
 | corner | vdd (V) | out (V) | current into vdd (mA) |
 |---|---|---|---|
-| tt | 1.8 | 1.342 | 3.815 |
-| ss_cold | 1.62 | 1.142 | 3.785 |
-| ss_hot | 1.62 | 1.115 | 3.793 |
-| ff_cold | 1.98 | 1.569 | 3.823 |
-| ff_hot | 1.98 | 1.545 | 3.89 |
+| tt | 1.8 | 1.342 | 3.822 |
+| ss_cold | 1.62 | 1.142 | 3.657 |
+| ss_hot | 1.62 | 1.115 | 3.685 |
+| ff_cold | 1.98 | 1.569 | 3.974 |
+| ff_hot | 1.98 | 1.545 | 4.016 |
 
 ## Power on and off
 
@@ -168,11 +179,11 @@ to 0.53 dB under the .ac (doc/failures.md 36).
 
 | corner | maximum gain (us) | middle of the high range (us) | settled gain at maximum, .ac (dB) | settled envelope under .ac (dB) |
 |---|---|---|---|---|
-| tt | 0.2487 | 0.1557 | 26.49 | 0.1011 |
-| ss_cold | 0.2938 | 0.2401 | 27.37 | 0.1151 |
-| ss_hot | 0.2807 | 0.2176 | 24.37 | 0.1256 |
-| ff_cold | 0.2016 | 0.2167 | 27.92 | 0.08502 |
-| ff_hot | 0.1983 | 0.127 | 24.83 | 0.09016 |
+| tt | 0.2545 | 0.1598 | 26.31 | 0.05487 |
+| ss_cold | 0.3045 | 0.2602 | 27.31 | 0.06249 |
+| ss_hot | 0.2926 | 0.2352 | 24.09 | 0.06948 |
+| ff_cold | 0.204 | 0.2172 | 27.88 | 0.04975 |
+| ff_hot | 0.2012 | 0.1311 | 24.64 | 0.0538 |
 
 Supply current comes from the power bench at tt (a 200 ns transient at maximum gain, averaged over
 its last 100 ns) and the pd bench at ff_hot (en low, averaged over the last 200 ns of 1 us). Both
@@ -180,13 +191,13 @@ count the current into vdd and into iref.
 
 | figure | corner | value | unit |
 |---|---|---|---|
-| supply power, enabled, maximum gain | tt | 6.957 | mW |
-| current into vdd | tt | 3.815 | mA |
+| supply power, enabled, maximum gain | tt | 6.969 | mW |
+| current into vdd | tt | 3.822 | mA |
 | current into iref | tt | 49.57 | uA |
-| stage 1 current | tt | 2.42 | mA |
+| stage 1 current | tt | 2.427 | mA |
 | stage 2 current | tt | 1.178 | mA |
-| power-down current, vdd and iref | ff_hot | 0.05171 | uA |
-| power-down current into vdd | ff_hot | 0.05145 | uA |
+| power-down current, vdd and iref | ff_hot | 0.05173 | uA |
+| power-down current into vdd | ff_hot | 0.05147 | uA |
 | power-down current into iref | ff_hot | 0.0002681 | uA |
 
 ## Gain control
@@ -207,11 +218,11 @@ gate's capacitance, read at 1 MHz with vctrl at vdd / 2.
 
 | corner | 3 dB steps (ns) | slowest (ns) | return (ns) | range change, worst excursion (dB) | range change, to 0.5 dB (ns) | settled step, tran (dB) | vctrl load, high / low range (pF) |
 |---|---|---|---|---|---|---|---|
-| tt | 100.8 / 118.9 / 93.44 | 118.9 | 72.13 | -0.435 | 0 | -0.035 | 4.707 / 2.123 |
-| ss_cold | 104.1 / 140.2 / 109 | 140.2 | 200 | +1.399 | 111.1 | +0.054 | 4.887 / 2.31 |
-| ss_hot | 96.31 / 163.1 / 88.93 | 163.1 | 200 | +1.619 | 99.59 | -0.001 | 5.016 / 2.34 |
-| ff_cold | 93.44 / 27.05 / 98.77 | 98.77 | 200 | -1.306 | 58.2 | +0.464 | 4.499 / 1.914 |
-| ff_hot | 95.08 / 97.95 / 81.56 | 97.95 | 39.75 | -0.945 | 46.31 | +0.470 | 4.504 / 1.917 |
+| tt | 101.2 / 114.3 / 95.49 | 114.3 | 62.7 | -0.428 | 0 | +0.069 | 4.707 / 2.123 |
+| ss_cold | 104.5 / 135.2 / 111.5 | 135.2 | 200 | +1.380 | 111.9 | +0.055 | 4.886 / 2.31 |
+| ss_hot | 99.18 / 161.9 / 91.39 | 161.9 | 200 | +1.603 | 102.9 | -0.006 | 5.016 / 2.34 |
+| ff_cold | 93.44 / 27.05 / 100.8 | 100.8 | 200 | -1.342 | 58.2 | +0.473 | 4.499 / 1.914 |
+| ff_hot | 95.08 / 94.26 / 83.2 | 95.08 | 39.75 | -0.961 | 46.31 | +0.484 | 4.504 / 1.917 |
 
 On a range change the leaving gate keeps its charge until the arriving gate, charged through the DAC,
 passes about its segment's onset, and then discharges it (doc/blocks.md). The crossfade is late at ss,
@@ -226,12 +237,12 @@ The handover an AGC takes from the model: at each corner, the model's two vctrl 
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| the model's gain, 1 dB under the low range's top (dB) | 19 | 17.98 | 15.24 | 22.36 | 17.93 |
-| the model's vctrl, low range (V) | 1.649 | 1.547 | 1.527 | 1.725 | 1.703 |
-| the model's vctrl, high range (V) | 1.016 | 0.966 | 0.8113 | 1.11 | 0.9694 |
-| transistors' gain there, low range (dB) | 18.99 | 17.95 | 15.21 | 22.36 | 17.93 |
-| transistors' gain there, high range (dB) | 18.98 | 18 | 15.14 | 22.38 | 17.79 |
-| settled step (dB) | 0.0082 | 0.0501 | 0.0715 | 0.0131 | 0.1455 |
+| the model's gain, 1 dB under the low range's top (dB) | 18.71 | 17.77 | 14.81 | 22.26 | 17.65 |
+| the model's vctrl, low range (V) | 1.651 | 1.548 | 1.528 | 1.727 | 1.705 |
+| the model's vctrl, high range (V) | 1.027 | 0.9704 | 0.8156 | 1.11 | 0.9771 |
+| transistors' gain there, low range (dB) | 18.7 | 17.74 | 14.77 | 22.26 | 17.65 |
+| transistors' gain there, high range (dB) | 18.65 | 17.8 | 14.71 | 22.27 | 17.5 |
+| settled step (dB) | 0.0478 | 0.0603 | 0.059 | 0.0134 | 0.1498 |
 
 ## Mismatch
 
@@ -242,38 +253,38 @@ both benches runs with seed N, so each point is one die.
 
 | figure | samples | nominal (tt) | mean | sigma | min | max |
 |---|---|---|---|---|---|---|
-| maximum gain (dB) | 30 | 26.49 | 26.45 | 0.2803 | 25.73 | 26.96 |
-| supply power (mW) | 30 | 6.957 | 6.919 | 0.3594 | 6.054 | 7.679 |
+| maximum gain (dB) | 30 | 26.31 | 26.29 | 0.3539 | 25.51 | 26.95 |
+| supply power (mW) | 30 | 6.969 | 7.032 | 0.4967 | 6.063 | 7.971 |
 
 ## Linearity
 
 We step one 2.44 GHz tone from -45 to -5 dBm of available power at both ends of each range, at
-ff_cold and ss_cold (`make stress`, schematic, doc/stress.md, commit 13ca5c3). The input 1 dB
+ff_cold and ss_cold (`make stress`, schematic, doc/stress.md, commit eb42c12). The input 1 dB
 compression point is:
 
 | corner | high range, vctrl = vdd | low range, vctrl = vdd | vctrl = 0, either range |
 |---|---|---|---|
-| ff_cold | -30.6 dBm | -25.3 dBm | -17.3 dBm |
-| ss_cold | -30.8 dBm | -23.1 dBm | -18.1 dBm |
+| ff_cold | -29.6 dBm | -24.3 dBm | -16.8 dBm |
+| ss_cold | -30.6 dBm | -23.0 dBm | -18.3 dBm |
 
-At maximum gain the output limits: it compresses near -3.7 dBm (ff_cold) and -4.5 dBm (ss_cold) of
+At maximum gain the output limits: it compresses near -3.7 dBm (ff_cold) and -4.6 dBm (ss_cold) of
 output power into 50 ohm. At minimum gain stage 2's M3 sets the limit, since src follows the gate.
 Stage 2 is split at 1.62 V so that M3 keeps at least 0.25 V of Vds over Vdsat at every corner
-(doc/crossings.md; doc/failures.md 28 to 32), and the slow corners now compress within 0.8 dB of
+(doc/crossings.md; doc/failures.md 28 to 32), and the slow corners now compress within 1.5 dB of
 ff_cold (-24.6 dBm at ss_cold before the re-split).
 
-The model's IIP3 at minimum gain is at least -9.71 dBm at every corner (ss_hot; Model below). A
+The model's IIP3 at minimum gain is at least -9.51 dBm at every corner (ss_cold; Model below). A
 two-tone run on the transistors at minimum gain (`make twotone`, tones at 2.42 and 2.46 GHz, Hann
 window over whole periods, doc/stress.md) reads:
 
 | corner | IIP3 at -45 dBm a tone | at -40 dBm | at -35 dBm | IM3 slope | model IIP3 |
 |---|---|---|---|---|---|
-| tt | -7.75 dBm | -7.39 dBm | -8.82 dBm | 3.21 | -8.49 dBm |
-| ss_cold | -9.24 dBm | -9.25 dBm | -9.69 dBm | 3.08 | -9.48 dBm |
+| tt | -7.39 dBm | -7.12 dBm | -8.15 dBm | 3.15 | -8.35 dBm |
+| ss_cold | -8.86 dBm | -8.86 dBm | -9.14 dBm | 3.05 | -9.51 dBm |
 
 No device exceeds its rating at ss_cold. At ff_cold, where the supply is itself the thin oxide's
 1.98 V, the range decode's switches and pull-downs stand at their rating before any signal and the RF
-ripple on MB's bypassed gate takes them up to 20 mV over it at -10 dBm (listed in signoff/pending).
+ripple on MB's bypassed gate takes them up to 23 mV over it at -10 dBm (listed in signoff/pending).
 The 5 V cascode M2 stays under 1.5 V of its 5 V gate rating and 2.4 V of its 10.5 V drain rating.
 
 ## Model
@@ -284,39 +295,44 @@ the even ones are the fit's table and the odd ones lie between (model bench of t
 IIP3 is the input 1 dB compression point of tb/compress.sp plus 9.6 dB, which holds for a memoryless
 cubic, and the model's own two-tone run at minimum gain reads it back as iip3_dbm. The model's wake
 follows the supply current's approach after en rises, which is slower than the gain's, so it reads
-0.03 to 0.09 us longer than the wake bench.
+0.03 to 0.06 us longer than the wake bench.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| largest gain error (dB) | 0.1712 | 0.1804 | 0.2433 | 0.1278 | 0.1524 |
-| between table points (dB) | 0.1712 | 0.1804 | 0.2433 | 0.1278 | 0.1375 |
-| IIP3 at minimum gain, two tones (dBm) | -8.49 | -9.48 | -9.703 | -8.352 | -9.002 |
-| IIP3 at maximum gain (dBm) | -20.84 | -21.79 | -20.49 | -21.34 | -19.74 |
-| IIP3 at the low range's top (dBm) | -14.82 | -14.47 | -13.24 | -16.95 | -14.32 |
-| maximum gain (dB) | 26.47 | 27.33 | 24.31 | 27.96 | 24.85 |
-| NF at maximum gain (dB) | 3.2 | 2.85 | 4.201 | 2.518 | 3.692 |
-| wake (us) | 0.28 | 0.343 | 0.34 | 0.226 | 0.225 |
+| largest gain error (dB) | 0.173 | 0.1759 | 0.2366 | 0.1339 | 0.1501 |
+| between table points (dB) | 0.173 | 0.1759 | 0.2366 | 0.1339 | 0.1352 |
+| IIP3 at minimum gain, two tones (dBm) | -8.35 | -9.514 | -9.498 | -8.318 | -8.998 |
+| IIP3 at maximum gain (dBm) | -20.68 | -21.69 | -20.18 | -21.3 | -19.48 |
+| IIP3 at the low range's top (dBm) | -14.61 | -14.43 | -13.04 | -16.83 | -14.14 |
+| maximum gain (dB) | 26.29 | 27.27 | 24.04 | 27.93 | 24.66 |
+| NF at maximum gain (dB) | 3.207 | 2.761 | 4.153 | 2.536 | 3.76 |
+| wake (us) | 0.289 | 0.357 | 0.351 | 0.233 | 0.232 |
 
 ![Model against transistors at tt](datasheet_model.png)
 
-model_match is judged at tt, where the model is within 0.18 dB of the transistors; over the corners
+model_match is judged at tt, where the model is within 0.17 dB of the transistors; over the corners
 the largest error is 0.24 dB, at ss_hot.
 
 ## Layout
 
-Stage 2, the gain control and the bias are drawn in Magic (layout/*.tcl, `make layout`). The sizes
+All four blocks are drawn in Magic (layout/*.tcl on layout/common.tcl, `make layout`). The sizes
 are the bounding boxes of the top cells of the GDS that the sign-off run extracted, read with
-KLayout's Python module. Stage 1 is not drawn yet, and the three coils are off-core.
+KLayout's Python module. The three coils are off-core. The four blocks take 25742 um2; no core
+level is drawn, and the core's wiring estimates in ip/barloop_core.sp assume blocks placed in about
+300 x 250 um.
 
 | block | width (um) | height (um) | area (um2) |
 |---|---|---|---|
+| stage1 | 100.00 | 77.35 | 7735 |
 | stage2 | 91.87 | 31.00 | 2848 |
 | gainctl | 164.10 | 75.56 | 12399 |
 | bias | 64.81 | 42.60 | 2761 |
+| all blocks | - | - | 25742 |
 
 The gain control, with 14.1 pF of MIM capacitance (Cgc 6.1 pF, the gates' bypass 5.5 pF and the
-decode's two delays 2.5 pF), is the largest block. The pictures of the
-blocks are doc/layout_stage2.png, doc/layout_gainctl.png and doc/layout_bias.png (`make plots`).
+decode's two delays 2.5 pF), is the largest block; stage 1 is mostly its 7.3 pF of input DC block and
+1.8 pF of cascode bypass. The pictures of the blocks are doc/layout_stage1.png, doc/layout_stage2.png,
+doc/layout_gainctl.png and doc/layout_bias.png (`make plots`).
 
 ## Regenerating
 

@@ -314,8 +314,9 @@ edits M3 kept 0.078 V over Vdsat at ss_hot and M4 0.178 V, V(Rs) 0.556 V and V(R
    Lg retuned on the extraction by a sweep of the noise and .ac at tt and ss_hot (Cex 8 to 13 um,
    Lg 5.5 to 9.1 nH). Smaller Cex lowers NF and raises stage 1's gain, which at minimum gain lowers
    IIP3: 10 x 10 um with 7.5 nH gave 4.10 dB at ss_hot but -10.04 dBm at ss_hot against the -10 dBm
-   stretch row (model bench); 11 x 11 um with 7.0 nH gave 4.28 dB and -9.51 dBm. Kept: 10.5 x 10.5
-   um with Lg 7.2 nH (signoff run at 6f1c5c9: NF 3.24 dB at tt, 4.18 dB at ss_hot, IIP3 -9.78 dBm).
+   stretch row (model bench); 11 x 11 um with 7.0 nH gave 4.28 dB and -9.51 dBm. Taken first: 10.5 x
+   10.5 um with Lg 7.2 nH (signoff run at 6f1c5c9: NF 3.24 dB at tt, 4.18 dB at ss_hot, IIP3 -9.78
+   dBm); retuned again with Ld in 41.
 38. **The gate path counted 2.24 ohm against 2.0 ohm with M1's 2.25 um fingers.** First drawing, 48
    fingers of 2.25 um, both ends joined by poly bars with three rows of poly contacts: 1.87 ohm
    counted as the plan's estimate counts (fingers at R/12, contacts, wiring), but the poly between
@@ -342,3 +343,14 @@ edits M3 kept 0.078 V over Vdsat at ss_hot and M4 0.178 V, V(Rs) 0.556 V and V(R
    agrees with the unmerged run within 0.008 dB (S11 at ss_cold) and 0.07 of K, and the mismatch
    samples, which draw once a transistor instead of once a finger, have the same spread (maximum
    gain: standard deviation 0.356 against 0.352 dB; power 0.50 against 0.41 mW over 30 samples).
+41. **The drawn stage 1 left the span 0.05 dB over 12 dB at one crossing.** `make crossings` on the
+   tree of 9b07814 (Cex 10.5 um, Lg 7.2 nH, Ld 9.8 nH): gain span 12.05 dB at fs, 1.62 V, 85 C, res
+   low (12.28 dB at 13ca5c3 with stage 1 schematic), and NF 4.37 dB there. Cause: the drawn d1 adds
+   about 44 fF (to x, vcas and vss) beside the core's 40 fF estimate, which detunes the d1 tank, and
+   the retune of 37 had spent the minimum-gain IIP3 margin on NF. Fix: Ld, Cex and Lg retuned together
+   on the extraction (candidates run on the noise, gain, s11 and model benches at tt, ss_cold, ss_hot,
+   ff_cold and that crossing). At Cex 10.5 um, Ld 9.2 nH against 9.8 nH gave 0.13 dB more span there
+   and 0.36 dB more IIP3 at ss_cold, for 0.29 dB less maximum gain at ss_hot; the IIP3 won back then
+   paid for a smaller Cex. Kept: Cex 9 x 9 um, Lg 7.95 nH, Ld 8.4 nH: span 12.34 dB and NF 4.28 dB at
+   that crossing, NF 4.07 dB at ss_hot, IIP3 -9.51 dBm at ss_cold, S11 -13.0 dB at ff_cold (from
+   -13.8), maximum gain 24.09 dB at ss_hot (from 24.32).
