@@ -3,9 +3,10 @@ Design review: findings and what answers them
 
 Each finding of the reviews of the plan (D1 to D10), of the second review of the plan (R1 to R3), of
 the review of the first cut (E1 to E6), of the model step (M1 to M4) and of the review of the drawn
-core (F1, F2 and F4 to F9; F3 is not answered yet and is not listed) and of the
+core (F1, F2 and F4 to F9; F3 is not answered yet and is not listed here; it stands in
+signoff/pending as stress_overvoltage) and of the
 review of the gain-control interface (G1, G2, G4, G6 and G7; G3 and G5 are not answered yet and are not
-listed) is listed with its failing case, its severity, the fix or the
+listed here; they stand in signoff/pending as law_gate_drive and gate_drive_stability) is listed with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. "The signoff run" is ``signoff run
 signoff/barloop.toml`` at the commit named in README.md, with every block extracted (stage 1 from
 134f153 on; before it stage 1 was schematic); "crossings" is ``make crossings`` (doc/crossings.md, on the same

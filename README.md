@@ -125,7 +125,9 @@ Pending (signoff/pending, printed by CI): the range change at equal gain leaves 
 thin oxide's 1.98 V (doc/stress.md); the counted src - branch - vss path, 2.19 ohm against its 2.0 ohm
 budget; the gain span at one crossing of the specification's ranges, 12.34 dB at fs, 1.62 V, 85 C,
 res low, against the 12.5 dB design target, and the high range's steepest slope, 40.45 dB/V at sf,
-1.62 V, -20 C, res high, against the project's 40 dB/V stretch row (doc/crossings.md).
+1.62 V, -20 C, res high, against the project's 40 dB/V stretch row (doc/crossings.md). Two parts are not built: the gain law's
+gate drive scaled per range with its 25 dB/V slope row (law_gate_drive, design review G3) and that
+drive's phase-margin row (gate_drive_stability, G5).
 
 CI time, whole `.ci/run` on a fresh clone with HOME empty, 8 cores:
 
