@@ -1,5 +1,5 @@
-# Procedures that every block script sources: micron values, rectangles, vias, generated devices,
-# pins, and the block's start and output. Coordinates are in um.
+# Procedures that every block script sources: micron values, rectangles, vias, generated devices and
+# their flattening, pins, and the block's start and output. Coordinates are in um.
 
 proc um {v} {return [format %.3fum $v]}
 
@@ -57,6 +57,13 @@ proc place {key x y {orient ""}} {
     } else {
         getcell $cell($key) $orient child 0 0 parent [um $x] [um $y]
     }
+}
+
+# a placed device's geometry copied into the top cell, to be edited there
+proc flatten_in_place {use} {
+    select cell $use
+    flatten -doinplace
+    select clear
 }
 
 # a port, numbered in the order of the calls, which must be that of the subcircuit

@@ -25,13 +25,6 @@ proc tap {x y} {
     via2 $x $y
 }
 
-# a placed device's geometry copied into the top cell, to be edited there
-proc flatten_in_place {use} {
-    select cell $use
-    flatten -doinplace
-    select clear
-}
-
 # take the local interconnect, and with it the diffusion contacts, off a stripe below y; li keeps
 # 0.08 um beyond the last contact
 proc trim {x y} {

@@ -1,13 +1,6 @@
 source layout/common.tcl
 block_begin stage1
 
-# a placed device's geometry copied into the top cell, to be edited there
-proc flatten_in_place {use} {
-    select cell $use
-    flatten -doinplace
-    select clear
-}
-
 proc clear {x1 y1 x2 y2 layers} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
     foreach layer $layers {erase $layer}
