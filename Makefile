@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 SIGNOFF ?= signoff
 # the runs of `make` at tt, one a bench (signoff runs a bench once more for each row's `at` setting)
-TYPICAL := gain s11 noise stab wake power pd func model steps
+TYPICAL := gain s11 noise stab wake power pd func model steps law_tone
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LAYOUTS := bias stage2 gainctl stage1

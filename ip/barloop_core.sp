@@ -4,7 +4,7 @@ Xm1 g1 g1_m1 s1 s1_m1 m1_paths
 X1 g1_m1 s1_m1 d1 vb1 vcas vdd vss stage1
 X2 d1 out src2 vb2 vdd vss2 stage2
 Xsrc src2 src4 vss src_path
-X3 src4 vctrl range vdd vss gainctl
+X3 src4 vctrl range en vdd vss gainctl
 X4 iref en vb1 vcas vb2 vdd vss bias
 
 * WIRING BETWEEN BLOCKS AND TO THE PINS

@@ -1,4 +1,4 @@
-.subckt gainctl src vctrl range vdd vss
+.subckt gainctl src vctrl range en vdd vss
 * CHANNEL SEGMENTS (src - channel - mid - Cgc - vss)
 * The channel sits on the src side so that Cgc and its bottom plate hide behind the off channel;
 * the price is Vgs = vctrl - V(src), so conduction starts near vctrl = V(src) + Vth.
@@ -24,8 +24,9 @@ XCgc4 mid vss sky130_fd_pr__cap_mim_m3_1 W=30 L=25
 * MID NODE DC
 * Rtie: 10 kohm holds mid at src's level, narrowest poly for the least capacitance on src
 XRtie src mid vss sky130_fd_pr__res_high_po W=0.35 L=9.1
-* Rbl: 100 kohm bleed keeps mid about 50 mV below src, so the channel's source is always mid. With
-* mid exactly at src the channel swapped source and drain on solver noise and the gain stepped 0.5 dB
+* Rbl: 100 kohm bleed keeps mid about 50 mV below src while the channel is off; the sink below keeps
+* it under src once the channel conducts, so the channel's source is always mid. With mid exactly at
+* src the channel swapped source and drain on solver noise and the gain stepped 0.5 dB
 * drawn as 12 series units of 8.3 um, the length of the layout's resistor row
 XRbl1 mid bleed1 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
 XRbl2 bleed1 bleed2 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
@@ -89,4 +90,50 @@ XMqb pb rangeb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 p
 XCbb1 gb vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCbb2 gb vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCba ga vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+
+* SINK THAT FOLLOWS THE CHANNEL
+* A conducting channel needs more DC Vds than its RF swing, since BSIM4 is not symmetric about
+* Vds = 0 and a channel whose source and drain swap every cycle settles under its .ac. The sink
+* rises with the wide segment's conductance and holds 4 to 8 mV where the high range's law
+* flattens, where the bleed alone left 1 to 3 mV; while the channel is off it stays under the
+* bleed's 35 to 45 mV, and at the top of the law it carries about 40 uA.
+* Mr: MBL's L and type, as a follower from src, so that q nears V(src) as the segment turns on
+XMr src gb q vss sky130_fd_pr__nfet_01v8_lvt L=3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+* Rq: 65 kohm, 6 uA, 7 units
+XRq1 q rq1 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRq2 rq1 rq2 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRq3 rq2 rq3 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRq4 rq3 rq4 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRq5 rq4 rq5 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRq6 rq5 rq6 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRq7 rq6 vss vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+* Rfq, Cfq: 9 ns; once Mr is in triode q carries src's RF
+XRfq1 q rf1 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRfq2 rf1 rf2 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRfq3 rf2 rf3 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRfq4 rf3 rf4 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRfq5 rf4 qf vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XCfq qf vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* Rgd, Cd: src without its RF, the pair's reference; 12 units, no DC
+XRgd1 src rs1 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRgd2 rs1 rs2 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRgd3 rs2 rs3 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRgd4 rs3 rs4 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRgd5 rs4 rs5 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRgd6 rs5 rs6 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRgd7 rs6 rs7 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRgd8 rs7 rs8 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRgd9 rs8 rs9 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRgd10 rs9 rs10 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRgd11 rs10 rs11 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XRgd12 rs11 gd vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+XCd gd vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* natives, because the tail must sit under src's 0.46 V. The pair steers the tail from vdd to mid as
+* qf passes gd; Ms is 8 times Md so that mid takes most of it once the channel conducts
+XMd dmd gd z vss sky130_fd_pr__nfet_05v0_nvt L=0.9 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+XMs mid qf z vss sky130_fd_pr__nfet_05v0_nvt L=0.9 W=80 nf=8 ad=11.6 as=13.05 pd=90.9 ps=102.3 nrd=0.0036 nrs=0.0036
+* Rz: tail of about 40 uA
+XRz z vss vss sky130_fd_pr__res_high_po W=0.35 L=3
+* Msw: Md's native channel leaks about 1 uA from vdd at Vgs = 0 at ff_hot, so en cuts its drain
+XMsw vdd en dmd vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 .ends gainctl

@@ -38,8 +38,9 @@ proc trim {x y} {
 # two nets' metal runs side by side over 20 % only; the longer li run adds 0.7 ohm against 70 %.
 # MB keeps its diffusion contacts over the whole stripe: contacting src and mid at opposite ends
 # saves 2 to 9 fF, but the current then runs along 120 ohm/sq diffusion, 0.5 to 10 ohm that
-# neither the model nor the count sees. MBL and MA carry little of the on current: their src
-# metal is cut to 15 %, and MBL keeps 70 % on mid, where it shares MB's stripe.
+# neither the model nor the count sees. In the high range MBL and MA carry little of the on current
+# (in the low range MA carries all of it): their src metal is cut to 15 %, and MBL keeps 70 % on mid,
+# where it shares MB's stripe.
 device mb sky130_fd_pr__nfet_01v8_lvt w 5 l 0.15 nf 24 guard 0 viasrc -60 viadrn +60
 device mbl sky130_fd_pr__nfet_01v8_lvt w 5 l 3 nf 8 guard 0 topc 0 viasrc -15 viadrn +70
 device ma sky130_fd_pr__nfet_01v8 w 6 l 0.15 nf 2 guard 0 viasrc -15 viadrn +15
@@ -53,13 +54,20 @@ device n10 sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 2 viagl 100
 device n25 sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 5 viagl 100
 device nl25 sky130_fd_pr__nfet_01v8_lvt w 5 l 0.15 nf 5 viagl 100
 device pd sky130_fd_pr__nfet_01v8 w 1 l 0.5 nf 1 topc 0 viagl 100
+device mr sky130_fd_pr__nfet_01v8_lvt w 2 l 3 nf 1 guard 0 topc 0
+device md sky130_fd_pr__nfet_05v0_nvt w 10 l 0.9 nf 1
+device ms sky130_fd_pr__nfet_05v0_nvt w 10 l 0.9 nf 8
+device n2 sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1 topc 0 viagl 100
 device rtie sky130_fd_pr__res_high_po_0p35 l 9.1 guard 0
-device rbl sky130_fd_pr__res_high_po_0p35 l 8.3 nx 12
+device row sky130_fd_pr__res_high_po_0p35 l 8.3 nx 29
+device rq sky130_fd_pr__res_high_po_0p35 l 8.3 nx 7
+device rz sky130_fd_pr__res_high_po_0p35 l 3
 device rd sky130_fd_pr__res_high_po_0p35 l 20 nx 4
 device cgc sky130_fd_pr__cap_mim_m3_1 w 30 l 25 nx 2 ny 2
 device cbb sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 2
 device cba sky130_fd_pr__cap_mim_m3_1 w 30 l 30
 device cd sky130_fd_pr__cap_mim_m3_1 w 25 l 25
+device c10 sky130_fd_pr__cap_mim_m3_1 w 10 l 10
 
 # CHANNEL ROW
 # MA | MBL | MB from west to east; MBL and MB share their end stripe on mid. Stripe centres:
@@ -113,7 +121,7 @@ foreach x $mid_x {
     rect metal2 [expr {$x - 0.15}] -3.6 [expr {$x + 0.15}] -1.6
 }
 rect metal2 -34.87 -7.6 7.0 -3.6
-rect metal2 7.0 -7.6 17.6 -6.6
+rect metal2 7.0 -7.6 9.7 -6.6
 box [um -34.6] [um -5.4] [um 6.7] [um -4.0]
 paint via2
 rect metal3 -34.7 -7.7 6.8 -3.9
@@ -132,12 +140,13 @@ rect metal1 -35.42 -3.39 -35.12 3.39
 via1 -35.27 0
 rect metal2 -39.65 -0.15 -35.12 0.15
 
-# Rtie from the src bus to the mid bus
-place rtie 9.0 -1.7
-via1 9.0 4.1
-rect metal2 4.94 2.1 9.15 2.4
-rect metal2 8.85 2.4 9.15 4.1
-via1 9.0 -7.1
+# Rtie from the src bus to the mid bus; Mr sits between it and MB
+set rtie_x 9.4
+place rtie $rtie_x -1.7
+via1 $rtie_x 4.1
+rect metal2 4.94 2.1 [expr {$rtie_x + 0.15}] 2.4
+rect metal2 [expr {$rtie_x - 0.15}] 2.4 [expr {$rtie_x + 0.15}] 4.1
+via1 $rtie_x -7.1
 
 # substrate ring, tied up to the vss plane on its east side
 box [um -36.4] [um -9.0] [um 11.0] [um 5.6]
@@ -147,25 +156,48 @@ foreach y {-6.0 -3.0 0.0 3.0} {tap 11.0 $y}
 # src pin: a neck from MB's bus to the north edge
 rect metal2 -1.5 2.4 1.5 7.5
 
-# RBL
-# 12 units of 8.3 um in series, alternating ends; mid enters at the first unit's foot
-place rbl 22.0 -2.0
-for {set i 0} {$i < 11} {incr i} {
-    set x1 [expr {22.0 + ($i - 5.5) * 0.83 - 0.125}]
-    set x2 [expr {$x1 + 0.83 + 0.25}]
-    if {$i % 2} {rect metal1 $x1 -8.2 $x2 -7.8} else {rect metal1 $x1 3.8 $x2 4.2}
+# RESISTOR ROW
+# Rgd, Rbl and Rfq as one row of 29 units of 8.3 um, each string alternating ends. Rgd comes first,
+# so that src reaches its head from Rtie's over 3 um; mid enters Rbl at its first unit's foot.
+set row_x 24.2
+set row_y -2.0
+proc unit {k} {
+    global row_x
+    expr {$row_x + ($k - 14) * 0.83}
 }
-set first [expr {22.0 - 5.5 * 0.83}]
-set last [expr {22.0 + 5.5 * 0.83}]
-via1 $first -7.1
+
+# metal-1 jumpers from the unit at x along count units, the first pair on side
+proc jumpers {x y count side} {
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set x1 [expr {$x + $i * 0.83 - 0.125}]
+        set top [expr {($side eq "top") == ($i % 2 == 0)}]
+        set yj [expr {$top ? $y + 6.0 : $y - 6.0}]
+        rect metal1 $x1 [expr {$yj - 0.2}] [expr {$x1 + 1.08}] [expr {$yj + 0.2}]
+    }
+}
+
+place row $row_x $row_y
+jumpers [unit 0] $row_y 12 bottom
+jumpers [unit 12] $row_y 12 top
+jumpers [unit 24] $row_y 5 bottom
+
+# src from Rtie's head to Rgd's
+via1 [unit 0] 4.0
+rect metal2 [expr {$rtie_x - 0.15}] 3.85 [expr {[unit 0] + 0.13}] 4.15
+
+# Rbl's end on the vss plane
+set last [unit 23]
 rect metal1 [expr {$last - 0.2}] -8.2 [expr {$last + 0.2}] -6.6
 via1 $last -7.1
 rect metal2 [expr {$last - 0.25}] -7.4 [expr {$last + 0.25}] -6.8
 via2 $last -7.1
-foreach y {-6.0 -2.0 2.0} {tap [expr {22.0 - 5.305}] $y}
+foreach y {-5.0 -3.0} {tap [expr {$row_x - 12.36}] $y}
+foreach y {-5.0 -1.0 2.0} {tap [expr {$row_x + 12.36}] $y}
 
-# vss plane over Rbl, joined to Cgc's bottom plates; vss pin on the north edge
-rect metal3 10.5 -10.0 32.46 7.5
+# vss plane over the row, joined to Cgc's bottom plates; vss pin on the north edge. It stays off
+# src's wire to Rgd.
+rect metal3 10.5 -10.0 41.4 3.45
+rect metal3 13.2 3.45 41.4 7.5
 
 # CGC
 # bottom plates (metal 3) on vss, top plates (metal 4) on mid, reached from the mid via row
@@ -412,14 +444,163 @@ rect metal4 -77.0 -43.3 -76.0 -41.0
 set x [expr {$x_rdb + 1.245}]
 rect metal4 [expr {$x - 0.3}] [expr {$y_stack - 0.3}] -59.0 [expr {$y_stack + 0.3}]
 
+# SINK
+# Mr between MB and Rtie, Md and Msw east of the row, Ms, Rq and Rz in a column east of Cgc; Cd and
+# Cfq lie over the row on the vss plane.
+set mr_x 7.0
+set mr_y 0.605
+set md_x 39.37
+set sw_x 42.97
+set sw_y -4.0
+set ms_x 38.6
+set ms_y -16.3
+set rq_x 37.17
+set rq_top -30.65
+set rz_x 42.9
+set rz_y -28.0
+
+# Cd and Cfq over the row; Cfq keeps 0.4 um between its top plate and Cd's bottom-plate contact,
+# both wide metal 4
+place c10 19.2 -1.5
+place c10 31.1 -1.5
+
+# via2 and via3 on one spot, metal 3 grown to its minimum area. Inside the vss plane the island
+# needs a 0.4 um moat, and it must stay 1.34 um from any MIM plate.
+proc stack {x y} {
+    via2 $x $y
+    via3 $x $y
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+
+proc moat {x y} {
+    box [um [expr {$x - 0.7}]] [um [expr {$y - 0.7}]] [um [expr {$x + 0.7}]] [um [expr {$y + 0.7}]]
+    erase metal3
+}
+
+# Mr, turned so that its drain runs under the src bus and its gate pad faces MB's gb strap. The
+# pad's upper half comes off, since it ended 0.16 um from the drain.
+flatten_in_place [place mr $mr_x $mr_y 90]
+via1 [expr {$mr_x + 0.2}] 2.25
+rect metal1 4.705 -2.89 [expr {$mr_x - 1.005}] -2.66
+rect metal1 [expr {$mr_x - 1.235}] -2.89 [expr {$mr_x - 1.005}] [expr {$mr_y - 1.0}]
+box [um [expr {$mr_x - 1.3}]] [um $mr_y] [um [expr {$mr_x - 0.95}]] [um [expr {$mr_y + 1.6}]]
+foreach layer {metal1 viali locali pc} {erase $layer}
+
+# q: from Mr's source across the row to Rfq's head, then down to Rq
+via1 [expr {$mr_x + 0.2}] -1.04
+rect metal2 [expr {$mr_x + 0.07}] -1.19 [expr {[unit 24] + 0.15}] -0.89
+via1 [unit 24] [expr {$row_y + 5.1}]
+rect metal2 [expr {[unit 24] - 0.15}] [expr {$rq_top + 4.95}] [expr {[unit 24] + 0.15}] [expr {$row_y + 5.1}]
+set first [expr {$rq_x - 2.49}]
+rect metal2 [expr {[unit 24] - 0.15}] [expr {$rq_top + 4.95}] [expr {$first + 0.13}] [expr {$rq_top + 5.25}]
+via1 $first [expr {$rq_top + 5.1}]
+
+# gd: from Rgd's end over the row to Md's gate, and down to Cd's top plate
+set x [unit 11]
+via1 $x [expr {$row_y + 5.6}]
+rect metal2 [expr {$x - 0.15}] [expr {$row_y + 5.6}] [expr {$x + 0.15}] 5.85
+rect metal2 [expr {$x - 0.15}] 5.55 [expr {$md_x + 0.15}] 5.85
+rect metal2 [expr {$md_x - 0.15}] [expr {$row_y + 5.275}] [expr {$md_x + 0.15}] 5.85
+via1 $md_x [expr {$row_y + 5.275}]
+moat $x 5.7
+stack $x 5.7
+rect metal4 [expr {$x - 0.2}] 3.0 [expr {$x + 0.2}] 5.9
+
+# Md: z on its west stripe, dmd on its east one
+place md $md_x $row_y
+stripe_via [expr {$md_x - 0.595}] [expr {$row_y - 4.75}] 0.4
+stripe_via [expr {$md_x + 0.595}] [expr {$sw_y - 0.595}] 0.4
+tap [expr {$md_x - 1.265}] 0.0
+
+# Msw: dmd from Md, vdd from the decode's track on metal 4, en up to the north edge
+set geom(n2) {1 0.44 -0.845 1.155 - -1.12 1.605 1.0}
+set track(en) 7.5
+set track(dmd) -9.0
+set en_x [fet n2 $sw_x $sw_y en dmd vdd vss]
+rect metal2 [expr {$md_x + 0.465}] [expr {$sw_y - 0.745}] [expr {$sw_x - 0.09}] [expr {$sw_y - 0.445}]
+rect metal2 [expr {$en_x - 0.15}] [expr {$sw_y + 1.455}] [expr {$en_x + 0.15}] 7.5
+rect metal2 40.85 [expr {$sw_y - 1.6}] [expr {$sw_x - 0.66}] [expr {$sw_y - 1.31}]
+via2 41.0 [expr {$sw_y - 1.455}]
+set x [expr {$sw_x + 0.22}]
+rect metal2 [expr {$x - 0.13}] [expr {$sw_y + 0.905}] [expr {$x + 0.13}] 6.9
+stack $x 6.9
+set x_vdd [lindex [lsort -real $span(vdd)] end]
+via3 $x_vdd $track(vdd)
+rect metal4 [expr {$x_vdd - 0.2}] [expr {$track(vdd) - 0.2}] [expr {$x_vdd + 0.2}] 7.1
+rect metal4 [expr {$x_vdd - 0.2}] 6.75 [expr {$x + 0.2}] 7.05
+
+# Ms: gates strapped along the top pads, drains (odd stripes) up to metal 4, sources (even stripes)
+# on a metal-2 strap along the bottom
+place ms $ms_x $ms_y
+rect metal1 [expr {$ms_x - 4.595}] [expr {$ms_y + 5.16}] [expr {$ms_x + 4.595}] [expr {$ms_y + 5.39}]
+for {set k 0} {$k <= 8} {incr k} {
+    set x [expr {$ms_x - 4.76 + 1.19 * $k}]
+    if {$k % 2} {
+        set y [expr {$ms_y + 4.5}]
+        stripe_via $x $y 0.26
+        stack $x $y
+        rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] -8.45
+    } else {
+        stripe_via $x [expr {$ms_y - 4.5}] 0.26
+    }
+}
+rect metal2 [expr {$ms_x - 4.89}] [expr {$ms_y - 4.65}] [expr {$ms_x + 4.89}] [expr {$ms_y - 4.35}]
+foreach x [list [expr {$ms_x - 5.43}] [expr {$ms_x + 5.43}]] {tap $x [expr {$ms_y - 3.7}]}
+
+# mid: a metal-4 strip from Cgc's top plate over its top edge to Ms's drains, and down into Rbl's
+# first unit, so that no mid wire runs under Rgd's feet
+rect metal4 28.0 -10.8 30.0 -8.45
+rect metal4 [expr {[unit 12] - 0.3}] -9.05 [expr {$ms_x + 3.77}] -8.45
+set x [unit 12]
+via1 $x -7.1
+rect metal2 [expr {$x - 0.13}] -8.35 [expr {$x + 0.13}] -7.1
+moat $x -8.35
+stack $x -8.35
+
+# z: Md's source down to Ms's middle source stripe
+stripe_via $ms_x [expr {$ms_y + 4.5}] 0.26
+rect metal2 [expr {$ms_x - 0.13}] [expr {$ms_y + 4.5}] [expr {$md_x - 0.465}] [expr {$row_y - 4.5}]
+
+# qf: Rfq's end down to Ms's gate strap, and on metal 4 to Cfq's top plate
+set x [unit 28]
+via1 $x [expr {$row_y - 5.1}]
+rect metal2 [expr {$x - 0.35}] [expr {$ms_y + 5.1}] [expr {$x + 0.15}] [expr {$row_y - 4.92}]
+via1 [expr {$x - 0.1}] [expr {$ms_y + 5.275}]
+rect metal2 [expr {$x - 0.35}] -7.95 37.43 -7.65
+moat 37.3 -7.8
+stack 37.3 -7.8
+rect metal4 33.5 -8.0 37.5 -7.6
+rect metal4 33.5 -8.0 34.5 -6.0
+
+# Rq: 7 units, q in at the west end's top, vss out at the east end's foot
+place rq $rq_x $rq_top
+jumpers $first $rq_top 7 bottom
+set x [expr {$rq_x + 2.49}]
+via1 $x [expr {$rq_top - 5.1}]
+via2 $x [expr {$rq_top - 5.1}]
+tap [expr {$rq_x - 3.23}] [expr {$rq_top - 2.0}]
+tap [expr {$rq_x + 3.23}] [expr {$rq_top - 2.0}]
+
+# Rz from the source strap to vss
+place rz $rz_x $rz_y
+via1 $rz_x [expr {$rz_y + 2.5}]
+rect metal2 [expr {$rz_x - 0.15}] [expr {$rz_y + 2.5}] [expr {$rz_x + 0.15}] [expr {$ms_y - 4.35}]
+via1 $rz_x [expr {$rz_y - 2.5}]
+via2 $rz_x [expr {$rz_y - 2.5}]
+tap [expr {$rz_x + 0.74}] [expr {$rz_y - 2.0}]
+
+# vss sheet over the column, joined to Cgc's bottom plates
+rect metal3 32.46 -53.0 44.4 -19.5
+
 # LABELS
 # ports in the order of the subcircuit
 foreach {net layer x1 y1 x2 y2} [list \
     src metal2 -1.5 6.9 1.5 7.5 \
     vctrl metal3 [expr {$pin(vctrl) - 0.3}] 6.9 [expr {$pin(vctrl) + 0.3}] 7.5 \
     range metal3 [expr {$pin(range) - 0.3}] 6.9 [expr {$pin(range) + 0.3}] 7.5 \
+    en metal2 [expr {$en_x - 0.15}] 6.9 [expr {$en_x + 0.15}] 7.5 \
     vdd metal3 [expr {$pin(vdd) - 0.3}] 6.9 [expr {$pin(vdd) + 0.3}] 7.5 \
-    vss metal3 10.5 6.9 32.46 7.5] {
+    vss metal3 13.5 6.9 36.0 7.5] {
     pin $net $layer $x1 $y1 $x2 $y2
 }
 

@@ -63,13 +63,12 @@ def rising_crossing(t, v, level):
     return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
-def wake(t, vout, ven, emf_peak, f0, vdd, ac_db, band_db=1.0, final_tol_db=0.6, final_window=50e-9):
+def wake(t, vout, ven, emf_peak, f0, vdd, ac_db, band_db=1.0, final_tol_db=0.3, final_window=50e-9):
     """Wake-up figures of one setting: t_us from en's 50% crossing to the last exit from ac_db +- band_db.
 
     final_db is the mean envelope gain over the last final_window. If it is more than final_tol_db from
     ac_db, or the envelope is outside the band at the end, the amplifier did not wake to its small-signal
-    gain, t_us is the whole record (which fails the row) and settled is False. The tolerance is 0.6 dB because in the middle
-    of the high range's law the tran settles up to 0.53 dB under the .ac, at 10 ps as at 20 ps.
+    gain, t_us is the whole record (which fails the row) and settled is False.
     """
     if not math.isfinite(ac_db):
         raise MeasureError("the .ac reference gain is not a number")

@@ -23,9 +23,8 @@ STEP, RANGE, RETURN = 0, 1, 2
 STRETCH = 50e-9
 MIN_WINDOW = 100e-9
 BAND_DB = 0.5
-# The tran sits up to 0.53 dB under the .ac near vctrl = 1.15 V in the high range (tt and ss_hot; held
-# from t = 0 it reads the same, at 10 ps as at 20 ps), so .ac only catches a gross miss; a tail still
-# moving is caught by the drift between the window's last two 50 ns stretches
+# the .ac catches a gross miss only; a tail still moving is caught by the drift between the window's
+# last two 50 ns stretches
 FINAL_TOL_DB = 1.0
 DRIFT_DB = 0.1
 # events.txt and the record print times to finite precision: a window that ends at the record's end

@@ -20,14 +20,15 @@ from pathlib import Path
 from measure.table import MeasureError
 
 # Largest |Vgs|, |Vgd| and |Vds| in volts. The thin-oxide figure is the highest supply. The 5 V
-# cascode's is the kit's own "10.5V Vds, 5V Vgs" (libs.tech/xschem/sky130_fd_pr/README.md), and
-# the gate figure bounds Vgd as well
+# cascode's is the kit's own "10.5V Vds, 5V Vgs" and the 5 V native's its "5V"
+# (libs.tech/xschem/sky130_fd_pr/README.md); the gate figure bounds Vgd as well
 RATINGS = {
     "sky130_fd_pr__nfet_01v8": {"vgs": 1.98, "vgd": 1.98, "vds": 1.98},
     "sky130_fd_pr__nfet_01v8_lvt": {"vgs": 1.98, "vgd": 1.98, "vds": 1.98},
     "sky130_fd_pr__pfet_01v8": {"vgs": 1.98, "vgd": 1.98, "vds": 1.98},
     "sky130_fd_pr__pfet_01v8_lvt": {"vgs": 1.98, "vgd": 1.98, "vds": 1.98},
     "sky130_fd_pr__nfet_g5v0d10v5": {"vgs": 5.0, "vgd": 5.0, "vds": 10.5},
+    "sky130_fd_pr__nfet_05v0_nvt": {"vgs": 5.0, "vgd": 5.0, "vds": 5.0},
 }
 KIT_FILE = re.compile(r"libs\.tech|libs\.ref|sky130_fd_pr")
 KIT_CELL = re.compile(r"sky130_fd_pr__\w+")

@@ -4,7 +4,7 @@ The deck writes wake.txt (time, vout, ven, emf: a -50 dBm tone at 2.44 GHz, en r
 1 ns edge) and ac.txt (the same deck's .ac at 2.44 GHz and the same setting, en high: vre, vim for an
 EMF of 1 V); the corner's supply comes from SIGNOFF_VDD. Figures: t_us, final_db (the envelope's gain
 over the record's last 50 ns), ac_db, and gap_db = ac_db - final_db, which measure/envelope.py allows
-up to 0.6 dB. A run whose envelope has not settled by the end of a record that ends less than 2 us
+up to 0.3 dB. A run whose envelope has not settled by the end of a record that ends less than 2 us
 after en fails, since it can't tell whether the wake meets the rows.
 """
 from measure.envelope import rising_crossing, wake

@@ -17,7 +17,7 @@ Vmin d1m d1 0
 X2 d1 out src2 vb2 vdd vss2 stage2
 Vmsrc src2 src2m 0
 Xsrc src2m src4 0 src_path
-X3 src4 vctrl range vdd 0 gainctl
+X3 src4 vctrl range en vdd 0 gainctl
 X4 iref en vb1 vcas vb2 vdd 0 bias
 
 * LOADS

@@ -30,7 +30,7 @@ Cmix out 0 150f
 
 * BLOCKS
 X2 in out src2 vb2 vdd 0 stage2
-X3 src3 vctrl range vdd 0 gainctl
+X3 src3 vctrl range en vdd 0 gainctl
 X4 iref en vb1 vcas vb2 vdd 0 bias
 
 * SRC WIRE

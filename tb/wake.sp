@@ -60,7 +60,7 @@ end
 * fails that run outright if the envelope has not settled by then.
 * The step sets how far the settled envelope sits under the .ac gain, growing about as h^2: at
 * maximum gain 0.075 / 0.14 / 0.19 dB at ss_cold and 0.081 / 0.15 / 0.20 dB at ss_hot for 10 / 20 /
-* 25 ps, against measure/envelope.py's 0.6 dB; 20 ps keeps 0.15 dB of it and runs in about 2.5 min
+* 25 ps, against measure/envelope.py's 0.3 dB; 20 ps keeps 0.15 dB of it and runs in about 2.5 min
 tran 20p $&tstopc 0 20p
 let vout = v(out)
 let ven = v(en)

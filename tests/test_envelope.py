@@ -63,7 +63,7 @@ def test_slow_tail_fails_with_the_whole_record():
     assert fig["t_us"] == pytest.approx(3.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("under_db, woke", [(0.5, True), (0.7, False)])
+@pytest.mark.parametrize("under_db, woke", [(0.2, True), (0.4, False), (-0.4, False)])
 def test_a_settled_level_under_the_ac_gain_is_judged_against_the_tolerance(under_db, woke):
     tau = 40e-9
     t, v, en = record(step_amplitude(tau))

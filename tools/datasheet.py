@@ -645,6 +645,9 @@ def main(argv):
     if slowest is None:
         raise DatasheetError("the run has no wake row")
     pairs = paired_samples(found)
+    if not found.get("range_overlap"):
+        raise DatasheetError("the run has no range_overlap row")
+    overlap = min(value for _, value in found["range_overlap"])
     blocks = areas(layout)
 
     # tables
@@ -685,8 +688,10 @@ def main(argv):
         "range through 1 kohm with a 1 ns edge): three 3 dB steps down the high range's law about its middle,",
         "a return to equal gain, then the range change from high to low at equal gain, 1 dB under the low",
         "range's top, with vctrl stepped at the same instant. Times are to within 0.5 dB of the final gain.",
-        "The settled step is the tran's, which sits up to 0.5 dB off the .ac; the .ac step is the handover",
-        "table's. vctrl draws no DC; its load is the selected gate's capacitance, at 1 MHz and vdd / 2.",
+        "The settled step is the tran's; the .ac step is the handover table's. vctrl draws no DC except near",
+        "vdd, where the deselected segment's pass gate leaks into its pulled-down gate, most at the fast, hot",
+        "corner, and with en low too; park vctrl at 0 in power-down. Its load is the selected gate's",
+        "capacitance, at 1 MHz and vdd / 2.",
         "",
         *steps_table(run, names),
         "",
@@ -694,6 +699,11 @@ def main(argv):
         "gain, and the transistors' .ac gain there (model bench).",
         "",
         *model_table(run, names, HANDOVER),
+        "",
+        *textwrap.wrap("These figures leave out the resistance of MA's local-interconnect stripes, which the "
+                       "capacitance-only extraction does not hold and the src path's count does not include; "
+                       "counted, the low range's top and the overlap are smaller than stated here, and the "
+                       f"{overlap:.1f} dB is not met.", 100),
         "",
         "## Supply",
         "",

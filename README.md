@@ -38,7 +38,7 @@ transistors in CI, and the datasheet is doc/datasheet.md.
 |---|---|---|
 | rfin | in | RF input from the 50 ohm antenna side, through Lg |
 | out | out | RF output to the mixer's 150 fF |
-| vctrl | in | gain control, 0 to vdd, draws no DC |
+| vctrl | in | gain control, 0 to vdd; vctrl draws no DC except near vdd, where the deselected segment's pass gate leaks into its pulled-down gate, most at the fast, hot corner, and with en low too; park vctrl at 0 in power-down |
 | range | in | CMOS, 1 = high range (vctrl drives MB and MBL), 0 = low range (vctrl drives MA) |
 | en | in | CMOS, 1 = on |
 | iref | in | 50 uA sourced into the pin by the radio's reference |

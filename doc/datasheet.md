@@ -25,7 +25,7 @@ two-tone figures from `make twotone` at eb42c12, and the model's from its bench 
 |---|---|---|---|
 | rfin | in | 50 ohm source, DC-blocked inside the core | RF input, through the off-core Lg |
 | out | out | DC 1.12 to 1.57 V over the corners | RF output into the mixer's 150 fF |
-| vctrl | in | 0 to vdd, from the AGC DAC's 10 kohm, no DC drawn | gain control |
+| vctrl | in | 0 to vdd, from the AGC DAC's 10 kohm; vctrl draws no DC except near vdd, where the deselected segment's pass gate leaks into its pulled-down gate, most at the fast, hot corner, and with en low too; park vctrl at 0 in power-down | gain control |
 | range | in | CMOS at vdd | 1: high range (vctrl drives the wide segment), 0: low range (the narrow one) |
 | en | in | CMOS at vdd | 1: on, 0: power-down |
 | iref | in | 50 uA sourced into the pin | bias reference |
