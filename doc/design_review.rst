@@ -6,7 +6,9 @@ the review of the first cut (E1 to E6), of the model step (M1 to M4) and of the 
 core (F1, F2 and F4 to F9; F3 is not answered yet and is not listed here; it stands in
 signoff/pending as stress_overvoltage) and of the
 review of the gain-control interface (G1, G2, G4, G6 and G7; G3 and G5 are not answered yet and are not
-listed here; they stand in signoff/pending as law_gate_drive and gate_drive_stability) is listed with its failing case, its severity, the fix or the
+listed here; they stand in signoff/pending as law_gate_drive and gate_drive_stability) and of the
+review of the law drive (H6 in part; its compression rows, H1 to H5, H7, H8 and DV1 to DV5 are not
+answered yet and stand in signoff/pending) is listed with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. "The signoff run" is ``signoff run
 signoff/barloop.toml`` at the commit named in README.md, with every block extracted (stage 1 from
 134f153 on; before it stage 1 was schematic); "crossings" is ``make crossings`` (doc/crossings.md, on the same
@@ -311,3 +313,8 @@ extracted blocks, at the five corners and 19 crossings, the skewed processes sf 
        and ip/barloop_core.sp.
      - Every [[fault]] caught in the fresh-clone runs at 134f153, 9b07814 and eb42c12 (faults check of
        signoff/barloop.toml, two of two; signoff/bias.toml, one of one).
+   * - H6
+     - -50 dBm tone, tt: the gain falls 0.08 dB per 15 mV step near the wide segment's onset.
+     - serious
+     - A sink on mid that follows the segment's conductance holds 4 to 8 mV across the channel at tt.
+     - law_tone_step at every corner; wake tolerance 0.3 dB.

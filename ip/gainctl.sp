@@ -94,7 +94,7 @@ XCba ga vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 * SINK THAT FOLLOWS THE CHANNEL
 * A conducting channel needs more DC Vds than its RF swing, since BSIM4 is not symmetric about
 * Vds = 0 and a channel whose source and drain swap every cycle settles under its .ac. The sink
-* rises with the wide segment's conductance and holds 4 to 8 mV where the high range's law
+* rises with the wide segment's conductance and holds 4 to 8 mV at tt where the high range's law
 * flattens, where the bleed alone left 1 to 3 mV; while the channel is off it stays under the
 * bleed's 35 to 45 mV, and at the top of the law it carries about 40 uA.
 * Mr: MBL's L and type, as a follower from src, so that q nears V(src) as the segment turns on

@@ -3,6 +3,10 @@
 .param vdd=1.8
 .csparam vddc={vdd}
 .csparam emfpk=2m
+* part 0, 1 or 2 runs that third of the sweep, sharing its end points with the next, so that three
+* runs side by side judge every step; -1 runs the whole sweep
+.param part=-1
+.csparam partc={part}
 * -50 dBm available, as in the wake and steps benches
 Vs emf 0 dc 0 ac 1 sin(0 2m 2.44g)
 Rsrc emf rfin 50
@@ -25,6 +29,8 @@ let g_bottom = 0
 let g_top = 0
 let setting = 0
 let g_ac = 0
+let first = 0
+let last = 0
 
 * ONSET FROM THE CORNER'S OWN .AC
 * 35 to 70 % of the high range's span in dB, where the wide segment turns on
@@ -61,15 +67,21 @@ while k lt 2
 end
 let count = floor((ends[1] - ends[0]) / 15m) + 2
 let pitch = (ends[1] - ends[0]) / (count - 1)
-print g_bottom g_top ends count pitch
+let first = 0
+let last = count - 1
+if partc ge 0
+  let first = floor(partc * (count - 1) / 3)
+  let last = floor((partc + 1) * (count - 1) / 3)
+end
+print g_bottom g_top ends count pitch first last
 
 * THE SWEEP
 * Each point starts from its own operating point and keeps the last 200 ns of 400 ns; measure/law_tone.py
 * checks that the two 100 ns halves agree
 echo "point vctrl ac_db" > points.txt
 let i = 0
-while i lt count
-  let setting = ends[0] + i * pitch
+while i le last - first
+  let setting = ends[0] + (first + i) * pitch
   alter vctl dc = setting
   ac lin 1 2.44g 2.44g
   let const.g_ac = db(v(out) / 0.5)

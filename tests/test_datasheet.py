@@ -6,6 +6,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
 import datasheet
+import rows
 
 NAMES = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 GAIN_MAX = {"name": "gain_max", "min": 14}
@@ -54,6 +55,37 @@ def test_mismatch_typical_is_the_mean_of_the_samples(tmp_path):
     got = datasheet.summary(MISMATCH, found["gain_max_mismatch"], NAMES)
     assert got["typical"] == pytest.approx(26.9)
     assert got["where"] == "tt sample 3"
+
+
+SWEPT = {"name": "law_tone_step", "min": -0.01, "at": {"part": [0, 1, 2]}}
+
+
+def test_a_swept_row_takes_its_worst_setting_at_each_corner(tmp_path):
+    steps = {"tt": (0.16, 0.10, 0.12), "ss_cold": (0.05, 0.09, 0.07), "ss_hot": (0.11, 0.13, 0.02),
+             "ff_cold": (0.2, 0.3, 0.25), "ff_hot": (-0.03, 0.1, 0.1)}
+    lines = [f"law_tone_step,{corner} part={part},{value},dB,extracted"
+             for corner, parts in steps.items() for part, value in enumerate(parts)]
+    found = datasheet.value_rows(values(tmp_path, lines), NAMES)
+    got = datasheet.summary(SWEPT, found["law_tone_step"], NAMES)
+    assert (got["least"], got["typical"], got["greatest"]) == (-0.03, 0.10, 0.2)
+    assert (got["worst"], got["where"], got["met"]) == (-0.03, "ff_hot", False)
+
+
+def test_a_second_value_at_one_setting_fails(tmp_path):
+    lines = ["law_tone_step,tt part=0,0.1,dB,extracted", "law_tone_step,tt part=0,0.2,dB,extracted"]
+    with pytest.raises(datasheet.DatasheetError, match="second value"):
+        datasheet.value_rows(values(tmp_path, lines), NAMES)
+
+
+def test_tt_is_found_at_any_setting_of_a_swept_row():
+    assert rows.at_tt(SWEPT, "tt part=1")
+    assert not rows.at_tt(SWEPT, "tt part=3")
+    assert not rows.at_tt(SWEPT, "ss_hot part=1")
+    assert not rows.at_tt(SWEPT, "tt")
+    assert rows.at_tt(GAIN_MAX, "tt")
+    assert not rows.at_tt(GAIN_MAX, "tt part=1")
+    assert rows.at_tt({"name": "wake_min_gain", "max": 2, "at": {"ctl": 0.5}}, "tt ctl=0.5")
+    assert not rows.at_tt({"name": "wake_min_gain", "max": 2, "at": {"ctl": 0.5}}, "tt ctl=1")
 
 
 def test_a_row_short_of_a_corner_or_a_sample_fails():

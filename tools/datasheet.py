@@ -101,7 +101,7 @@ def finite(match, where):
 def value_rows(path, names):
     """{row: [(where, value)]} of a spec/values.csv; every line must parse and name a known corner."""
     path = existing(path)
-    found = {}
+    found, seen = {}, {}
     with open(path, newline="") as handle:
         reader = csv.reader(handle)
         header = next(reader, None)
@@ -111,14 +111,15 @@ def value_rows(path, names):
             if len(fields) != 5:
                 raise DatasheetError(f"{path}:{number}: {len(fields)} fields, not 5")
             row, where, text = fields[0], fields[1], fields[2]
-            # a row with `at` settings names them after the corner ('ss_cold ctl=0'); one set a row
-            settings = SETTING.findall(where)
+            # a row with `at` settings names them after the corner ('ss_cold ctl=0'); summary takes the
+            # worst of a row's settings at each place
             where = SETTING.sub("", where).strip()
             sample = SAMPLE.match(where)
             if (sample.group(1) if sample else where) not in names:
                 raise DatasheetError(f"{path}:{number}: {fields[1]!r} is no corner of the lock")
-            if settings and any(place == where for place, _ in found.get(row, [])):
-                raise DatasheetError(f"{path}:{number}: {row} has more than one setting at {where}")
+            if fields[1] in seen.setdefault(row, set()):
+                raise DatasheetError(f"{path}:{number}: {row} has a second value at {fields[1]}")
+            seen[row].add(fields[1])
             try:
                 value = float(text)
             except ValueError:
@@ -141,10 +142,17 @@ def summary(spec, found, names):
     """Least, typical, greatest and worst value of one row, where the worst is, and whether every value meets
     the row; None when the run has no value.
 
-    Typical is the value at tt; for a mismatch row it is the mean of its samples.
+    Typical is the value at tt; for a mismatch row it is the mean of its samples. A row whose `at` sweeps a
+    setting takes the worst of its settings at each place.
     """
     if not found:
         return None
+    settings = sum(isinstance(value, list) for value in spec.get("at", {}).values())
+    if settings:
+        places = {}
+        for where, value in found:
+            places.setdefault(where, []).append({"where": where, "value": value})
+        found = [(where, float(worst(spec, rows)["value"])) for where, rows in places.items()]
     places = [where for where, _ in found]
     if len(set(places)) != len(places) or set(places) != expected_places(spec, names):
         raise DatasheetError(f"row {spec['name']}: values at {sorted(places)}, not at {sorted(expected_places(spec, names))}")

@@ -26,7 +26,7 @@ def main(path):
         row = worst(spec, found[name])
         typical = [r for r in found[name] if at_tt(spec, r["where"])]
         status = ("met" if meets(spec, float(row["value"])) else ("pending" if name in pending else "missed")) + stretch
-        tt_text = f"{float(typical[0]['value']):.4g}" if typical else "-"
+        tt_text = f"{float(worst(spec, typical)['value']):.4g}" if typical else "-"
         print(f"| {name} | {limit} | {tt_text} | {float(row['value']):.4g} | {row['where']} | {status} |")
     print()
     note = "; signoff's own table labels these figures schematic" if blocks()[1] else ""

@@ -112,10 +112,12 @@ def settings(where):
 
 
 def at_tt(spec, where):
-    """Whether a values.csv 'where' is tt at the row's own `at` settings (none for most rows)."""
+    """Whether a values.csv 'where' is tt at one of the row's own `at` settings (none for most rows)."""
     corner, found = settings(where)
-    wanted = {name: float(value) for name, value in spec.get("at", {}).items()}
-    return corner == "tt" and found == wanted
+    wanted = {name: [float(v) for v in (value if isinstance(value, list) else [value])]
+              for name, value in spec.get("at", {}).items()}
+    return (corner == "tt" and found is not None and found.keys() == wanted.keys()
+            and all(found[name] in wanted[name] for name in wanted))
 
 
 def blocks():

@@ -28,6 +28,9 @@ transistors in CI, and the datasheet is doc/datasheet.md.
                                                |    range -> inverter + 2 lvt TGs: vctrl to MB/MBL or MA;
                                                |    crossfade: the arriving gate discharges the leaving
                                                |    one at its onset, a delayed pull-down finishes it
+                                               |    sink on mid: an MBL follower and a native pair move a
+                                               |    40 uA tail from vdd onto mid as MB conducts (en gates
+                                               |    the vdd leg), for 4-8 mV of DC across the channel
                                                |  bias (drawn): iref (50 uA) -> cascoded replicas of M1
                                                |    (vb1), M2 (vcas), M3 over 10 Rs units (vb2); en low
                                                |    opens the reference and pulls vb1, vcas, vb2 to vss
@@ -57,7 +60,7 @@ and curves; design notes in doc/ (failures.md, design_review.rst, crossings.md, 
 ## Results
 
 Every row of the specification and the project's own stretch rows, from `signoff run
-signoff/barloop.toml` in CI's fresh clone of commit eb42c12 (`bash .ci/run` with HOME empty): the value
+signoff/barloop.toml` in CI's fresh clone of commit 7b9dbec (`bash .ci/run` with HOME empty): the value
 at typical (tt, 1.80 V, 27 C) and the worst over the five corners (tt, ss_cold, ss_hot, ff_cold,
 ff_hot) or the 30 mismatch samples at tt. The run ended SIGNOFF OPEN: every row is met but
 range_change_excursion, which stands in signoff/pending. The table is typed out by
@@ -65,37 +68,45 @@ tools/results_table.py from that run's spec/values.csv. wake_min_gain is the pro
 wake bench's second setting (vctrl in the middle of the high range's law), which runs beside the
 first. step_settle, range_change_excursion, range_change_settle and handover_step are the project's rows
 for the receiver's AGC: the steps bench's three 3 dB vctrl steps and range change at equal gain, and
-the settled step at the two vctrl values of equal gain that the model gives.
+the settled step at the two vctrl values of equal gain that the model gives. law_tone_step is the
+project's row for the law with a signal present: the law_tone bench's smallest step of the settled
+gain with a -50 dBm tone as vctrl rises in steps of 15 mV or less across the high range's onset (35
+to 70 % of its span in dB, from the corner's .ac).
 
 | row | limit | at tt | worst | where | status |
 |---|---|---|---|---|---|
-| gain_max | >= 14 dB | 26.31 | 24.09 | ss_hot | met |
-| gain_span | >= 12 dB | 14.97 | 13.72 | ss_hot | met |
-| gain_monotonic | >= 0 dB | 3.443e-06 | 4.231e-07 | ss_cold | met |
-| range_overlap | >= 1 dB | 8.352 | 5.43 | ss_hot | met |
-| nf_max_gain | <= 4.5 dB | 3.151 | 4.071 | ss_hot | met |
-| s11 | <= -10 dB | -15.8 | -13.01 | ff_cold | met |
-| wake | <= 2 us | 0.2545 | 0.3045 | ss_cold | met |
-| power | <= 10 mW | 6.969 | 6.969 | tt | met |
-| pd_current | <= 2 uA | - | 0.05173 | ff_hot | met |
-| stability_k | >= 1 | 487.6 | 378.7 | ff_cold | met |
-| stability_delta | <= 1 | 0.7713 | 0.7988 | ss_cold | met |
-| function_typical | >= 14 dB | 26.26 | 26.26 | tt | met |
-| function | >= 12 dB | 14.89 | 13.62 | ss_hot | met |
-| gain_max_mismatch | >= 14 dB | - | 25.51 | tt sample 9 | met |
-| power_mismatch | <= 10 mW | - | 7.971 | tt sample 13 | met |
-| model_match | <= 0.5 dB | 0.173 | 0.173 | tt | met |
-| iip3_min_gain | >= -10 dBm | -8.35 | -9.514 | ss_cold | met (stretch) |
-| nf_typical | <= 3.5 dB | 3.151 | 3.151 | tt | met (stretch) |
-| wake_min_gain | <= 2 us | 0.1598 | 0.2602 | ss_cold ctl=0.5 | met |
-| law_slope_high | <= 40 dB/V | 29.94 | 38.78 | ff_cold | met (stretch) |
-| law_window_high | >= 0.5 V | 0.6723 | 0.585 | ff_cold | met (stretch) |
-| step_settle | <= 200 ns | 114.3 | 161.9 | ss_hot | met |
-| range_change_excursion | <= 1.0 dB | 0.4279 | 1.603 | ss_hot | pending |
-| range_change_settle | <= 200 ns | 0 | 111.9 | ss_cold | met |
-| handover_step | <= 0.3 dB | 0.0478 | 0.1498 | ff_hot | met |
+| gain_max | >= 14 dB | 26.48 | 24.21 | ss_hot | met |
+| gain_span | >= 12 dB | 14.98 | 13.68 | ss_hot | met |
+| gain_monotonic | >= 0 dB | 3.477e-06 | 4.27e-07 | ss_cold | met |
+| range_overlap | >= 1 dB | 8.221 | 5.309 | ss_hot | met |
+| nf_max_gain | <= 4.5 dB | 3.144 | 4.058 | ss_hot | met |
+| s11 | <= -10 dB | -15.81 | -13.01 | ff_cold | met |
+| wake | <= 2 us | 0.2524 | 0.3028 | ss_cold | met |
+| power | <= 10 mW | 7.072 | 7.072 | tt | met |
+| pd_current | <= 2 uA | - | 0.05185 | ff_hot | met |
+| stability_k | >= 1 | 468.1 | 367.7 | ff_cold | met |
+| stability_delta | <= 1 | 0.7712 | 0.7987 | ss_cold | met |
+| function_typical | >= 14 dB | 26.43 | 26.43 | tt | met |
+| function | >= 12 dB | 14.91 | 13.59 | ss_hot | met |
+| gain_max_mismatch | >= 14 dB | - | 25.56 | tt sample 18 | met |
+| power_mismatch | <= 10 mW | - | 7.485 | tt sample 3 | met |
+| model_match | <= 0.5 dB | 0.1324 | 0.1324 | tt | met |
+| iip3_min_gain | >= -10 dBm | -8.416 | -9.609 | ss_cold | met (stretch) |
+| nf_typical | <= 3.5 dB | 3.144 | 3.144 | tt | met (stretch) |
+| wake_min_gain | <= 2 us | 0.1581 | 0.2323 | ss_hot ctl=0.5 | met |
+| law_slope_high | <= 40 dB/V | 29.39 | 38.29 | ff_cold | met (stretch) |
+| law_window_high | >= 0.5 V | 0.6746 | 0.5882 | ff_cold | met (stretch) |
+| step_settle | <= 200 ns | 97.13 | 121.7 | ss_hot | met |
+| range_change_excursion | <= 1.0 dB | 0.3886 | 1.711 | ss_hot | pending |
+| range_change_settle | <= 200 ns | 0 | 112.7 | ss_cold | met |
+| handover_step | <= 0.3 dB | 0.0226 | 0.1024 | ff_hot | met |
+| law_tone_step | >= -0.01 dB | 0.1003 | 0.06316 | ss_hot | met |
 
 Every row is simulated on the whole amplifier with every block (stage1, stage2, gainctl, bias) extracted from its layout, the parallel fingers of each transistor merged into one instance (make extracted).
+
+range_overlap and the low range's figures leave out the resistance of MA's local-interconnect stripes,
+which the capacitance-only extraction does not hold and the src path's count does not include;
+counted, the low range's top and the overlap are smaller than stated here, and the 5.3 dB is not met.
 
 Each block is simulated from signoff's own extraction of its layout (Magic, capacitance only): `make
 extracted` takes it from `signoff extract` and merges the parallel fingers of each transistor into one
@@ -104,30 +115,33 @@ as each block's extracted netlist. Every capacitor stays as extracted, and the k
 with mult, so the merged netlist simulates as the unmerged one did: at 134f153 every corner figure
 agreed within 0.008 dB and the sign-off took 15 CPU-minutes instead of 138 (doc/failures.md 40). M1's
 gate and source paths, which a capacitance-only extraction cannot show, are counted from the drawing
-(1.54 and 0.34 ohm, ip/barloop_core.sp); without them NF reads 3.02 dB at tt and 3.92 dB at ss_hot
-instead of 3.15 and 4.07 dB (noise bench at eb42c12).
+(1.54 and 0.34 ohm, ip/barloop_core.sp); without them NF read 3.02 dB at tt and 3.92 dB at ss_hot
+instead of 3.15 and 4.07 dB (noise bench at eb42c12, before the gain control's sink).
 
 The drawn blocks' own configurations (signoff/stage1.toml, signoff/stage2.toml, signoff/gainctl.toml,
 signoff/bias.toml) ended SIGNOFF PASS in the same run. Stage 2 is split at 1.62 V so that M3 keeps
 0.25 V over Vdsat at every corner: the input 1 dB compression point at minimum gain is -18.3 dBm at
 ss_cold and -16.8 dBm at ff_cold (`make stress`, schematic), and the two-tone IIP3 at minimum gain
 -7.39 dBm at tt and -8.86 dBm at ss_cold (`make twotone`), beside the model's -8.35 and -9.51 dBm
-(doc/stress.md, doc/failures.md 28 to 32). `make stress`, `make twotone` and `make crossings` were
-run at eb42c12. The gain law at every corner, the crossings of the specification's ranges, the
+(doc/stress.md, doc/failures.md 28 to 32). `make stress` and `make twotone` were run at eb42c12,
+before the gain control's sink, and `make crossings` at 7b9dbec. The gain law at every corner, the crossings of the specification's ranges, the
 skewed processes included, the largest-input and two-tone runs and the blocks' operating points are
 in doc/datasheet.md, doc/crossings.md, doc/stress.md and doc/blocks.md; pictures of the drawn blocks
 are doc/layout_stage1.png, doc/layout_stage2.png, doc/layout_gainctl.png and doc/layout_bias.png
-(`make plots`); the four blocks take 25742 um2 (doc/datasheet.md, Layout).
+(`make plots`); the four blocks take 26645 um2 (doc/datasheet.md, Layout).
 
 Pending (signoff/pending, printed by CI): the range change at equal gain leaves the envelope up to
-1.6 dB from its final value at ss_hot against 1.0 dB, though it settles to 0.5 dB within 112 ns
-(doc/failures.md 35); at ff_cold and -10 dBm the range decode's switches stand up to 23 mV over the
+1.7 dB from its final value at ss_hot against 1.0 dB, though it settles to 0.5 dB within 113 ns
+(doc/failures.md 35 and 42); at ff_cold and -10 dBm the range decode's switches stand up to 23 mV over the
 thin oxide's 1.98 V (doc/stress.md); the counted src - branch - vss path, 2.19 ohm against its 2.0 ohm
-budget; the gain span at one crossing of the specification's ranges, 12.34 dB at fs, 1.62 V, 85 C,
-res low, against the 12.5 dB design target, and the high range's steepest slope, 40.45 dB/V at sf,
-1.62 V, -20 C, res high, against the project's 40 dB/V stretch row (doc/crossings.md). Two parts are not built: the gain law's
-gate drive scaled per range with its 25 dB/V slope row (law_gate_drive, design review G3) and that
-drive's phase-margin row (gate_drive_stability, G5).
+budget; the gain span at one crossing of the specification's ranges, 12.36 dB at fs, 1.62 V, 85 C,
+res low, against the 12.5 dB design target, and stage 2's cascode 10 mV under its Vdsat at maximum
+gain at sf, 1.98 V, 85 C, res high, where the sink's tail at the top of the law lowers out
+(doc/crossings.md, doc/failures.md 42). Parts not
+built: the gain law's gate drive scaled per range with its 25 dB/V slope row (law_gate_drive, design
+review G3) and that drive's phase-margin row (gate_drive_stability, G5); the mid-law compression rows
+of design review H6 (h6_compression); the other findings on the law drive, the core netlist and the
+model bench (H1 to H5, H7, H8); and the fully differential version (DV1 to DV5).
 
 CI time, whole `.ci/run` on a fresh clone with HOME empty, 8 cores:
 
@@ -172,10 +186,9 @@ it, and the bench runs the transistors' .ac at those two settings (tb/model_hand
 bench's netlist). The row handover_step bounds the settled gain step between them to 0.3 dB at every
 corner.
 
-In the sign-off run of eb42c12 the model is within 0.17 dB of the transistors at tt (model_match),
-and within 0.24 dB at every corner (ss_hot). Its IIP3 at minimum gain is -8.35 dBm at tt and at least
--9.51 dBm at every corner (ss_cold). Every corner's
-figures are in doc/datasheet.md.
+In the sign-off run of 7b9dbec the model is within 0.13 dB of the transistors at tt (model_match),
+and within 0.17 dB at every corner (ss_hot). Its IIP3 at minimum gain is -8.42 dBm at tt and at least
+-9.61 dBm at every corner (ss_cold). Every corner's figures are in doc/datasheet.md.
 
 ## Commands
 

@@ -62,21 +62,23 @@ the high sheet puts the most across RL.
 
 The branch is seen from stage 2's source through the 0.5 ohm wire estimate. On is range high at vctrl
 = vdd, off is vctrl = 0. The figures are the gain control's block run (`signoff run
-signoff/gainctl.toml`) in CI's fresh clone of 956201b; the other blocks' are still those of 13ca5c3.
+signoff/gainctl.toml`) in CI's fresh clone of 7b9dbec; the other blocks' are still those of 13ca5c3.
 
 | corner | on, Re(Z) (ohm) | on, Im(Z) (ohm) | off capacitance (fF) | off, parallel resistance (kohm) |
 |---|---|---|---|---|
-| tt | 6.87 | -9.07 | 134.0 | 9.93 |
-| ss_cold | 9.26 | -8.62 | 138.5 | 10.68 |
-| ss_hot | 13.35 | -9.48 | 139.8 | 11.21 |
-| ff_cold | 4.33 | -9.74 | 127.6 | 8.63 |
-| ff_hot | 6.11 | -9.90 | 129.5 | 9.07 |
+| tt | 6.83 | -8.99 | 138.6 | 7.81 |
+| ss_cold | 9.18 | -8.56 | 143.2 | 8.26 |
+| ss_hot | 13.20 | -9.43 | 144.5 | 8.63 |
+| ff_cold | 4.32 | -9.64 | 132.2 | 6.94 |
+| ff_hot | 6.08 | -9.81 | 134.0 | 7.26 |
 
-The off resistance is mostly Rtie (10 kohm, src to mid). MB and MBL are lvt, because MB's gate drive
-at the top of the range is vdd less V(src); the on resistance meets the block's 20 ohm row with 6.7 ohm
-to spare at ss_hot, and the off capacitance its 150 fF with 10 fF. With MB's gate bypass halved the
-on resistance rose by 1 to 3.5 %. MB's width stays at 120 um
-(doc/failures.md 19).
+The off resistance is mostly Rtie (10 kohm, src to mid). The sink's connections to src (Mr's drain
+and Rgd) lower it from 9.9 to 7.8 kohm at tt and add 4.7 fF at ss_hot; on the schematics the block
+bench gives 9.08 and 7.92 kohm at tt without and with the sink. Both ends of the law rise together,
+so the span holds (13.68 dB at ss_hot against 13.72 dB before). MB and MBL are lvt, because MB's gate
+drive at the top of the range is vdd less V(src); the on resistance meets the block's 20 ohm row with
+6.8 ohm to spare at ss_hot, and the off capacitance its 150 fF with 5.5 fF. MB's width stays at 120
+um (doc/failures.md 19).
 
 The range decode passes vctrl to the selected gate through lvt transmission gates (nfet 8 um, pfet 24
 um at L 0.35), which add about 1 kohm at ss_cold near the law's middle, where the standard 1 um and 2
@@ -87,6 +89,27 @@ segment's onset, discharges it through a three-device stack (the arriving gate's
 enabled by the new range and a diode), and a pull-down turned on through an 88 kohm, 1.25 pF delay and
 off at once by a series switch finishes the discharge. The stack turns on at two thresholds where the
 segment turns on at V(src) plus one, so the crossfade is late at ss and early at ff (doc/failures.md 35).
+
+The sink on mid keeps a conducting channel's DC Vds above its RF swing (doc/failures.md 42). Mr, a
+2 um finger of MBL's L and type, follows gb from src into Rq (65 kohm), so q rises towards V(src) as
+the wide segment turns on. A pair of 5 V natives with a tail of about 40 uA (Rz, 3.9 kohm) compares q,
+filtered by Rfq and Cfq, with src's DC, taken through Rgd (110 kohm) onto Cd: while q is low the tail
+comes from vdd through Md and Msw, and as q nears V(src) it moves to Ms, eight times wider, whose drain
+is mid. Natives are used because the tail must sit under src's 0.46 V. en opens Msw in power-down,
+since Md's native channel conducts at Vgs = 0. Operating points of the whole amplifier from op
+sweeps of vctrl in 50 mV steps in the high range, gainctl as schematic with its values at 7b9dbec and
+the other blocks extracted:
+
+| corner | channel Vds, vctrl = 0 (mV) | where the law flattens (mV) | at the top (mV) | sink at the top (uA) |
+|---|---|---|---|---|
+| tt | 38.3 | 3.8 to 8.2 | 0.41 | 38.8 |
+| ss_cold | 39.7 | 3.1 to 9.0 | 0.32 | 31.0 |
+| ss_hot | 42.1 | 9.9 to 27.5 | 0.61 | 41.0 |
+| ff_cold | 34.6 | 2.0 to 3.1 | 0.28 | 35.6 |
+| ff_hot | 37.1 | 4.7 to 8.3 | 0.53 | 48.7 |
+
+"Where the law flattens" is 50 to 56 % of the high range's span in dB, read between the sweep's
+points. The fast corners' law is steep there, and none of them reversed on the bleed alone.
 
 ## Bias
 

@@ -10,7 +10,7 @@ power-down within 2 us, because the radio keeps the receiver off for most of the
 
 All figures below come from simulation, and each names its run. The tables are copied from
 doc/datasheet_tables.md, which tools/datasheet.py generates (`make datasheet`) from the sign-off run
-that CI made in a fresh clone of commit eb42c12 (`bash .ci/run`, `signoff run signoff/barloop.toml`,
+that CI made in a fresh clone of commit 7b9dbec (`bash .ci/run`, `signoff run signoff/barloop.toml`,
 whole amplifier, every corner, SIGNOFF OPEN: every row met but range_change_excursion, which stands in
 signoff/pending) and from the freq bench at tt. In both runs every block of the core is simulated
 from signoff's extraction of its layout (capacitance only), with the parallel fingers of each
@@ -67,36 +67,37 @@ with vctrl at 0. Mismatch is run at tt with 30 fixed seeds.
 
 Min, typ and max are over the corners at which each row is simulated, and typ is the value at tt.
 For the two mismatch rows they are over the 30 samples, and typ is the samples' mean. Rows marked
-stretch are printed and gate nothing. The law rows, wake_min_gain, the steps bench's three rows and
-handover_step are the project's own, from signoff/barloop.toml.
+stretch are printed and gate nothing. The law rows, wake_min_gain, the steps bench's three rows,
+handover_step and law_tone_step are the project's own, from signoff/barloop.toml.
 
 | row | limit | min | typ | max | unit | worst at | status |
 |---|---|---|---|---|---|---|---|
-| gain_max | >= 14 | 24.09 | 26.31 | 27.88 | dB | ss_hot | met |
-| gain_span | >= 12 | 13.72 | 14.97 | 15.87 | dB | ss_hot | met |
-| gain_monotonic | >= 0 | 4.231e-07 | 3.443e-06 | 1.553e-05 | dB | ss_cold | met |
-| range_overlap | >= 1 | 5.43 | 8.352 | 11.22 | dB | ss_hot | met |
-| nf_max_gain | <= 4.5 | 2.514 | 3.151 | 4.071 | dB | ss_hot | met |
-| s11 | <= -10 | -19.17 | -15.8 | -13.01 | dB | ff_cold | met |
-| wake | <= 2 | 0.2012 | 0.2545 | 0.3045 | us | ss_cold | met |
-| power | <= 10 | 6.969 | 6.969 | 6.969 | mW | tt | met |
-| pd_current | <= 2 | 0.05173 | - | 0.05173 | uA | ff_hot | met |
-| stability_k | >= 1 | 378.7 | 487.6 | 571 |  | ff_cold | met |
-| stability_delta | <= 1 | 0.7325 | 0.7713 | 0.7988 |  | ss_cold | met |
-| function_typical | >= 14 | 26.26 | 26.26 | 26.26 | dB | tt | met |
-| function | >= 12 | 13.62 | 14.89 | 15.81 | dB | ss_hot | met |
-| gain_max_mismatch | >= 14 | 25.51 | 26.29 | 26.95 | dB | tt sample 9 | met |
-| power_mismatch | <= 10 | 6.063 | 7.032 | 7.971 | mW | tt sample 13 | met |
-| model_match | <= 0.5 | 0.173 | 0.173 | 0.173 | dB | tt | met |
-| iip3_min_gain | >= -10 | -9.514 | -8.35 | -8.318 | dBm | ss_cold | met (stretch) |
-| nf_typical | <= 3.5 | 3.151 | 3.151 | 3.151 | dB | tt | met (stretch) |
-| wake_min_gain | <= 2 | 0.1311 | 0.1598 | 0.2602 | us | ss_cold | met |
-| law_slope_high | <= 40 | 22.67 | 29.94 | 38.78 | dB/V | ff_cold | met (stretch) |
-| law_window_high | >= 0.5 | 0.585 | 0.6723 | 0.7563 | V | ff_cold | met (stretch) |
-| step_settle | <= 200 | 95.08 | 114.3 | 161.9 | ns | ss_hot | met |
-| range_change_excursion | <= 1.0 | 0.4279 | 0.4279 | 1.603 | dB | ss_hot | pending |
-| range_change_settle | <= 200 | 0 | 0 | 111.9 | ns | ss_cold | met |
-| handover_step | <= 0.3 | 0.0134 | 0.0478 | 0.1498 | dB | ff_hot | met |
+| gain_max | >= 14 | 24.21 | 26.48 | 28.04 | dB | ss_hot | met |
+| gain_span | >= 12 | 13.68 | 14.98 | 15.89 | dB | ss_hot | met |
+| gain_monotonic | >= 0 | 4.27e-07 | 3.477e-06 | 1.548e-05 | dB | ss_cold | met |
+| range_overlap | >= 1 | 5.309 | 8.221 | 11.1 | dB | ss_hot | met |
+| nf_max_gain | <= 4.5 | 2.51 | 3.144 | 4.058 | dB | ss_hot | met |
+| s11 | <= -10 | -19.17 | -15.81 | -13.01 | dB | ff_cold | met |
+| wake | <= 2 | 0.1975 | 0.2524 | 0.3028 | us | ss_cold | met |
+| power | <= 10 | 7.072 | 7.072 | 7.072 | mW | tt | met |
+| pd_current | <= 2 | 0.05185 | - | 0.05185 | uA | ff_hot | met |
+| stability_k | >= 1 | 367.7 | 468.1 | 536.7 |  | ff_cold | met |
+| stability_delta | <= 1 | 0.7324 | 0.7712 | 0.7987 |  | ss_cold | met |
+| function_typical | >= 14 | 26.43 | 26.43 | 26.43 | dB | tt | met |
+| function | >= 12 | 13.59 | 14.91 | 15.83 | dB | ss_hot | met |
+| gain_max_mismatch | >= 14 | 25.56 | 26.39 | 26.78 | dB | tt sample 18 | met |
+| power_mismatch | <= 10 | 6.214 | 7.001 | 7.485 | mW | tt sample 3 | met |
+| model_match | <= 0.5 | 0.1324 | 0.1324 | 0.1324 | dB | tt | met |
+| iip3_min_gain | >= -10 | -9.609 | -8.416 | -8.371 | dBm | ss_cold | met (stretch) |
+| nf_typical | <= 3.5 | 3.144 | 3.144 | 3.144 | dB | tt | met (stretch) |
+| wake_min_gain | <= 2 | 0.1294 | 0.1581 | 0.2323 | us | ss_hot | met |
+| law_slope_high | <= 40 | 22.16 | 29.39 | 38.29 | dB/V | ff_cold | met (stretch) |
+| law_window_high | >= 0.5 | 0.5882 | 0.6746 | 0.7526 | V | ff_cold | met (stretch) |
+| step_settle | <= 200 | 89.75 | 97.13 | 121.7 | ns | ss_hot | met |
+| range_change_excursion | <= 1.0 | 0.3886 | 0.3886 | 1.711 | dB | ss_hot | pending |
+| range_change_settle | <= 200 | 0 | 0 | 112.7 | ns | ss_cold | met |
+| handover_step | <= 0.3 | 0.0226 | 0.0226 | 0.1024 | dB | ff_hot | met |
+| law_tone_step | >= -0.01 | 0.06316 | 0.1003 | 0.1253 | dB | ss_hot | met |
 
 The row definitions (band, settings, time windows) are the `about` texts of
 signoff/barloop.limits.toml. Every locked row and every stretch row is met.
@@ -109,18 +110,29 @@ between adjacent points.
 
 | corner | high range window (V) | high range slope (dB/V) | low range window (V) | low range slope (dB/V) |
 |---|---|---|---|---|
-| tt | 0.6723 | 29.94 | 0.4586 | 19.86 |
-| ss_cold | 0.6032 | 34.99 | 0.2872 | 22.23 |
-| ss_hot | 0.7563 | 22.67 | 0.3343 | 15.78 |
-| ff_cold | 0.585 | 38.78 | 0.5316 | 28.99 |
-| ff_hot | 0.7503 | 25.87 | 0.602 | 15.95 |
+| tt | 0.6746 | 29.39 | 0.4587 | 19.46 |
+| ss_cold | 0.6037 | 34.29 | 0.2871 | 21.73 |
+| ss_hot | 0.7526 | 22.16 | 0.3343 | 15.4 |
+| ff_cold | 0.5882 | 38.29 | 0.532 | 28.59 |
+| ff_hot | 0.7471 | 25.51 | 0.6026 | 15.67 |
 
 ![Gain against vctrl at the five corners](datasheet_gain_law.png)
 
 The curves are the gain bench's sweeps of the sign-off run. At low vctrl the channel is off and the
 gain sits at its minimum in either range. This dead zone follows from the channel's place on the
-source side of the branch (doc/failures.md 5). The two ranges overlap by at least 5.4 dB
-(range_overlap at ss_hot). The AGC loop should expect the steepest law at ff_cold.
+source side of the branch (doc/failures.md 5). The two ranges overlap by at least 5.3 dB
+(range_overlap at ss_hot). These figures leave out the resistance of MA's local-interconnect stripes,
+which the capacitance-only extraction does not hold and the src path's count does not include;
+counted, the low range's top and the overlap are smaller than stated here, and the 5.3 dB is not
+met. The AGC loop should expect the steepest law at ff_cold.
+
+The law holds with a signal present. The law_tone bench sweeps the high range from 35 to 70 % of its
+span in dB (found from the corner's .ac) in steps of 15 mV or less, each setting a 400 ns transient
+from the operating point with a -50 dBm tone, and reads the settled envelope over the last 100 ns.
+The smallest step of that tone law is +0.063 dB at ss_hot (law_tone_step, at least -0.01 dB), and
+the tone sits within 0.19 dB of the .ac. A sink on the branch's mid node keeps 4 to 8 mV of DC at tt
+across the conducting channel where the law flattens, so that at -50 dBm its source and drain do not
+swap with the signal (doc/blocks.md).
 
 ## Frequency response
 
@@ -134,16 +146,16 @@ benches at tt.
 
 | figure | maximum gain | minimum gain |
 |---|---|---|
-| gain at 2.44 GHz (dB) | 26.31 | 11.34 |
+| gain at 2.44 GHz (dB) | 26.48 | 11.5 |
 | S11 at 2.44 GHz (dB) | -18.79 | -18.37 |
-| NF at 2.44 GHz (dB) | 3.151 | 5.37 |
-| peak gain (dB) | 26.35 | 11.42 |
-| frequency of peak gain (GHz) | 2.37 | 2.55 |
-| lower -3 dB frequency (GHz) | 1.674 | 1.796 |
-| upper -3 dB frequency (GHz) | 2.993 | 3.325 |
+| NF at 2.44 GHz (dB) | 3.144 | 5.316 |
+| peak gain (dB) | 26.51 | 11.58 |
+| frequency of peak gain (GHz) | 2.37 | 2.56 |
+| lower -3 dB frequency (GHz) | 1.675 | 1.801 |
+| upper -3 dB frequency (GHz) | 2.994 | 3.327 |
 | S11 under -10 dB from (GHz) | 2.245 | 2.25 |
 | S11 under -10 dB to (GHz) | 2.906 | 2.903 |
-| least NF (dB) | 3.148 | 5.315 |
+| least NF (dB) | 3.141 | 5.262 |
 | frequency of least NF (GHz) | 2.41 | 2.55 |
 
 The input match does not move with the gain setting, because the gain is set in stage 2, behind
@@ -156,11 +168,11 @@ From the operating point that the gain bench prints before its sweep (range high
 
 | corner | vdd (V) | out (V) | current into vdd (mA) |
 |---|---|---|---|
-| tt | 1.8 | 1.342 | 3.822 |
-| ss_cold | 1.62 | 1.142 | 3.657 |
-| ss_hot | 1.62 | 1.115 | 3.685 |
-| ff_cold | 1.98 | 1.569 | 3.974 |
-| ff_hot | 1.98 | 1.545 | 4.016 |
+| tt | 1.8 | 1.326 | 3.879 |
+| ss_cold | 1.62 | 1.128 | 3.702 |
+| ss_hot | 1.62 | 1.097 | 3.744 |
+| ff_cold | 1.98 | 1.556 | 4.029 |
+| ff_hot | 1.98 | 1.528 | 4.087 |
 
 ## Power on and off
 
@@ -174,16 +186,16 @@ second setting puts vctrl in the middle of the high range's law (halfway in dB b
 the corner's own .ac), where a slow gate node would show. The wake time runs from en's 50 % crossing
 to the envelope's last exit from the .ac gain +-1 dB. The last column is how far the settled
 envelope sits under the .ac gain at maximum gain, mostly the transient's 20 ps step (doc/failures.md
-27); the bench fails a run where it exceeds 0.6 dB, since in the middle of the law the tran sits up
-to 0.53 dB under the .ac (doc/failures.md 36).
+27); the bench fails a run where it exceeds 0.3 dB. In the middle of the law the settled envelope
+sits within 0.16 dB of the .ac.
 
 | corner | maximum gain (us) | middle of the high range (us) | settled gain at maximum, .ac (dB) | settled envelope under .ac (dB) |
 |---|---|---|---|---|
-| tt | 0.2545 | 0.1598 | 26.31 | 0.05487 |
-| ss_cold | 0.3045 | 0.2602 | 27.31 | 0.06249 |
-| ss_hot | 0.2926 | 0.2352 | 24.09 | 0.06948 |
-| ff_cold | 0.204 | 0.2172 | 27.88 | 0.04975 |
-| ff_hot | 0.2012 | 0.1311 | 24.64 | 0.0538 |
+| tt | 0.2524 | 0.1581 | 26.48 | 0.04706 |
+| ss_cold | 0.3028 | 0.2155 | 27.45 | 0.05528 |
+| ss_hot | 0.2868 | 0.2323 | 24.21 | 0.05429 |
+| ff_cold | 0.2032 | 0.2208 | 28.04 | 0.04366 |
+| ff_hot | 0.1975 | 0.1294 | 24.77 | 0.04436 |
 
 Supply current comes from the power bench at tt (a 200 ns transient at maximum gain, averaged over
 its last 100 ns) and the pd bench at ff_hot (en low, averaged over the last 200 ns of 1 us). Both
@@ -191,13 +203,13 @@ count the current into vdd and into iref.
 
 | figure | corner | value | unit |
 |---|---|---|---|
-| supply power, enabled, maximum gain | tt | 6.969 | mW |
-| current into vdd | tt | 3.822 | mA |
+| supply power, enabled, maximum gain | tt | 7.072 | mW |
+| current into vdd | tt | 3.879 | mA |
 | current into iref | tt | 49.57 | uA |
 | stage 1 current | tt | 2.427 | mA |
-| stage 2 current | tt | 1.178 | mA |
-| power-down current, vdd and iref | ff_hot | 0.05173 | uA |
-| power-down current into vdd | ff_hot | 0.05147 | uA |
+| stage 2 current | tt | 1.173 | mA |
+| power-down current, vdd and iref | ff_hot | 0.05185 | uA |
+| power-down current into vdd | ff_hot | 0.05158 | uA |
 | power-down current into iref | ff_hot | 0.0002681 | uA |
 
 ## Gain control
@@ -212,23 +224,24 @@ top, with vctrl stepped to the low range's value at the same instant (range thro
 edge). The levels come from the corner's own .ac inside the deck. Times run to within 0.5 dB of the
 final gain; a window's final gain is its last 50 ns, and an event whose envelope still moves by more
 than 0.1 dB over its last 100 ns reads its whole window (200 ns for the return, which no row judges).
-The settled step is the tran's, which sits up to 0.5 dB off the .ac (doc/failures.md 36); the .ac's
-own step at the model's values is the handover table's. vctrl draws no DC; its load is the selected
-gate's capacitance, read at 1 MHz with vctrl at vdd / 2.
+The settled step is the tran's; the .ac's own step at the model's values is the handover table's.
+vctrl draws no DC except near vdd, where the deselected segment's pass gate leaks into its
+pulled-down gate, most at the fast, hot corner, and with en low too; park vctrl at 0 in power-down.
+Its load is the selected gate's capacitance, read at 1 MHz with vctrl at vdd / 2.
 
 | corner | 3 dB steps (ns) | slowest (ns) | return (ns) | range change, worst excursion (dB) | range change, to 0.5 dB (ns) | settled step, tran (dB) | vctrl load, high / low range (pF) |
 |---|---|---|---|---|---|---|---|
-| tt | 101.2 / 114.3 / 95.49 | 114.3 | 62.7 | -0.428 | 0 | +0.069 | 4.707 / 2.123 |
-| ss_cold | 104.5 / 135.2 / 111.5 | 135.2 | 200 | +1.380 | 111.9 | +0.055 | 4.886 / 2.31 |
-| ss_hot | 99.18 / 161.9 / 91.39 | 161.9 | 200 | +1.603 | 102.9 | -0.006 | 5.016 / 2.34 |
-| ff_cold | 93.44 / 27.05 / 100.8 | 100.8 | 200 | -1.342 | 58.2 | +0.473 | 4.499 / 1.914 |
-| ff_hot | 95.08 / 94.26 / 83.2 | 95.08 | 39.75 | -0.961 | 46.31 | +0.484 | 4.504 / 1.917 |
+| tt | 97.13 / 95.08 / 85.25 | 97.13 | 69.67 | -0.389 | 0 | -0.032 | 4.741 / 2.123 |
+| ss_cold | 100.8 / 118.4 / 106.6 | 118.4 | 200 | +1.439 | 112.7 | +0.018 | 4.906 / 2.31 |
+| ss_hot | 87.7 / 121.7 / 74.18 | 121.7 | 61.07 | +1.711 | 111.9 | -0.090 | 5.049 / 2.34 |
+| ff_cold | 93.03 / 50 / 94.26 | 94.26 | 200 | -1.198 | 58.2 | +0.402 | 4.525 / 1.914 |
+| ff_hot | 89.75 / 77.87 / 65.98 | 89.75 | 200 | -0.463 | 0 | -0.013 | 4.527 / 1.917 |
 
 On a range change the leaving gate keeps its charge until the arriving gate, charged through the DAC,
 passes about its segment's onset, and then discharges it (doc/blocks.md). The crossfade is late at ss,
-where the envelope overshoots by up to 1.6 dB, and early at ff, where it dips by up to 1.3 dB; the
-1.0 dB target is in signoff/pending (doc/failures.md 35). Every corner settles to 0.5 dB within
-111 ns, against -4.1 to -9.8 dB dips settling in 64 to 130 ns before the crossfade (steps bench at
+where the envelope overshoots by up to 1.7 dB, and early at ff, where it dips by up to 1.2 dB; the
+1.0 dB target is in signoff/pending (doc/failures.md 35 and 42). Every corner settles to 0.5 dB within
+113 ns, against -4.1 to -9.8 dB dips settling in 64 to 130 ns before the crossfade (steps bench at
 f16c9fe).
 
 The handover an AGC takes from the model: at each corner, the model's two vctrl values of equal gain
@@ -237,12 +250,16 @@ The handover an AGC takes from the model: at each corner, the model's two vctrl 
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| the model's gain, 1 dB under the low range's top (dB) | 18.71 | 17.77 | 14.81 | 22.26 | 17.65 |
-| the model's vctrl, low range (V) | 1.651 | 1.548 | 1.528 | 1.727 | 1.705 |
-| the model's vctrl, high range (V) | 1.027 | 0.9704 | 0.8156 | 1.11 | 0.9771 |
-| transistors' gain there, low range (dB) | 18.7 | 17.74 | 14.77 | 22.26 | 17.65 |
-| transistors' gain there, high range (dB) | 18.65 | 17.8 | 14.71 | 22.27 | 17.5 |
-| settled step (dB) | 0.0478 | 0.0603 | 0.059 | 0.0134 | 0.1498 |
+| the model's gain, 1 dB under the low range's top (dB) | 18.73 | 17.81 | 14.86 | 22.27 | 17.67 |
+| the model's vctrl, low range (V) | 1.65 | 1.547 | 1.527 | 1.726 | 1.704 |
+| the model's vctrl, high range (V) | 1.022 | 0.9693 | 0.8291 | 1.107 | 0.9713 |
+| transistors' gain there, low range (dB) | 18.72 | 17.78 | 14.82 | 22.27 | 17.67 |
+| transistors' gain there, high range (dB) | 18.7 | 17.83 | 14.8 | 22.29 | 17.57 |
+| settled step (dB) | 0.0226 | 0.0495 | 0.0234 | 0.0234 | 0.1024 |
+
+These figures leave out the resistance of MA's local-interconnect stripes, which the
+capacitance-only extraction does not hold and the src path's count does not include; counted, the
+low range's top and the overlap are smaller than stated here, and the 5.3 dB is not met.
 
 ## Mismatch
 
@@ -253,8 +270,8 @@ both benches runs with seed N, so each point is one die.
 
 | figure | samples | nominal (tt) | mean | sigma | min | max |
 |---|---|---|---|---|---|---|
-| maximum gain (dB) | 30 | 26.31 | 26.29 | 0.3539 | 25.51 | 26.95 |
-| supply power (mW) | 30 | 6.969 | 7.032 | 0.4967 | 6.063 | 7.971 |
+| maximum gain (dB) | 30 | 26.48 | 26.39 | 0.2875 | 25.56 | 26.78 |
+| supply power (mW) | 30 | 7.072 | 7.001 | 0.3435 | 6.214 | 7.485 |
 
 ## Linearity
 
@@ -299,13 +316,13 @@ follows the supply current's approach after en rises, which is slower than the g
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| largest gain error (dB) | 0.173 | 0.1759 | 0.2366 | 0.1339 | 0.1501 |
-| between table points (dB) | 0.173 | 0.1759 | 0.2366 | 0.1339 | 0.1352 |
-| IIP3 at minimum gain, two tones (dBm) | -8.35 | -9.514 | -9.498 | -8.318 | -8.998 |
-| IIP3 at maximum gain (dBm) | -20.68 | -21.69 | -20.18 | -21.3 | -19.48 |
-| IIP3 at the low range's top (dBm) | -14.61 | -14.43 | -13.04 | -16.83 | -14.14 |
-| maximum gain (dB) | 26.29 | 27.27 | 24.04 | 27.93 | 24.66 |
-| NF at maximum gain (dB) | 3.207 | 2.761 | 4.153 | 2.536 | 3.76 |
+| largest gain error (dB) | 0.1324 | 0.1434 | 0.1721 | 0.1286 | 0.1087 |
+| between table points (dB) | 0.1324 | 0.1434 | 0.1721 | 0.1286 | 0.0831 |
+| IIP3 at minimum gain, two tones (dBm) | -8.416 | -9.609 | -9.578 | -8.371 | -9.043 |
+| IIP3 at maximum gain (dBm) | -20.78 | -21.68 | -20.39 | -21.3 | -19.6 |
+| IIP3 at the low range's top (dBm) | -14.63 | -14.45 | -13.07 | -16.84 | -14.15 |
+| maximum gain (dB) | 26.46 | 27.42 | 24.17 | 28.08 | 24.79 |
+| NF at maximum gain (dB) | 3.2 | 2.756 | 4.142 | 2.533 | 3.751 |
 | wake (us) | 0.289 | 0.357 | 0.351 | 0.233 | 0.232 |
 
 ![Model against transistors at tt](datasheet_model.png)
@@ -317,7 +334,7 @@ the largest error is 0.24 dB, at ss_hot.
 
 All four blocks are drawn in Magic (layout/*.tcl on layout/common.tcl, `make layout`). The sizes
 are the bounding boxes of the top cells of the GDS that the sign-off run extracted, read with
-KLayout's Python module. The three coils are off-core. The four blocks take 25742 um2; no core
+KLayout's Python module. The three coils are off-core. The four blocks take 26645 um2; no core
 level is drawn, and the core's wiring estimates in ip/barloop_core.sp assume blocks placed in about
 300 x 250 um.
 
@@ -325,12 +342,12 @@ level is drawn, and the core's wiring estimates in ip/barloop_core.sp assume blo
 |---|---|---|---|
 | stage1 | 100.00 | 77.35 | 7735 |
 | stage2 | 91.87 | 31.00 | 2848 |
-| gainctl | 164.10 | 75.56 | 12399 |
+| gainctl | 176.04 | 75.56 | 13301 |
 | bias | 64.81 | 42.60 | 2761 |
-| all blocks | - | - | 25742 |
+| all blocks | - | - | 26645 |
 
-The gain control, with 14.1 pF of MIM capacitance (Cgc 6.1 pF, the gates' bypass 5.5 pF and the
-decode's two delays 2.5 pF), is the largest block; stage 1 is mostly its 7.3 pF of input DC block and
+The gain control, with 14.5 pF of MIM capacitance (Cgc 6.1 pF, the gates' bypass 5.5 pF, the
+decode's two delays 2.5 pF and the sink's two filters 0.4 pF), is the largest block; stage 1 is mostly its 7.3 pF of input DC block and
 1.8 pF of cascode bypass. The pictures of the blocks are doc/layout_stage1.png, doc/layout_stage2.png,
 doc/layout_gainctl.png and doc/layout_bias.png (`make plots`).
 

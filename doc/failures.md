@@ -354,3 +354,36 @@ edits M3 kept 0.078 V over Vdsat at ss_hot and M4 0.178 V, V(Rs) 0.556 V and V(R
    paid for a smaller Cex. Kept: Cex 9 x 9 um, Lg 7.95 nH, Ld 8.4 nH: span 12.34 dB and NF 4.28 dB at
    that crossing, NF 4.07 dB at ss_hot, IIP3 -9.51 dBm at ss_cold, S11 -13.0 dB at ff_cold (from
    -13.8), maximum gain 24.09 dB at ss_hot (from 24.32).
+
+## Gain law with a signal
+42. **The gain law reversed near the wide segment's onset with a -50 dBm tone.** law_tone bench on
+   the design of eb42c12 (gainctl schematic, the other blocks extracted, 400 ns from the operating
+   point at each setting): the smallest step of about 14.3 mV was -0.077 dB at tt and -0.101 dB at
+   ss_hot, with the settled tone up to 0.50 and 0.54 dB under the .ac, while the .ac law rose. Cause:
+   Rbl's 4.6 uA left 1 to 3 mV of DC across the conducting channel where the high range's law
+   flattens (0.6 mV at 1.15 V), less than the 4 to 6 mV of RF swing across it, so its source and
+   drain swapped every cycle, where BSIM4 is not symmetric (the gap that 36 absorbed). Diagnostic
+   runs with an ideal sink on mid: 10 uA closed the gap to under 0.01 dB up to 1.09 V at tt, 30 uA
+   up to 1.15 V, but a fixed sink also holds the off channel's Vds at I x Rtie. Attempts, each on
+   the schematic with the other blocks extracted:
+   - A replica of MBL with its source on src, its current mirrored through a pfet and an nfet mirror
+     into a sink on mid: the tone gain tracked the .ac within 0.03 dB at tt, but the resistor that
+     capped the replica's current set a cap of 6 uA at ss_cold and over 200 uA at ff, and its vdd
+     leg needed en. Dropped.
+   - A follower of MBL from src (q a Vgs under gb) and a pair of natives that steers a tail from src
+     to mid as q reaches src's DC: the pair's reference device on src raised the minimum gain by
+     0.45 to 2.3 dB (its drain capacitance, and a channel near triode behind z's capacitance).
+     Dropped.
+   - The same with the reference device's drain on vdd through a switch on en, Rq 150 kohm: the tone
+     within 0.07 dB of the .ac at every corner, but the range change rose to 1.96 dB at ss_hot
+     against the listed 1.59 dB on the same bench, since the sink held mid 30 to 60 mV under src at
+     the handover setting and the arriving MA then conducted from a low mid until Rtie and Cgc
+     recovered it; an MA follower beside Mr made ss_hot 1.43 to 1.69 dB and ss_cold 1.82 to 1.86 dB.
+     Dropped.
+   - Rq 46 kohm: 1.67 dB at ss_hot and a tone margin of 0.03 dB at ss_cold. Rq 65 kohm kept: the
+     sink turns on later and the channel holds 4 to 8 mV at tt where the law flattens, under the
+     bleed's 35 to 45 mV while off. Without the switch on en the native leaked 1.2 uA from vdd in power-down
+     at ff_hot (1.94 uA into vdd in all).
+   Signoff run in CI's fresh clone of 7b9dbec, every block extracted: law_tone_step +0.063 dB at
+   worst (ss_hot), the tone within 0.19 dB of the .ac; the range change 1.71 dB at ss_hot (pending,
+   35); the wake at mid-law within 0.16 dB of the .ac, so its tolerance is 0.3 dB again.
