@@ -27,7 +27,7 @@ SHOWN_LEVELS = (-10.0, -5.0)
 OVER_LEVEL = -10.0
 REFERENCE_LEVEL = -30.0
 QUANTITIES = ("vgs", "vgd", "vds")
-THIN = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
+THIN = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"}
 CASCODE = "sky130_fd_pr__nfet_g5v0d10v5"
 
 
@@ -156,14 +156,15 @@ def main(runs):
         "",
         "For every transistor inside barloop, as listed from the simulated deck (measure/terminals.py), we take",
         "the largest |Vgs|, |Vgd| and |Vds| over all the samples of a level, the step into it included. The",
-        "thin-oxide devices are held to the highest supply, and the 5 V cascode to the kit's own rating",
-        "(libs.tech/xschem/sky130_fd_pr/README.md of sky130A: \"10.5V Vds, 5V Vgs\"), whose gate figure also",
-        "bounds Vgd. The bench's own reference mirror is left out.",
+        "thin-oxide devices are held to the highest supply, and the 5 V cascode and the gain control's 5 V",
+        "natives to the kit's own ratings (libs.tech/xschem/sky130_fd_pr/README.md of sky130A: \"10.5V Vds, 5V",
+        "Vgs\" and \"5V\"), whose gate figure also bounds Vgd. The bench's own reference mirror is left out.",
         "",
         "| device | Vgs, Vgd | Vds |",
         "|---|---|---|",
-        "| sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 | 1.98 V | 1.98 V |",
+        "| sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and their lvt | 1.98 V | 1.98 V |",
         "| sky130_fd_pr__nfet_g5v0d10v5 | 5.0 V | 10.5 V |",
+        "| sky130_fd_pr__nfet_05v0_nvt | 5.0 V | 5.0 V |",
         "",
         "Each cell names the device and voltage nearest its rating.",
         "",

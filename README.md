@@ -120,11 +120,11 @@ instead of 3.15 and 4.07 dB (noise bench at eb42c12, before the gain control's s
 
 The drawn blocks' own configurations (signoff/stage1.toml, signoff/stage2.toml, signoff/gainctl.toml,
 signoff/bias.toml) ended SIGNOFF PASS in the same run. Stage 2 is split at 1.62 V so that M3 keeps
-0.25 V over Vdsat at every corner: the input 1 dB compression point at minimum gain is -18.3 dBm at
-ss_cold and -16.8 dBm at ff_cold (`make stress`, schematic), and the two-tone IIP3 at minimum gain
--7.39 dBm at tt and -8.86 dBm at ss_cold (`make twotone`), beside the model's -8.35 and -9.51 dBm
-(doc/stress.md, doc/failures.md 28 to 32). `make stress` and `make twotone` were run at eb42c12,
-before the gain control's sink, and `make crossings` at 7b9dbec. The gain law at every corner, the crossings of the specification's ranges, the
+0.25 V over Vdsat at every corner: the input 1 dB compression point at minimum gain is -18.4 dBm at
+ss_cold and -16.9 dBm at ff_cold (`make stress`, schematic), and the two-tone IIP3 at minimum gain
+-7.50 dBm at tt and -8.94 dBm at ss_cold (`make twotone`), beside the model's -8.42 and -9.61 dBm
+(doc/stress.md, doc/failures.md 28 to 32). `make stress` and `make twotone` were run at 6b7f060, and
+`make crossings` at 7b9dbec. The gain law at every corner, the crossings of the specification's ranges, the
 skewed processes included, the largest-input and two-tone runs and the blocks' operating points are
 in doc/datasheet.md, doc/crossings.md, doc/stress.md and doc/blocks.md; pictures of the drawn blocks
 are doc/layout_stage1.png, doc/layout_stage2.png, doc/layout_gainctl.png and doc/layout_bias.png

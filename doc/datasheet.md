@@ -16,8 +16,8 @@ signoff/pending) and from the freq bench at tt. In both runs every block of the 
 from signoff's extraction of its layout (capacitance only), with the parallel fingers of each
 transistor merged into one instance (`make extracted`), and M1's counted gate and source paths as
 estimate resistors in ip/barloop_core.sp (1.54 and 0.34 ohm). The coils are lumped models of
-Q 10 at 2.44 GHz. The compression figures come from `make stress` at eb42c12 on the schematic, the
-two-tone figures from `make twotone` at eb42c12, and the model's from its bench in the sign-off run.
+Q 10 at 2.44 GHz. The compression figures come from `make stress` at 6b7f060 on the schematic, the
+two-tone figures from `make twotone` at 6b7f060, and the model's from its bench in the sign-off run.
 
 ## Pins
 
@@ -139,7 +139,7 @@ swap with the signal (doc/blocks.md).
 ![S11, gain and noise figure from 1 to 4 GHz at tt](datasheet_freq.png)
 
 The curves are the freq bench (tb/freq.sp, `signoff sim tools/datasheet.toml freq --corner tt`) at
-tt, run by `make datasheet` on the layouts built from layout/*.tcl at eb42c12. S11 and gain come from
+tt, run by `make datasheet` on the layouts built from layout/*.tcl at 7b9dbec. S11 and gain come from
 one .ac, and NF from .noise with a noiseless source, as in the sign-off's s11, gain and noise benches.
 At 2.44 GHz the bench reads the same gain and NF at maximum gain as the sign-off's gain and noise
 benches at tt.
@@ -276,28 +276,28 @@ both benches runs with seed N, so each point is one die.
 ## Linearity
 
 We step one 2.44 GHz tone from -45 to -5 dBm of available power at both ends of each range, at
-ff_cold and ss_cold (`make stress`, schematic, doc/stress.md, commit eb42c12). The input 1 dB
+ff_cold and ss_cold (`make stress`, schematic, doc/stress.md, commit 6b7f060). The input 1 dB
 compression point is:
 
 | corner | high range, vctrl = vdd | low range, vctrl = vdd | vctrl = 0, either range |
 |---|---|---|---|
-| ff_cold | -29.6 dBm | -24.3 dBm | -16.8 dBm |
-| ss_cold | -30.6 dBm | -23.0 dBm | -18.3 dBm |
+| ff_cold | -29.6 dBm | -24.3 dBm | -16.9 dBm |
+| ss_cold | -30.6 dBm | -23.0 dBm | -18.4 dBm |
 
-At maximum gain the output limits: it compresses near -3.7 dBm (ff_cold) and -4.6 dBm (ss_cold) of
+At maximum gain the output limits: it compresses near -3.5 dBm (ff_cold) and -4.4 dBm (ss_cold) of
 output power into 50 ohm. At minimum gain stage 2's M3 sets the limit, since src follows the gate.
 Stage 2 is split at 1.62 V so that M3 keeps at least 0.25 V of Vds over Vdsat at every corner
 (doc/crossings.md; doc/failures.md 28 to 32), and the slow corners now compress within 1.5 dB of
 ff_cold (-24.6 dBm at ss_cold before the re-split).
 
-The model's IIP3 at minimum gain is at least -9.51 dBm at every corner (ss_cold; Model below). A
+The model's IIP3 at minimum gain is at least -9.61 dBm at every corner (ss_cold; Model below). A
 two-tone run on the transistors at minimum gain (`make twotone`, tones at 2.42 and 2.46 GHz, Hann
 window over whole periods, doc/stress.md) reads:
 
 | corner | IIP3 at -45 dBm a tone | at -40 dBm | at -35 dBm | IM3 slope | model IIP3 |
 |---|---|---|---|---|---|
-| tt | -7.39 dBm | -7.12 dBm | -8.15 dBm | 3.15 | -8.35 dBm |
-| ss_cold | -8.86 dBm | -8.86 dBm | -9.14 dBm | 3.05 | -9.51 dBm |
+| tt | -7.50 dBm | -7.22 dBm | -8.21 dBm | 3.14 | -8.42 dBm |
+| ss_cold | -8.94 dBm | -8.95 dBm | -9.22 dBm | 3.05 | -9.61 dBm |
 
 No device exceeds its rating at ss_cold. At ff_cold, where the supply is itself the thin oxide's
 1.98 V, the range decode's switches and pull-downs stand at their rating before any signal and the RF
@@ -327,8 +327,8 @@ follows the supply current's approach after en rises, which is slower than the g
 
 ![Model against transistors at tt](datasheet_model.png)
 
-model_match is judged at tt, where the model is within 0.17 dB of the transistors; over the corners
-the largest error is 0.24 dB, at ss_hot.
+model_match is judged at tt, where the model is within 0.13 dB of the transistors; over the corners
+the largest error is 0.17 dB, at ss_hot.
 
 ## Layout
 

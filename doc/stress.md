@@ -10,7 +10,7 @@ signoff sim tools/stress.toml stress --schematic --corner CORNER --at rng=R --at
 ```
 
 The sweep's sections are typed out by tools/stress_table.py from `make stress`,
-run at commit eb42c12; the two-tone section at the end, by tools/twotone_table.py from `make twotone`.
+run at commit 6b7f060; the two-tone section at the end, by tools/twotone_table.py from `make twotone`.
 
 | corner | process, supply, temperature, passives |
 |---|---|
@@ -33,51 +33,52 @@ the output point is the output amplitude as power into 50 ohm. Over every run, n
 moved more than 0.002 dB between its last 8 cycles and the 8 before. At vctrl = 0 every
 gain-control device is off in either range, so high_0 and low_0 give the same gain.
 
-The last column shows how far the gain has fallen at -30 dBm, by up to 1.15 dB. A sweep
+The last column shows how far the gain has fallen at -30 dBm, by up to 1.14 dB. A sweep
 that started there would take a compressed gain for the small-signal one, so the sweep starts at -45 dBm.
 
 | corner | setting | small-signal gain (dB) | input P1dB (dBm) | output P1dB (dBm) | compression at -30 dBm (dB) |
 |---|---|---|---|---|---|
-| ff_cold | high_vdd | 26.94 | -29.6 | -3.7 | 0.91 |
-| ff_cold | high_0 | 10.67 | -16.8 | -7.2 | 0.04 |
-| ff_cold | low_vdd | 21.59 | -24.3 | -3.7 | 0.26 |
-| ff_cold | low_0 | 10.67 | -16.8 | -7.2 | 0.04 |
-| ss_cold | high_vdd | 27.05 | -30.6 | -4.6 | 1.15 |
-| ss_cold | high_0 | 11.15 | -18.3 | -8.2 | 0.05 |
-| ss_cold | low_vdd | 18.17 | -23.0 | -5.8 | 0.22 |
-| ss_cold | low_0 | 11.15 | -18.3 | -8.2 | 0.05 |
+| ff_cold | high_vdd | 27.09 | -29.6 | -3.5 | 0.91 |
+| ff_cold | high_0 | 10.74 | -16.9 | -7.1 | 0.04 |
+| ff_cold | low_vdd | 21.60 | -24.3 | -3.7 | 0.26 |
+| ff_cold | low_0 | 10.74 | -16.9 | -7.1 | 0.04 |
+| ss_cold | high_vdd | 27.19 | -30.6 | -4.4 | 1.14 |
+| ss_cold | high_0 | 11.25 | -18.4 | -8.1 | 0.05 |
+| ss_cold | low_vdd | 18.19 | -23.0 | -5.8 | 0.22 |
+| ss_cold | low_0 | 11.25 | -18.4 | -8.1 | 0.05 |
 
 ## Device voltages
 
 For every transistor inside barloop, as listed from the simulated deck (measure/terminals.py), we take
 the largest |Vgs|, |Vgd| and |Vds| over all the samples of a level, the step into it included. The
-thin-oxide devices are held to the highest supply, and the 5 V cascode to the kit's own rating
-(libs.tech/xschem/sky130_fd_pr/README.md of sky130A: "10.5V Vds, 5V Vgs"), whose gate figure also
-bounds Vgd. The bench's own reference mirror is left out.
+thin-oxide devices are held to the highest supply, and the 5 V cascode and the gain control's 5 V
+natives to the kit's own ratings (libs.tech/xschem/sky130_fd_pr/README.md of sky130A: "10.5V Vds, 5V
+Vgs" and "5V"), whose gate figure also bounds Vgd. The bench's own reference mirror is left out.
 
 | device | Vgs, Vgd | Vds |
 |---|---|---|
-| sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 | 1.98 V | 1.98 V |
+| sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and their lvt | 1.98 V | 1.98 V |
 | sky130_fd_pr__nfet_g5v0d10v5 | 5.0 V | 10.5 V |
+| sky130_fd_pr__nfet_05v0_nvt | 5.0 V | 5.0 V |
 
 Each cell names the device and voltage nearest its rating.
 
 | corner | setting | level (dBm) | thin oxide, of 1.98 V | 5 V cascode |
 |---|---|---|---|---|
 | ff_cold | high_vdd | -10 | xdut.xcore.x3.xmpdb Vgd 2.003 V | xdut.xcore.x1.xm2 Vgs 1.190 V of 5 V |
-| ff_cold | high_vdd | -5 | xdut.xcore.x3.xmpdb Vgd 2.002 V | xdut.xcore.x1.xm2 Vgd 1.279 V of 5 V |
-| ff_cold | high_0 | -10 | xdut.xcore.x3.xminvn Vgs 1.982 V | xdut.xcore.x1.xm2 Vgd 1.200 V of 5 V |
-| ff_cold | high_0 | -5 | xdut.xcore.x3.xminvn Vgs 1.982 V | xdut.xcore.x1.xm2 Vgd 1.344 V of 5 V |
+| ff_cold | high_vdd | -5 | xdut.xcore.x3.xmpdb Vgd 2.002 V | xdut.xcore.x1.xm2 Vgd 1.278 V of 5 V |
+| ff_cold | high_0 | -10 | xdut.xcore.x3.xmtbn Vgd 1.983 V | xdut.xcore.x1.xm2 Vgd 1.200 V of 5 V |
+| ff_cold | high_0 | -5 | xdut.xcore.x3.xmtbn Vgd 1.983 V | xdut.xcore.x1.xm2 Vgd 1.344 V of 5 V |
 | ff_cold | low_vdd | -10 | xdut.xcore.x3.xmpda Vgd 1.981 V | xdut.xcore.x1.xm2 Vgd 1.198 V of 5 V |
 | ff_cold | low_vdd | -5 | xdut.xcore.x3.xmpda Vgd 1.981 V | xdut.xcore.x1.xm2 Vgd 1.332 V of 5 V |
 | ff_cold | low_0 | -10 | xdut.xcore.x4.xmip Vgd 1.980 V | xdut.xcore.x1.xm2 Vgd 1.200 V of 5 V |
 | ff_cold | low_0 | -5 | xdut.xcore.x4.xmip Vgd 1.980 V | xdut.xcore.x1.xm2 Vgd 1.344 V of 5 V |
 | ss_cold | high_vdd | -10 | xdut.xcore.x3.xmpdb Vgd 1.633 V | xdut.xcore.x1.xm2 Vgs 1.340 V of 5 V |
 | ss_cold | high_vdd | -5 | xdut.xcore.x3.xmpdb Vgd 1.631 V | xdut.xcore.x1.xm2 Vgs 1.379 V of 5 V |
-| ss_cold | high_0 | -10 | xdut.xcore.x3.xminvn Vgs 1.621 V | xdut.xcore.x1.xm2 Vgs 1.340 V of 5 V |
-| ss_cold | high_0 | -5 | xdut.xcore.x3.xminvn Vgs 1.622 V | xdut.xcore.x1.xm2 Vgs 1.379 V of 5 V |
-| ss_cold | low_vdd | -10 | xdut.xcore.x3.xmpda Vgd 1.621 V | xdut.xcore.x1.xm2 Vgs 1.340 V of 5 V |
-| ss_cold | low_vdd | -5 | xdut.xcore.x4.xmip Vds 1.621 V | xdut.xcore.x1.xm2 Vgs 1.379 V of 5 V |
+| ss_cold | high_0 | -10 | xdut.xcore.x3.xmtbn Vgd 1.622 V | xdut.xcore.x1.xm2 Vgs 1.340 V of 5 V |
+| ss_cold | high_0 | -5 | xdut.xcore.x3.xmtbn Vgd 1.622 V | xdut.xcore.x1.xm2 Vgs 1.379 V of 5 V |
+| ss_cold | low_vdd | -10 | xdut.xcore.x3.xmxa Vgs 1.621 V | xdut.xcore.x1.xm2 Vgs 1.340 V of 5 V |
+| ss_cold | low_vdd | -5 | xdut.xcore.x3.xmxa Vgs 1.621 V | xdut.xcore.x1.xm2 Vgs 1.379 V of 5 V |
 | ss_cold | low_0 | -10 | xdut.xcore.x4.xmip Vgd 1.620 V | xdut.xcore.x1.xm2 Vgs 1.340 V of 5 V |
 | ss_cold | low_0 | -5 | xdut.xcore.x4.xmip Vds 1.621 V | xdut.xcore.x1.xm2 Vgs 1.379 V of 5 V |
 
@@ -92,47 +93,46 @@ No device exceeds a rating in ss_cold high_vdd, ss_cold high_0, ss_cold low_vdd,
 
 | corner | setting | device | voltage | at -10 dBm (V) | rating (V) | over (mV) | over at -45 dBm (mV) |
 |---|---|---|---|---|---|---|---|
-| ff_cold | high_vdd | xdut.xcore.x3.xminvn | Vgd | 1.9850 | 1.98 | 4.95 | 0.37 |
-| ff_cold | high_vdd | xdut.xcore.x3.xminvp | Vgd | 1.9850 | 1.98 | 4.95 | 0.37 |
-| ff_cold | high_vdd | xdut.xcore.x3.xmtbp | Vgd | 1.9951 | 1.98 | 15.08 | -0.10 |
-| ff_cold | high_vdd | xdut.xcore.x3.xmtan | Vds | 2.0015 | 1.98 | 21.46 | 0.10 |
-| ff_cold | high_vdd | xdut.xcore.x3.xmtap | Vds | 2.0015 | 1.98 | 21.46 | 0.10 |
-| ff_cold | high_vdd | xdut.xcore.x3.xmxa | Vgd | 2.0024 | 1.98 | 22.37 | 0.14 |
-| ff_cold | high_vdd | xdut.xcore.x3.xmxb | Vgd | 2.0024 | 1.98 | 22.37 | 0.14 |
-| ff_cold | high_vdd | xdut.xcore.x3.xmsb | Vgd | 1.9810 | 1.98 | 0.98 | -0.07 |
+| ff_cold | high_vdd | xdut.xcore.x3.xminvn | Vgd | 1.9852 | 1.98 | 5.17 | 0.38 |
+| ff_cold | high_vdd | xdut.xcore.x3.xminvp | Vgd | 1.9852 | 1.98 | 5.17 | 0.38 |
+| ff_cold | high_vdd | xdut.xcore.x3.xmtbp | Vgd | 1.9953 | 1.98 | 15.35 | -0.09 |
+| ff_cold | high_vdd | xdut.xcore.x3.xmtan | Vds | 2.0019 | 1.98 | 21.88 | 0.12 |
+| ff_cold | high_vdd | xdut.xcore.x3.xmtap | Vds | 2.0019 | 1.98 | 21.88 | 0.12 |
+| ff_cold | high_vdd | xdut.xcore.x3.xmxa | Vgd | 2.0028 | 1.98 | 22.80 | 0.15 |
+| ff_cold | high_vdd | xdut.xcore.x3.xmxb | Vgs | 2.0028 | 1.98 | 22.81 | 0.15 |
+| ff_cold | high_vdd | xdut.xcore.x3.xmsb | Vgd | 1.9810 | 1.98 | 0.99 | -0.07 |
 | ff_cold | high_vdd | xdut.xcore.x3.xmpda | Vgd | 1.9801 | 1.98 | 0.10 | -0.08 |
-| ff_cold | high_vdd | xdut.xcore.x3.xmqa | Vgs | 1.9815 | 1.98 | 1.47 | 0.04 |
-| ff_cold | high_vdd | xdut.xcore.x3.xmpdb | Vgd | 2.0028 | 1.98 | 22.84 | 0.24 |
-| ff_cold | high_vdd | xdut.xcore.x4.xmip | Vgd | 1.9803 | 1.98 | 0.29 | 0.01 |
-| ff_cold | high_vdd | xdut.xcore.x4.xmin | Vgd | 1.9803 | 1.98 | 0.29 | 0.01 |
-| ff_cold | high_vdd | xdut.xcore.x4.xmsr | Vgs | 1.9801 | 1.98 | 0.08 | 0.00 |
-| ff_cold | high_vdd | xdut.xcore.x4.xmsn | Vgs | 1.9801 | 1.98 | 0.08 | 0.00 |
-| ff_cold | high_0 | xdut.xcore.x3.xminvn | Vgs | 1.9815 | 1.98 | 1.51 | 0.03 |
+| ff_cold | high_vdd | xdut.xcore.x3.xmqa | Vgs | 1.9815 | 1.98 | 1.49 | 0.04 |
+| ff_cold | high_vdd | xdut.xcore.x3.xmpdb | Vgd | 2.0033 | 1.98 | 23.27 | 0.26 |
+| ff_cold | high_vdd | xdut.xcore.x4.xmip | Vgd | 1.9802 | 1.98 | 0.22 | 0.01 |
+| ff_cold | high_vdd | xdut.xcore.x4.xmin | Vgd | 1.9802 | 1.98 | 0.22 | 0.01 |
+| ff_cold | high_vdd | xdut.xcore.x4.xmsr | Vgs | 1.9802 | 1.98 | 0.16 | 0.00 |
+| ff_cold | high_vdd | xdut.xcore.x4.xmsn | Vgs | 1.9802 | 1.98 | 0.16 | 0.00 |
+| ff_cold | high_0 | xdut.xcore.x3.xminvn | Vgs | 1.9815 | 1.98 | 1.52 | 0.03 |
 | ff_cold | high_0 | xdut.xcore.x3.xminvp | Vgd | 1.9802 | 1.98 | 0.15 | 0.00 |
-| ff_cold | high_0 | xdut.xcore.x3.xmtbn | Vgd | 1.9827 | 1.98 | 2.74 | 0.08 |
-| ff_cold | high_0 | xdut.xcore.x3.xmtap | Vgd | 1.9827 | 1.98 | 2.74 | 0.08 |
-| ff_cold | high_0 | xdut.xcore.x3.xmsb | Vgs | 1.9809 | 1.98 | 0.85 | 0.02 |
+| ff_cold | high_0 | xdut.xcore.x3.xmtbn | Vgd | 1.9828 | 1.98 | 2.75 | 0.08 |
+| ff_cold | high_0 | xdut.xcore.x3.xmtap | Vgd | 1.9828 | 1.98 | 2.75 | 0.08 |
+| ff_cold | high_0 | xdut.xcore.x3.xmsb | Vgs | 1.9809 | 1.98 | 0.86 | 0.02 |
 | ff_cold | high_0 | xdut.xcore.x3.xmpda | Vgd | 1.9806 | 1.98 | 0.63 | 0.02 |
-| ff_cold | high_0 | xdut.xcore.x3.xmqa | Vgs | 1.9815 | 1.98 | 1.51 | 0.03 |
-| ff_cold | high_0 | xdut.xcore.x4.xmip | Vgd | 1.9803 | 1.98 | 0.25 | 0.01 |
-| ff_cold | high_0 | xdut.xcore.x4.xmin | Vgd | 1.9803 | 1.98 | 0.25 | 0.01 |
-| ff_cold | high_0 | xdut.xcore.x4.xmsr | Vgs | 1.9801 | 1.98 | 0.10 | 0.00 |
-| ff_cold | high_0 | xdut.xcore.x4.xmsn | Vgs | 1.9801 | 1.98 | 0.10 | 0.00 |
+| ff_cold | high_0 | xdut.xcore.x3.xmqa | Vgs | 1.9815 | 1.98 | 1.52 | 0.03 |
+| ff_cold | high_0 | xdut.xcore.x4.xmip | Vgd | 1.9802 | 1.98 | 0.22 | 0.01 |
+| ff_cold | high_0 | xdut.xcore.x4.xmin | Vgd | 1.9802 | 1.98 | 0.22 | 0.01 |
+| ff_cold | high_0 | xdut.xcore.x4.xmsr | Vgs | 1.9801 | 1.98 | 0.14 | 0.00 |
+| ff_cold | high_0 | xdut.xcore.x4.xmsn | Vgs | 1.9801 | 1.98 | 0.14 | 0.00 |
 | ff_cold | low_vdd | xdut.xcore.x3.xmtbn | Vgd | 1.9802 | 1.98 | 0.22 | -0.41 |
-| ff_cold | low_vdd | xdut.xcore.x3.xmtbp | Vds | 1.9802 | 1.98 | 0.19 | -0.49 |
+| ff_cold | low_vdd | xdut.xcore.x3.xmtbp | Vds | 1.9802 | 1.98 | 0.20 | -0.49 |
 | ff_cold | low_vdd | xdut.xcore.x3.xmtap | Vgd | 1.9802 | 1.98 | 0.22 | -0.41 |
-| ff_cold | low_vdd | xdut.xcore.x3.xmxa | Vgs | 1.9802 | 1.98 | 0.15 | -0.49 |
-| ff_cold | low_vdd | xdut.xcore.x3.xmxb | Vgd | 1.9801 | 1.98 | 0.13 | -0.49 |
+| ff_cold | low_vdd | xdut.xcore.x3.xmxa | Vgs | 1.9802 | 1.98 | 0.16 | -0.49 |
+| ff_cold | low_vdd | xdut.xcore.x3.xmxb | Vgd | 1.9801 | 1.98 | 0.14 | -0.49 |
 | ff_cold | low_vdd | xdut.xcore.x3.xmpda | Vgd | 1.9809 | 1.98 | 0.88 | -0.40 |
-| ff_cold | low_vdd | xdut.xcore.x4.xmip | Vgd | 1.9803 | 1.98 | 0.27 | 0.01 |
-| ff_cold | low_vdd | xdut.xcore.x4.xmin | Vgd | 1.9803 | 1.98 | 0.27 | 0.01 |
-| ff_cold | low_vdd | xdut.xcore.x4.xmsr | Vgs | 1.9801 | 1.98 | 0.08 | 0.00 |
-| ff_cold | low_vdd | xdut.xcore.x4.xmsn | Vgs | 1.9801 | 1.98 | 0.08 | 0.00 |
-| ff_cold | low_0 | xdut.xcore.x3.xmpdb | Vgd | 1.9800 | 1.98 | 0.00 | -3.61 |
-| ff_cold | low_0 | xdut.xcore.x4.xmip | Vgd | 1.9803 | 1.98 | 0.25 | 0.01 |
-| ff_cold | low_0 | xdut.xcore.x4.xmin | Vgd | 1.9803 | 1.98 | 0.25 | 0.01 |
-| ff_cold | low_0 | xdut.xcore.x4.xmsr | Vgs | 1.9801 | 1.98 | 0.10 | 0.00 |
-| ff_cold | low_0 | xdut.xcore.x4.xmsn | Vgs | 1.9801 | 1.98 | 0.10 | 0.00 |
+| ff_cold | low_vdd | xdut.xcore.x4.xmip | Vgd | 1.9802 | 1.98 | 0.23 | 0.01 |
+| ff_cold | low_vdd | xdut.xcore.x4.xmin | Vgd | 1.9802 | 1.98 | 0.23 | 0.01 |
+| ff_cold | low_vdd | xdut.xcore.x4.xmsr | Vgs | 1.9801 | 1.98 | 0.13 | 0.00 |
+| ff_cold | low_vdd | xdut.xcore.x4.xmsn | Vgs | 1.9801 | 1.98 | 0.13 | 0.00 |
+| ff_cold | low_0 | xdut.xcore.x4.xmip | Vgd | 1.9802 | 1.98 | 0.22 | 0.01 |
+| ff_cold | low_0 | xdut.xcore.x4.xmin | Vgd | 1.9802 | 1.98 | 0.22 | 0.01 |
+| ff_cold | low_0 | xdut.xcore.x4.xmsr | Vgs | 1.9801 | 1.98 | 0.14 | 0.00 |
+| ff_cold | low_0 | xdut.xcore.x4.xmsn | Vgs | 1.9801 | 1.98 | 0.14 | 0.00 |
 
 ## Two-tone IIP3 at minimum gain
 
@@ -149,8 +149,8 @@ signoff sim tools/stress.toml twotone --corner CORNER --samples 0
 A level is read over its last 100 ns, whole periods of both tones and of the IM3 products at
 2.38 and 2.50 GHz, through a Hann window (measure/twotone.py). The IIP3 is input-referred, in
 dBm of available power a tone: Pin + (Pfund - PIM3) / 2, with the mean of both tones and of both
-products at out. Over every run, no level's IIP3 moved more than 0.012 dB from the 100 ns
-before, and the IM3 products stood at least 52 dB above the numerical floor.
+products at out. Over every run, no level's IIP3 moved more than 0.006 dB from the 100 ns
+before, and the IM3 products stood at least 51 dB above the numerical floor.
 
 The model's figure is its own two-tone run at the same corner and setting, from the model bench,
 which sets the model's cubic from the transistors' single-tone input 1 dB point plus 9.6 dB
@@ -161,7 +161,7 @@ signoff sim signoff/barloop.toml model --corner CORNER --samples 0
 ```
 
 This section is typed out by tools/twotone_table.py from `make twotone`,
-run at commit eb42c12.
+run at commit 6b7f060.
 
 | corner | process, supply, temperature, passives |
 |---|---|
@@ -170,5 +170,5 @@ run at commit eb42c12.
 
 | corner | tone gain (dB) | IIP3 at -45 dBm (dBm) | IIP3 at -40 dBm (dBm) | IIP3 at -35 dBm (dBm) | IM3 slope, -45 to -35 dBm (dB/dB) | model IIP3 (dBm) | single-tone P1dB + 9.6 dB (dBm) | transistors at -45 dBm less model (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 11.34 | -7.39 | -7.12 | -8.15 | 3.15 | -8.35 | -8.26 | +0.96 |
-| ss_cold | 12.09 | -8.86 | -8.86 | -9.14 | 3.05 | -9.51 | -9.40 | +0.65 |
+| tt | 11.49 | -7.50 | -7.22 | -8.21 | 3.14 | -8.42 | -8.33 | +0.91 |
+| ss_cold | 12.26 | -8.94 | -8.95 | -9.22 | 3.05 | -9.61 | -9.49 | +0.67 |
