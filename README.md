@@ -60,7 +60,7 @@ and curves; design notes in doc/ (failures.md, design_review.rst, crossings.md, 
 ## Results
 
 Every row of the specification and the project's own stretch rows, from `signoff run
-signoff/barloop.toml` in CI's fresh clone of commit 7b9dbec (`bash .ci/run` with HOME empty): the value
+signoff/barloop.toml` in CI's fresh clone of commit 804a704 (`bash .ci/run` with HOME empty): the value
 at typical (tt, 1.80 V, 27 C) and the worst over the five corners (tt, ss_cold, ss_hot, ff_cold,
 ff_hot) or the 30 mismatch samples at tt. The run ended SIGNOFF OPEN: every row is met but
 range_change_excursion, which stands in signoff/pending. The table is typed out by
@@ -100,7 +100,7 @@ to 70 % of its span in dB, from the corner's .ac).
 | range_change_excursion | <= 1.0 dB | 0.3886 | 1.711 | ss_hot | pending |
 | range_change_settle | <= 200 ns | 0 | 112.7 | ss_cold | met |
 | handover_step | <= 0.3 dB | 0.0226 | 0.1024 | ff_hot | met |
-| law_tone_step | >= -0.01 dB | 0.1003 | 0.06316 | ss_hot | met |
+| law_tone_step | >= -0.01 dB | 0.1003 | 0.06316 | ss_hot part=1 | met |
 
 Every row is simulated on the whole amplifier with every block (stage1, stage2, gainctl, bias) extracted from its layout, the parallel fingers of each transistor merged into one instance (make extracted).
 
@@ -155,6 +155,8 @@ CI time, whole `.ci/run` on a fresh clone with HOME empty, 8 cores:
 | 134f153 | 1304 s (barloop 1297 s, bias 24 s, gainctl 17 s, stage1 16 s, stage2 12 s), stage 1 extracted one instance a finger | 141 CPU-minutes | func at ff_cold, 500 s | SIGNOFF OPEN barloop (range_change_excursion pending), PASS the other four |
 | 9b07814 | 206 s (barloop 191 s, bias 19 s, gainctl 16 s, stage1 13 s, stage2 11 s), every block's fingers merged | 21 CPU-minutes | func at ff_hot, 54 s | SIGNOFF OPEN barloop (range_change_excursion pending), PASS the other four |
 | eb42c12 | 179 s (barloop 163 s, bias 18 s, gainctl 14 s, stage1 13 s, stage2 9 s) | 18 CPU-minutes | wake at tt, 41 s | SIGNOFF OPEN barloop (range_change_excursion pending), PASS the other four |
+| 7b9dbec | 761 s (barloop 744 s, bias 19 s, gainctl 17 s, stage1 13 s, stage2 11 s), with the law_tone bench in one run a corner | 63 CPU-minutes | law_tone at ss_hot, 544 s | SIGNOFF OPEN barloop (range_change_excursion pending), PASS the other four |
+| 804a704 | 597 s (barloop 580 s, bias 21 s, gainctl 18 s, stage1 14 s, stage2 12 s), law_tone in three parts a corner | 65 CPU-minutes | law_tone at ss_hot, part 0, 197 s | SIGNOFF OPEN barloop (range_change_excursion pending), PASS the other four; rows equal to 7b9dbec's |
 
 
 ## Model
@@ -186,7 +188,7 @@ it, and the bench runs the transistors' .ac at those two settings (tb/model_hand
 bench's netlist). The row handover_step bounds the settled gain step between them to 0.3 dB at every
 corner.
 
-In the sign-off run of 7b9dbec the model is within 0.13 dB of the transistors at tt (model_match),
+In the sign-off run of 804a704 the model is within 0.13 dB of the transistors at tt (model_match),
 and within 0.17 dB at every corner (ss_hot). Its IIP3 at minimum gain is -8.42 dBm at tt and at least
 -9.61 dBm at every corner (ss_cold). Every corner's figures are in doc/datasheet.md.
 
@@ -195,8 +197,8 @@ and within 0.17 dB at every corner (ss_hot). Its IIP3 at minimum gain is -8.42 d
 - `make` builds the layouts, runs every bench at typical side by side without mismatch samples
   (`signoff sim signoff/barloop.toml BENCH --corner tt --samples 0`, one run folder each under
   build/typical, on every block's extraction), and prints the table of rows at tt
-  with their limits, the model's rows included (tools/typical_table.py). It took 103 s on a fresh
-  clone of 9afe115.
+  with their limits, the model's rows included (tools/typical_table.py). It took 191 s on a fresh
+  clone of 804a704.
 - `make extracted` builds the layouts and takes each block's extraction from `signoff extract`, with
   the parallel fingers of each transistor merged (tools/merge_fingers.py) into
   build/layout/BLOCK/BLOCK.merged.spice, the netlists that signoff/barloop.toml simulates.

@@ -62,7 +62,7 @@ the high sheet puts the most across RL.
 
 The branch is seen from stage 2's source through the 0.5 ohm wire estimate. On is range high at vctrl
 = vdd, off is vctrl = 0. The figures are the gain control's block run (`signoff run
-signoff/gainctl.toml`) in CI's fresh clone of 7b9dbec; the other blocks' are still those of 13ca5c3.
+signoff/gainctl.toml`) in CI's fresh clone of 804a704; the other blocks' are still those of 13ca5c3.
 
 | corner | on, Re(Z) (ohm) | on, Im(Z) (ohm) | off capacitance (fF) | off, parallel resistance (kohm) |
 |---|---|---|---|---|

@@ -10,7 +10,7 @@ power-down within 2 us, because the radio keeps the receiver off for most of the
 
 All figures below come from simulation, and each names its run. The tables are copied from
 doc/datasheet_tables.md, which tools/datasheet.py generates (`make datasheet`) from the sign-off run
-that CI made in a fresh clone of commit 7b9dbec (`bash .ci/run`, `signoff run signoff/barloop.toml`,
+that CI made in a fresh clone of commit 804a704 (`bash .ci/run`, `signoff run signoff/barloop.toml`,
 whole amplifier, every corner, SIGNOFF OPEN: every row met but range_change_excursion, which stands in
 signoff/pending) and from the freq bench at tt. In both runs every block of the core is simulated
 from signoff's extraction of its layout (capacitance only), with the parallel fingers of each
@@ -139,7 +139,7 @@ swap with the signal (doc/blocks.md).
 ![S11, gain and noise figure from 1 to 4 GHz at tt](datasheet_freq.png)
 
 The curves are the freq bench (tb/freq.sp, `signoff sim tools/datasheet.toml freq --corner tt`) at
-tt, run by `make datasheet` on the layouts built from layout/*.tcl at 7b9dbec. S11 and gain come from
+tt, run by `make datasheet` on the layouts built from layout/*.tcl at 804a704. S11 and gain come from
 one .ac, and NF from .noise with a noiseless source, as in the sign-off's s11, gain and noise benches.
 At 2.44 GHz the bench reads the same gain and NF at maximum gain as the sign-off's gain and noise
 benches at tt.

@@ -384,9 +384,10 @@ edits M3 kept 0.078 V over Vdsat at ss_hot and M4 0.178 V, V(Rs) 0.556 V and V(R
      sink turns on later and the channel holds 4 to 8 mV at tt where the law flattens, under the
      bleed's 35 to 45 mV while off. Without the switch on en the native leaked 1.2 uA from vdd in power-down
      at ff_hot (1.94 uA into vdd in all).
-   Signoff run in CI's fresh clone of 7b9dbec, every block extracted: law_tone_step +0.063 dB at
-   worst (ss_hot), the tone within 0.19 dB of the .ac; the range change 1.71 dB at ss_hot (pending,
-   35); the wake at mid-law within 0.16 dB of the .ac, so its tolerance is 0.3 dB again. The cost,
+   Signoff runs in CI's fresh clones of 7b9dbec and 804a704, every block extracted: law_tone_step
+   +0.063 dB at worst (ss_hot), the tone within 0.19 dB of the .ac; the range change 1.71 dB at
+   ss_hot (pending, 35); the wake at mid-law within 0.16 dB of the .ac, so its tolerance is 0.3 dB
+   again. The cost,
    from `make crossings` at 7b9dbec: at the top of the law the tail comes from src, so M3 and RL
    carry about 36 uA more, and at sf, 1.98 V, 85 C, res high stage 2's cascode M4 went from 11.6 mV
    over its Vdsat to 10.4 mV under it (listed in signoff/pending). A third branch of the pair that
