@@ -314,7 +314,7 @@ extracted blocks, at the five corners and 19 crossings, the skewed processes sf 
      - Every [[fault]] caught in the fresh-clone runs at 134f153, 9b07814 and eb42c12 (faults check of
        signoff/barloop.toml, two of two; signoff/bias.toml, one of one).
    * - H6
-     - -50 dBm tone, tt: the gain falls 0.08 dB per 15 mV step near the wide segment's onset.
+     - -50 dBm tone, tt: gain falls 0.08 dB per 15 mV near the wide segment's onset.
      - serious
-     - A sink on mid that follows the segment's conductance holds 4 to 8 mV across the channel at tt.
-     - law_tone_step at every corner; wake tolerance 0.3 dB.
+     - A sink on mid following the segment's conductance holds 4 to 8 mV across the channel.
+     - law_tone_step, every corner; wake tolerance 0.3 dB.
