@@ -166,12 +166,12 @@ proc unit {k} {
     expr {$row_x + ($k - 14) * 0.83}
 }
 
-# metal-1 jumpers from the unit at x along count units, the first pair on side
-proc jumpers {x y count side} {
+# metal-1 jumpers from the unit at x along count units, the first pair on side, reach above and below y
+proc jumpers {x y count side {reach 6.0}} {
     for {set i 0} {$i < $count - 1} {incr i} {
         set x1 [expr {$x + $i * 0.83 - 0.125}]
         set top [expr {($side eq "top") == ($i % 2 == 0)}]
-        set yj [expr {$top ? $y + 6.0 : $y - 6.0}]
+        set yj [expr {$top ? $y + $reach : $y - $reach}]
         rect metal1 $x1 [expr {$yj - 0.2}] [expr {$x1 + 1.08}] [expr {$yj + 0.2}]
     }
 }
@@ -397,12 +397,7 @@ rect metal3 -60.52 -42.5 -33.66 -40.4
 
 # four units in series, alternating ends, so that both ends of a chain are at its top
 proc chain {x y} {
-    set top [expr {$y + 11.85}]
-    set bottom [expr {$y - 11.85}]
-    foreach {u yj} [list 0 $bottom 1 $top 2 $bottom] {
-        set x1 [expr {$x + ($u - 1.5) * 0.83 - 0.125}]
-        rect metal1 $x1 [expr {$yj - 0.2}] [expr {$x1 + 0.83 + 0.25}] [expr {$yj + 0.2}]
-    }
+    jumpers [expr {$x - 1.5 * 0.83}] $y 4 bottom 11.85
     foreach u {0 3} {via1 [expr {$x + ($u - 1.5) * 0.83}] [expr {$y + 11.0}] 0.7}
 }
 chain $x_rda $y_tail

@@ -22,7 +22,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rows import ROOT, limit_text, meets, specs, worst
+from rows import ROOT, limit_text, meets, specs, sweeps, worst
 
 sys.path.insert(0, str(ROOT))
 
@@ -147,8 +147,7 @@ def summary(spec, found, names):
     """
     if not found:
         return None
-    settings = sum(isinstance(value, list) for value in spec.get("at", {}).values())
-    if settings:
+    if sweeps(spec):
         places = {}
         for where, value in found:
             places.setdefault(where, []).append({"where": where, "value": value})

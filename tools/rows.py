@@ -111,6 +111,11 @@ def settings(where):
     return corner, found
 
 
+def sweeps(spec):
+    """Whether the row's `at` gives a setting more than one value, so that it runs more than once a corner."""
+    return any(isinstance(value, list) for value in spec.get("at", {}).values())
+
+
 def at_tt(spec, where):
     """Whether a values.csv 'where' is tt at one of the row's own `at` settings (none for most rows)."""
     corner, found = settings(where)

@@ -4,14 +4,14 @@
 
 Reads FOLDER/spec/values.csv of each run and the limits of signoff/barloop.limits.toml and
 signoff/barloop.toml; prints each row's value at tt (a row with `at` settings takes the run at those
-settings, the worst of them where `at` sweeps one), its limit, whether it is met, and which blocks the run simulated from their extracted
-layouts. A folder with no values file, or a row with no value, is printed as not run, and the command
+settings, the worst of them where `at` sweeps one), its limit, whether it is met, and which blocks
+the run simulated from their extracted layouts. A folder with no values file, or a row with no value, is printed as not run, and the command
 then exits 1. `make` runs no mismatch sample, so a mismatch row says that CI runs it.
 """
 import sys
 from pathlib import Path
 
-from rows import at_tt, blocks, extraction_text, limit_text, meets, source_state, specs, values, worst
+from rows import at_tt, blocks, extraction_text, limit_text, meets, source_state, specs, sweeps, values, worst
 
 
 def main(folders):
@@ -40,8 +40,7 @@ def main(folders):
             unmeasured.append(name)
             print(f"| {name} | {limit} | - | {spec.get('unit', '')} | - | not run |")
             continue
-        swept = any(isinstance(value, list) for value in spec.get("at", {}).values())
-        if len(rows) != 1 and not swept:
+        if len(rows) != 1 and not sweeps(spec):
             raise SystemExit(f"row {name}: {len(rows)} values at tt where one was expected")
         value = float(worst(spec, rows)["value"])
         status = ("met" if meets(spec, value) else "missed") + (" (stretch)" if spec.get("stretch") else "")
